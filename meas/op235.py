@@ -1,0 +1,47 @@
+"""Post of the op235 bench (benches/op235.sp): the divider at 23.5 GHz in band 1.
+
+Reads op235.raw from $SIGNOFF_DIR and prints, as `name = number`: drift_deg,
+phase_err_deg, amp_imb_db, sequence, swing_mv, power_mw, delta_rx_deg, delta_tx_deg,
+core_delta_deg (meas/divider.py defines each), and locked (1 or 0). A raw file that
+cannot be read, or a run that cannot be judged, prints every figure as nan and exits 1.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas.divider import FIGURES, measure
+from meas.raw import RawError, read_raw
+from meas.spice import nan_figures, print_figures
+
+F_IN = 23.5e9      # benches/op235.sp: the injection frequency
+STOP = 16e-9       # benches/op235.sp: the .tran stop time
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else math.nan
+    try:
+        raw = read_raw(folder / "op235.raw", stop=STOP)
+    except RawError as exc:
+        print(f"op235: {exc}", file=sys.stderr)
+        nan_figures(FIGURES + ["locked"])
+        return 1
+    res = measure(raw, F_IN, STOP, vdd)
+    if res["status"] == "error":
+        print(f"op235: {res['reason']}", file=sys.stderr)
+        nan_figures(FIGURES + ["locked"])
+        return 1
+    if res["reason"]:
+        print(f"op235: {res['reason']}", file=sys.stderr)
+    print_figures({k: res[k] for k in FIGURES})
+    print_figures({"locked": int(res["status"] == "locked")})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
