@@ -89,7 +89,7 @@ xmi2 o  fn tc vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  
 xmp1 da da vdd vdd sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ mirror
 xmp2 o  da vdd vdd sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmbc tc vbn vss vss sg13_lv_nmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ quarter-unit bottom, no cascode:
-*                                                    tc sits at 0.38-0.5 V, too low for one
+*                                                    tc sits at 0.38-0.58 V: no room for one at slow_cold
 xmp3 s2 o vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ second stage: twice the mirror, so
 xmcs s2 vbc xs vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ it balances the 25 uA quarter unit
 xmbs xs vbn vss vss sg13_lv_nmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ at the mirror's balance point
