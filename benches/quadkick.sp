@@ -15,7 +15,7 @@ quadkick: the delivered I/Q sequence against the core's start (design review D3,
 lskqp vdd xdut.qp {45n/(skew+1e-9)}
 lskqn vdd xdut.qn {45n/(skew+1e-9)}
 cskip xdut.ip 0 {10f*skew}
-.tran 0.5p 16n 0 0.5p
+.tran 1p 16n 0 1p
 .control
 run
 write kick_ip.raw v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)
@@ -32,7 +32,7 @@ alterparam tsw1=8n
 alterparam tsw2=14n
 alterparam tstop=24n
 reset
-tran 0.5p 24n 0 0.5p
+tran 1p 24n 0 1p
 write band121.raw v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)
 alterparam b1s=0
 alterparam b0s=1
@@ -40,7 +40,7 @@ alterparam tsw1=1
 alterparam tsw2=2
 alterparam skew=1
 reset
-tran 0.5p 16n 0 0.5p
+tran 1p 16n 0 1p
 write skew.raw v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)
 .endc
 .end

@@ -46,7 +46,7 @@ def deck_text(e, finj, band, stop=STOP, kick="ip", extra=""):
         f".param kip={kip} kqp={kqp} tkick=0.5n",
         f".include {ROOT / 'benches' / 'addivq_tb.inc'}",
         extra,
-        f".tran 0.5p {stop:.6e} 0 0.5p",
+        f".tran 1p {stop:.6e} 0 1p",
         ".control", "run", f"write run.raw {SAVED}", ".endc", ".end", ""])
 
 

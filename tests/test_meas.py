@@ -19,7 +19,6 @@ from meas.raw import write_raw
 CASES = Path(__file__).resolve().parent / "cases"
 F_OUT = 12e9           # output frequency of the synthetic cases (24 GHz input / 2)
 STOP = 10e-9
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
 def ngspice_like_time(stop=STOP, seed=1):
@@ -162,7 +161,6 @@ def test_header_of_a_killed_run_fails(tmp_path):
         read_raw(path)
 
 
-@needs_ngspice
 def test_truncated_ngspice_raw_file_fails(tmp_path):
     shutil.copy(CASES / "rc_tran.sp", tmp_path)
     run = run_ngspice("rc_tran.sp", tmp_path, "rc_tran.raw", stop=2e-9, names=["v(in)", "out", "v1#branch"])
@@ -175,7 +173,6 @@ def test_truncated_ngspice_raw_file_fails(tmp_path):
         read_raw(path)
 
 
-@needs_ngspice
 def test_ngspice_complex_raw_file_reads(tmp_path):
     shutil.copy(CASES / "rc_ac.sp", tmp_path)
     run = run_ngspice("rc_ac.sp", tmp_path, "rc_ac.raw")
@@ -271,7 +268,6 @@ def test_swing_is_smallest_cycle_peak():
 
 
 # 7. A failed ngspice run is an error, and its figures print as nan.
-@needs_ngspice
 def test_deck_with_unknown_model_is_error(tmp_path):
     shutil.copy(CASES / "model_missing.sp", tmp_path)
     run = run_ngspice("model_missing.sp", tmp_path, "model_missing.raw")
@@ -281,7 +277,6 @@ def test_deck_with_unknown_model_is_error(tmp_path):
     assert (tmp_path / "model_missing.log").is_file()
 
 
-@needs_ngspice
 def test_timestep_too_small_is_error(tmp_path):
     shutil.copy(CASES / "tstep_small.sp", tmp_path)
     run = run_ngspice("tstep_small.sp", tmp_path, "tstep_small.raw", stop=2e-9)
@@ -294,7 +289,6 @@ def test_timestep_too_small_is_error(tmp_path):
         read_raw(tmp_path / "tstep_small.raw", stop=2e-9)
 
 
-@needs_ngspice
 def test_stale_raw_file_is_not_read(tmp_path):
     shutil.copy(CASES / "model_missing.sp", tmp_path)
     t = ngspice_like_time()
@@ -304,7 +298,6 @@ def test_stale_raw_file_is_not_read(tmp_path):
     assert not (tmp_path / "model_missing.raw").exists()
 
 
-@needs_ngspice
 def test_deck_that_writes_its_own_raw(tmp_path):
     deck = (CASES / "rc_tran.sp").read_text().replace(
         ".tran 1p 2n\n", ".control\ntran 1p 2n\nwrite own.raw v(out) v(nosuch)\n.endc\n")

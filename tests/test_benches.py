@@ -1,0 +1,59 @@
+"""The benches' own behaviour on failed runs (design review D8).
+
+A failed ngspice run must make a command bench exit non-zero and print its figures as
+nan; a post whose raw file is cut short must do the same. The failing inputs are made
+here: a netlist file without the blocks (ngspice stops on the unknown subcircuits), and
+a real raw file of the project's test deck tests/cases/rc_tran.sp cut short.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench_env(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header of a failing run\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no blocks: every run stops on the unknown subcircuits\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+               SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
+    return env
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            out[name.strip()] = value.strip()
+    return out
+
+
+@pytest.mark.parametrize("bench", ["lockgrid", "edges"])
+def test_failed_ngspice_run_makes_command_bench_fail_with_nan(tmp_path, bench):
+    proc = subprocess.run([sys.executable, str(ROOT / "meas" / f"{bench}.py")], cwd=ROOT,
+                          env=bench_env(tmp_path), capture_output=True, text=True)
+    assert proc.returncode != 0
+    figs = figures(proc.stdout)
+    assert figs, "the bench printed no figures"
+    assert all(v == "nan" for v in figs.values()), figs
+    assert "unknown subckt" in proc.stderr.lower()
+
+
+def test_post_of_a_truncated_raw_file_fails_with_nan(tmp_path):
+    subprocess.run(["ngspice", "-b", "-r", str(tmp_path / "full.raw"), str(ROOT / "tests" / "cases" / "rc_tran.sp")],
+                   cwd=tmp_path, capture_output=True, check=True)
+    data = (tmp_path / "full.raw").read_bytes()
+    (tmp_path / "op235.raw").write_bytes(data[: len(data) // 2])
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+    proc = subprocess.run([sys.executable, str(ROOT / "meas" / "op235.py")], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    assert proc.returncode != 0
+    figs = figures(proc.stdout)
+    assert figs["drift_deg"] == "nan" and figs["phase_err_deg"] == "nan" and figs["power_mw"] == "nan"

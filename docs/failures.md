@@ -84,3 +84,20 @@ development decks live in the untracked build/ folder). Dates are 2026-12-20.
 - Cause: near a range's centre the two quadrature sequences are almost equally favoured and
   the pair takes several nanoseconds to settle into one.
 - Fix: every lock run lasts 16 ns (meas/lockrun.py, benches/op235.sp, benches/quadkick.sp).
+
+## 8. I/Q tank mismatch breaks quadrature (open)
+
+- Failed: the quadkick skew run (the Q tanks' inductance 1 % low, 10 fF more on ip) does not
+  lock: I and Q run apart at about 34°/ns (quadkick, tt, 2026-12-20). On the core bench
+  (tt, band 1, 0.36 V on the gates): 0.1 % inductance mismatch gives 2–3° of quadrature
+  error, 0.25 % gives 5–6°, 0.5 % gives 9–14°, 1 % up to 58°; 10 fF on ip alone, or 5 fF on
+  both I nodes, breaks quadrature at some inputs. A larger 2f resonator helped a little
+  (0.5 %: 14° at 400 pH, 11° at 800 pH); 150 pH lost lock.
+- Cause: the pumped injection through the mixers reaches I through Q's voltage and Q
+  through I's, so both see the same injection phase: it holds φ(I) + φ(Q) but exerts no
+  pull on φ(Q) − φ(I). Only the 2f coupling through the common source node holds the
+  difference, and it is weak against a difference in the tanks' own frequencies.
+- Fix: not yet. The next issue must strengthen the I–Q coupling (the common node's 2f
+  impedance and the pairs' 2f current, or a direct quadrature coupling) and show it on the
+  skew run and the mismatch samples; the rows quad_skew, quad_phase and iq_amplitude stay on
+  the pending list until then.
