@@ -34,15 +34,18 @@ def env():
             "corner": os.environ.get("SIGNOFF_CORNER", "")}
 
 
-def deck_text(e, finj, band, stop=STOP, kick="ip", extra=""):
+def deck_text(e, finj, band, stop=STOP, kick="ip", change=None, extra=""):
+    """One run's deck. change = (band, t_from, t_to): the band pins switch to that band
+    between the two times and back (static when None); extra: lines added to the fixture."""
     b1, b0 = band >> 1, band & 1
+    cb, t1, t2 = change if change else (band, 1.0, 2.0)
     kip, kqp = ("1m", "0") if kick == "ip" else ("0", "1m")
     return "\n".join([
         f"addivq lock run: {finj / 1e9:.4f} GHz in band {band}",
         f".include {e['header']}",
         f".include {e['netlist']}",
         f".include {ROOT / 'ip' / 'addivq.sp'}",
-        f".param finj={finj:.6e} b1={b1} b0={b0} b1s={b1} b0s={b0} tsw1=1 tsw2=2",
+        f".param finj={finj:.6e} b1={b1} b0={b0} b1s={cb >> 1} b0s={cb & 1} tsw1={t1:.6e} tsw2={t2:.6e}",
         f".param kip={kip} kqp={kqp} tkick=0.5n",
         f".include {ROOT / 'benches' / 'addivq_tb.inc'}",
         extra,
@@ -50,11 +53,12 @@ def deck_text(e, finj, band, stop=STOP, kick="ip", extra=""):
         ".control", "run", f"write run.raw {SAVED}", ".endc", ".end", ""])
 
 
-def lock_run(e, finj, band, tag, stop=STOP):
-    """Run one point and return meas.divider.measure()'s dict; SimError on a failed run."""
+def lock_run(e, finj, band, tag, stop=STOP, **deck):
+    """Run one point and return meas.divider.measure()'s dict; SimError on a failed run.
+    deck: kick, change, extra as deck_text() takes them."""
     folder = e["dir"] / tag
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text(e, finj, band, stop))
+    (folder / "run.sp").write_text(deck_text(e, finj, band, stop, **deck))
     run = run_ngspice("run.sp", folder, "run.raw", stop=stop)
     raw = run.check()
     res = measure(raw, finj, stop, e["vdd"])

@@ -1,72 +1,91 @@
-"""Post of the quadkick bench (benches/quadkick.sp): the delivered sequence against the start.
+"""quadkick: the delivered I/Q sequence against the core's start (command bench; D3, D6).
 
-Reads kick_ip.raw, kick_qp.raw, band121.raw and skew.raw from $SIGNOFF_DIR and prints:
+At 23.5 GHz, in the band that holds it at this corner (bands tried nearest designed centre
+first, as lockgrid does; band 1 at tt), four runs from the supply ramp:
 
-    phase_err_ip_deg, phase_err_qp_deg   quadrature error (meas/divider.py) after the kick
-                                         into ip, and into qp
-    phase_err_band_deg                   after the band change 1 -> 2 -> 1
-    sequence_match                       1 when all three runs deliver RX-Q and TX-Q lagging
-                                         I (design review D3), 0 when one does not
+    kick_ip   the 20 ps kick into the I tank (ip); this run also finds the band
+    kick_qp   the kick into the Q tank (qp): the core starts in the other sequence
+    change    kick into ip, the band pins switched to the neighbouring band (band + 1, or
+              band - 1 from band 3) from 8 ns to 14 ns, then back; judged at 24 ns
+    skew      kick into ip, with the Q tanks' inductance 1 % low (45 nH beside each 450 pH)
+              and 10 fF more on ip (routing asymmetry)
+
+Prints, as name = number:
+
+    home_band                            the band that holds 23.5 GHz here (-1: none)
+    phase_err_ip_deg, phase_err_qp_deg   quadrature error (meas/divider.py) after each kick
+    phase_err_band_deg                   after the band change and back
+    sequence_match                       1 when kick_ip, kick_qp and change all deliver RX-Q
+                                         and TX-Q lagging I, 0 when one does not
     core_delta_ip_deg, core_delta_qp_deg the core's own Q - I phase after each kick: opposite
-                                         signs show that the two starts took the core into
+                                         signs show the two starts took the core into
                                          opposite sequences, so the detector was exercised
-    skew_phase_err_deg, skew_amp_imb_db  the skew run (1 % I/Q inductance, 10 fF on ip; D6)
-    drift_*_deg                          each run's drift
+    skew_phase_err_deg, skew_amp_imb_db  the skew run
+    drift_ip_deg, drift_qp_deg, drift_band_deg, drift_skew_deg
 
-An unlocked run prints nan for its phase figures (and sequence_match); a raw file that
-cannot be read or judged prints every figure as nan and exits 1.
+An unlocked run prints nan for its phase figures (and sequence_match); a failed ngspice run
+prints every figure as nan and exits 1 (D8).
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.divider import measure
-from meas.raw import RawError, read_raw
-from meas.spice import nan_figures, print_figures
+from meas.lockrun import CENTRES, env, lock_run, parallel
+from meas.spice import SimError, nan_figures, print_figures
 
-F_IN = 23.5e9                                     # benches/quadkick.sp
-RUNS = {"kick_ip": 16e-9, "kick_qp": 16e-9, "band121": 24e-9, "skew": 16e-9}   # stop times
-FIGURES = ["phase_err_ip_deg", "phase_err_qp_deg", "phase_err_band_deg", "sequence_match",
-           "core_delta_ip_deg", "core_delta_qp_deg", "skew_phase_err_deg", "skew_amp_imb_db",
-           "drift_ip_deg", "drift_qp_deg", "drift_band_deg", "drift_skew_deg"]
+F_IN = 23.5e9
+SKEW = "\n".join(["* skew: 1 % less inductance on the Q tanks, 10 fF of routing on ip",
+                  "lskqp vdd xdut.qp 45n", "lskqn vdd xdut.qn 45n", "cskip xdut.ip 0 10f"])
+FIGURES = ["home_band", "phase_err_ip_deg", "phase_err_qp_deg", "phase_err_band_deg",
+           "sequence_match", "core_delta_ip_deg", "core_delta_qp_deg", "skew_phase_err_deg",
+           "skew_amp_imb_db", "drift_ip_deg", "drift_qp_deg", "drift_band_deg", "drift_skew_deg"]
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    res = {}
-    for name, stop in RUNS.items():
-        try:
-            res[name] = measure(read_raw(folder / f"{name}.raw", stop=stop), F_IN, stop, vdd)
-        except RawError as exc:
-            print(f"quadkick {name}: {exc}", file=sys.stderr)
-            nan_figures(FIGURES)
-            return 1
-        if res[name]["status"] == "error":
-            print(f"quadkick {name}: {res[name]['reason']}", file=sys.stderr)
-            nan_figures(FIGURES)
-            return 1
-        if res[name]["reason"]:
-            print(f"quadkick {name}: {res[name]['reason']}", file=sys.stderr)
-    seqs = [res[n]["sequence"] for n in ("kick_ip", "kick_qp", "band121")]
+    e = env()
+    try:
+        home, kick_ip = -1, None
+        for band in sorted(range(4), key=lambda b: abs(CENTRES[b] - F_IN)):
+            kick_ip = lock_run(e, F_IN, band, f"kick_ip_band{band}")
+            if kick_ip["status"] == "locked":
+                home = band
+                break
+        if home < 0:
+            print("quadkick: 23.5 GHz locks in no band", file=sys.stderr)
+            nan_figures(FIGURES[1:])
+            print_figures({"home_band": -1})
+            return 0
+        other = home + 1 if home < 3 else home - 1
+        kick_qp, change, skew = parallel(lambda job: job(), [
+            lambda: lock_run(e, F_IN, home, "kick_qp", kick="qp"),
+            lambda: lock_run(e, F_IN, home, "change", stop=24e-9, change=(other, 8e-9, 14e-9)),
+            lambda: lock_run(e, F_IN, home, "skew", extra=SKEW)], 3)
+    except SimError as exc:
+        print(f"quadkick: {exc}", file=sys.stderr)
+        nan_figures(FIGURES)
+        return 1
+    for name, r in (("kick_ip", kick_ip), ("kick_qp", kick_qp), ("change", change), ("skew", skew)):
+        if r["reason"]:
+            print(f"quadkick {name}: {r['reason']}", file=sys.stderr)
+    seqs = [r["sequence"] for r in (kick_ip, kick_qp, change)]
     print_figures({
-        "phase_err_ip_deg": res["kick_ip"]["phase_err_deg"],
-        "phase_err_qp_deg": res["kick_qp"]["phase_err_deg"],
-        "phase_err_band_deg": res["band121"]["phase_err_deg"],
+        "home_band": home,
+        "phase_err_ip_deg": kick_ip["phase_err_deg"],
+        "phase_err_qp_deg": kick_qp["phase_err_deg"],
+        "phase_err_band_deg": change["phase_err_deg"],
         "sequence_match": math.nan if any(math.isnan(s) for s in seqs) else int(all(s == 1 for s in seqs)),
-        "core_delta_ip_deg": res["kick_ip"]["core_delta_deg"],
-        "core_delta_qp_deg": res["kick_qp"]["core_delta_deg"],
-        "skew_phase_err_deg": res["skew"]["phase_err_deg"],
-        "skew_amp_imb_db": res["skew"]["amp_imb_db"],
-        "drift_ip_deg": res["kick_ip"]["drift_deg"],
-        "drift_qp_deg": res["kick_qp"]["drift_deg"],
-        "drift_band_deg": res["band121"]["drift_deg"],
-        "drift_skew_deg": res["skew"]["drift_deg"],
+        "core_delta_ip_deg": kick_ip["core_delta_deg"],
+        "core_delta_qp_deg": kick_qp["core_delta_deg"],
+        "skew_phase_err_deg": skew["phase_err_deg"],
+        "skew_amp_imb_db": skew["amp_imb_db"],
+        "drift_ip_deg": kick_ip["drift_deg"],
+        "drift_qp_deg": kick_qp["drift_deg"],
+        "drift_band_deg": change["drift_deg"],
+        "drift_skew_deg": skew["drift_deg"],
     })
     return 0
 

@@ -35,7 +35,7 @@ def figures(text):
     return out
 
 
-@pytest.mark.parametrize("bench", ["lockgrid", "edges"])
+@pytest.mark.parametrize("bench", ["lockgrid", "edges", "quadkick"])
 def test_failed_ngspice_run_makes_command_bench_fail_with_nan(tmp_path, bench):
     proc = subprocess.run([sys.executable, str(ROOT / "meas" / f"{bench}.py")], cwd=ROOT,
                           env=bench_env(tmp_path), capture_output=True, text=True)
