@@ -6,7 +6,10 @@
 *   rx*, tx*     four differential outputs at f_in/2; RX-Q lags RX-I by 90 deg, TX likewise
 .subckt addivq vdd vss inp inn iref band1 band0 rxi_p rxi_n rxq_p rxq_n txi_p txi_n txq_p txq_n
 
-xbias iref vbt vbn vbc vbm vcmi vdd vss addivq_bias
+* vbm_ua = 4 (not the bias block's default 11) puts the mixers' gate bias about 50 mV above
+* vdd - |Vtp|: less mean conduction loss on the tanks; at slow_hot 22.0 GHz then locks in band 1
+* and 23.0 GHz no longer locks in band 1 without quadrature (docs/failures.md, 9).
+xbias iref vbt vbn vbc vbm vcmi vdd vss addivq_bias vbm_ua=4
 xinj  inp inn gp gn vcmi vbm vbn vbc vdd vss addivq_inj
 xctrl band1 band0 seq t2 t1 t0 tb2 tb1 tb0 sel selb vdd vss addivq_ctrl
 xcore ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 vdd vss cs td addivq_core

@@ -39,7 +39,7 @@ XPM3 in gp qn vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u p
 XPM4 qn gn ip vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
 
 * Fixed tank capacitance, single-ended to vss: 174 fF a node (10.77u square at 1.5 fF/um2)
-* sets band 3 at 25.5 GHz in. Single-ended on purpose: the tanks' common mode must be low
+* sets the band centres (below). Single-ended on purpose: the tanks' common mode must be low
 * impedance at 2f, or I and Q lock in phase below the range centre (a differential MIM
 * here lost quadrature; see docs/failures.md).
 XCFIP ip vss cap_cmim w=10.77u l=10.77u
@@ -48,8 +48,10 @@ XCFQP qp vss cap_cmim w=10.77u l=10.77u
 XCFQN qn vss cap_cmim w=10.77u l=10.77u
 
 * Band banks: graded thermometer units, the same set in I and Q. t = vdd switches a unit on.
-* Unit 2 (62 fF), unit 1 (53 fF), unit 0 (47 fF) give equal steps in frequency:
-* band 3 (000) 25.5, band 2 (001) 24.2, band 1 (011) 22.9, band 0 (111) 21.6 GHz in.
+* Unit 2 (62 fF), unit 1 (53 fF), unit 0 (47 fF) give about equal steps in frequency; with
+* the buffers and the sequence detector on the tanks (about 46 fF a node) the free-running
+* centres are band 0 (111) 21.76, band 1 (011) 22.97, band 2 (001) 24.15, band 3 (000) 25.33
+* GHz in (whole divider, gates held at vbm, tt).
 XBI2 ip in t2 tb2 vss addivq_core_unit wc=6.43u
 XBI1 ip in t1 tb1 vss addivq_core_unit wc=5.94u
 XBI0 ip in t0 tb0 vss addivq_core_unit wc=5.60u

@@ -101,3 +101,27 @@ development decks live in the untracked build/ folder). Dates are 2026-12-20.
   impedance and the pairs' 2f current, or a direct quadrature coupling) and show it on the
   skew run and the mismatch samples; the rows quad_skew, quad_phase and iq_amplitude stay on
   the pending list until then.
+
+## 9. slow_hot: 22.0 GHz locked in no band, 23.0 GHz locked without quadrature
+
+- Failed: lockgrid at slow_hot read 6 of 7: 22.0 GHz drifted 11° in band 1 and found no
+  other band; 23.0 GHz locked in band 1 (its first band) with I and Q 167° apart and 81 mV
+  of swing, so quad_grid read 77° and swing 81 mV (sign-off run on a clean clone,
+  2026-12-20, commit "quadkick as a command bench ...").
+- Cause: at slow_hot the mixers' gate bias vbm = vdd − |Vtp| (0.68 V) leaves them
+  conducting much of the cycle; the mean conduction loads the tanks, the pairs settle slowly
+  near a range's centre and lose quadrature near its edge.
+- Fix: vbm about 50 mV higher (addivq_bias vbm_ua = 4 in the top level): at slow_hot 22.0
+  GHz locks in band 1 (2.0° error, 332 mV) and 23.0 GHz no longer locks in band 1 but does in
+  band 2 (0.0°, 344 mV); at tt, fast_cold and slow_cold the points tried still lock with
+  errors under 0.2° (whole divider, development runs of single points, 16 ns).
+
+## 10. Band 0 does not oscillate at slow_hot (open)
+
+- Failed: in band 0 at slow_hot the core's amplitude is zero with or without injection at
+  22.0 GHz (whole divider, slow_hot, vbm_ua 11 and 4 alike). No grid input needs band 0 at
+  slow_hot (its centres move down about 3.5 %), so lock_grid does not see it.
+- Cause: band 0 has all bank units on; their switches' loss and the largest capacitance
+  give the lowest tank resistance, and at 85 °C and ss the pairs' gain falls short of the
+  plan's start-up loop gain of 2 (design review D7).
+- Fix: not yet; the next issue (corners) must raise band 0's start-up gain at slow_hot.
