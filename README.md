@@ -39,11 +39,50 @@ typical corner; the other corners, mismatch, the drawn core and the model are op
 
 ## Results
 
-RESULTS-TABLE
+From the sign-off run `signoff run signoff/addivq.toml` (through `.ci/run`) on a clean
+clone of commit b30f938 ("Pending list for the first cut"), 2026-12-20: verdict
+SIGNOFF OPEN. Every transistor figure is on the schematic netlists (the core is not drawn
+yet); the model rows wait for the Verilog-A model.
+
+| row (specification) | limit | result | where | status |
+|---|---|---|---|---|
+| lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner | tt, slow_hot, fast_cold, slow_cold | met (schematic) |
+| range_width, range_overlap (model) | ≥ 0.9 GHz, ≥ 100 MHz | — | model | not built |
+| quad_phase: mean ± 3σ, 30 samples | −4 … +4° | −10.1 … +12.7° (σ 3.8°) | tt, mismatch | **missed** |
+| iq_amplitude: mean ± 3σ, 30 samples | −0.5 … +0.5 dB | −0.36 … +0.28 dB | tt, mismatch | met (schematic) |
+| swing: smallest buffer output peak | ≥ 250 mV | 265 mV (tt 366, slow_hot 332, fast_cold 331) | slow_cold | met (schematic) |
+| power | ≤ 26 mW | 24.1 mW | tt | met (schematic) |
+| edge_match (model against transistors) | ≤ 150 MHz | transistor edges of band 1: 22.15 and 23.83 GHz; model not built | tt | not built |
+| union_lo, union_hi (stretch, model) | ≤ 21.5, ≥ 26.0 GHz | — | model | not built |
+| power_stretch (stretch) | ≤ 14 mW | 24.1 mW | tt | missed |
+
+| project row | limit | result | status |
+|---|---|---|---|
+| locks_235_tt: op235 drift at tt | ≤ 5° | 0.04° | met |
+| seq_235, seq_235_mc: delivered Q lags I at 23.5 GHz | 1 | 1 at tt and in all 30 samples | met |
+| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 2.0° (slow_hot; tt 0.08°) | met |
+| seq_grid: every locked grid input delivers Q lagging I | 1 | 1 at every corner | met |
+| sequence: kicks into ip and qp and a band change deliver the same sequence | 1 | 1 at every corner (the core's own Δ was −90° and +90° after the two kicks) | met |
+| quad_kick_ip, quad_kick_qp | −4 … +4° | −0.19 … +0.04° | met |
+| quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | does not lock at any corner | **missed** |
+| planted faults split_tail, tied_select | caught | both caught | met |
+
+Band used at each grid input (lockgrid, same run): tt and fast_cold 0, 1, 1, 1, 2, 2, 3;
+slow_hot 1, 1, 2, 2, 2, 3, 3; slow_cold 1, 1, 1, 2, 2, 2, 3. 23.5 GHz lies at 0.80 of band
+1's range at tt (edges.pos_235).
 
 ## Status
 
-RESULTS-STATUS
+- Works: the whole divider divides and locks at 23.5 GHz at tt (drift 0.04°, quadrature
+  error −0.07°, imbalance −0.02 dB, 366 mV, 24.1 mW), and every grid input locks, with the
+  delivered sequence right, at all four corners.
+- Open (signoff/pending): the quadrature under mismatch (quad_phase, quad_skew): the I–Q
+  coupling through the common node is too weak against I/Q tank mismatch
+  (docs/failures.md, 8); band 0 does not oscillate at slow_hot (docs/failures.md, 10); the
+  drawn core and its extraction; the Verilog-A model and its rows; the control RTL and
+  flow; the datasheet; the divide-by-four variant.
+- Departure from the brief: the injection pair carries inductive peaking besides its rppd
+  loads (docs/failures.md, 4); it stands in signoff/pending for the specification's owner.
 
 ## How to run
 
@@ -60,13 +99,16 @@ runs `make check`, prints `signoff/pending` and fails when a test fails or the s
 ends other than PASS or OPEN. While designing, one bench at one corner:
 `signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
 
-RESULTS-TIME
+One op235 run (whole divider, 16 ns from the supply ramp, 1 ps maximum step) took 75 s on
+one core (ngspice 45, tt, 2026-12-20, with other runs sharing the machine); the whole
+`.ci/run` took 27 minutes on 8 cores (the same sign-off run).
 
 ## Files
 
-- `ip/` the blocks; `benches/` the ngspice decks (op235, quadkick) and the shared fixture
-  `addivq_tb.inc`; `meas/` the measurement library and the bench scripts (posts of op235
-  and quadkick, command benches lockgrid and edges).
+- `ip/` the blocks; `benches/` the plain deck op235 and the shared fixture
+  `addivq_tb.inc`; `meas/` the measurement library and the bench scripts (op235's post,
+  and the command benches lockgrid, quadkick and edges, which write their own decks
+  around the same fixture).
 - `signoff/addivq.toml` the configuration (it includes the locked
   `signoff/addivq.limits.toml`), `signoff/pending` what is not met or not built.
 - `tests/` pytest; `tests/cases/` inputs the project writes (test decks, the planted

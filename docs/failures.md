@@ -83,12 +83,14 @@ development decks live in the untracked build/ folder). Dates are 2026-12-20.
   (core bench, slow_hot, ideal gate drive 0.25 V).
 - Cause: near a range's centre the two quadrature sequences are almost equally favoured and
   the pair takes several nanoseconds to settle into one.
-- Fix: every lock run lasts 16 ns (meas/lockrun.py, benches/op235.sp, benches/quadkick.sp).
+- Fix: every lock run lasts 16 ns (meas/lockrun.py for lockgrid, edges and quadkick; benches/op235.sp).
 
 ## 8. I/Q tank mismatch breaks quadrature (open)
 
 - Failed: the quadkick skew run (the Q tanks' inductance 1 % low, 10 fF more on ip) does not
-  lock: I and Q run apart at about 34°/ns (quadkick, tt, 2026-12-20). On the core bench
+  lock: I and Q run apart at about 34°/ns (quadkick, tt, 2026-12-20), nor at any corner in
+  the sign-off run of commit b30f938. The mismatch samples of op235 give −10.1 … +12.7°
+  (mean ± 3σ, same run). On the core bench
   (tt, band 1, 0.36 V on the gates): 0.1 % inductance mismatch gives 2–3° of quadrature
   error, 0.25 % gives 5–6°, 0.5 % gives 9–14°, 1 % up to 58°; 10 fF on ip alone, or 5 fF on
   both I nodes, breaks quadrature at some inputs. A larger 2f resonator helped a little
@@ -107,7 +109,7 @@ development decks live in the untracked build/ folder). Dates are 2026-12-20.
 - Failed: lockgrid at slow_hot read 6 of 7: 22.0 GHz drifted 11° in band 1 and found no
   other band; 23.0 GHz locked in band 1 (its first band) with I and Q 167° apart and 81 mV
   of swing, so quad_grid read 77° and swing 81 mV (sign-off run on a clean clone,
-  2026-12-20, commit "quadkick as a command bench ...").
+  2026-12-20, commit 7f40741).
 - Cause: at slow_hot the mixers' gate bias vbm = vdd − |Vtp| (0.68 V) leaves them
   conducting much of the cycle; the mean conduction loads the tanks, the pairs settle slowly
   near a range's centre and lose quadrature near its edge.
