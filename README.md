@@ -6,9 +6,9 @@ the transmit mixers (TX), with RX-Q (and TX-Q) lagging I by 90°. Four switched 
 the input band. It is a mixer-loop quadrature ILFD: two NMOS cross-coupled LC oscillators
 on one common source node, coupled by a loop of four PMOS mixers whose gates carry the 2f
 injection, on sg13_lv devices, hand-written SPICE for ngspice. The tank inductors are
-lumped models (Q = 10) outside the core. This is the first cut: it divides and locks at the
-typical corner; the other corners, mismatch, the drawn core and the model are open (see
-"Status" and signoff/pending).
+lumped models (Q = 10) outside the core. This is the first cut, on schematic netlists: it
+divides and locks at every input of the grid at all four corners; quadrature under
+mismatch, the drawn core and the model are open (see "Status" and signoff/pending).
 
 ## Block diagram
 
