@@ -84,12 +84,12 @@ xnb  nx vbn vss vss   sg13_lv_nmos w=12u l=0.4u  ng=3 ad=2.88p as=2.88p pd=17.44
 xbsc q vcp bsx vss    sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ sense: quarter unit cascode
 xbsb bsx vbn vss vss  sg13_lv_nmos w=1u l=0.4u  ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ sense: quarter unit bottom on vbn
 xbrc rq vcp brx vss   sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ reference: same, on the pin
-xbrb brx iref vss vss sg13_lv_nmos w=1u l=0.4u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbrb brx iref vss vss sg13_lv_nmos w=1u l=0.4u  ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ quarter unit bottom on the pin: matches xbsb
 xbrd rq rq vdd vdd    sg13_lv_pmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u      $ reference mirror
 xbsp q rq vdd vdd     sg13_lv_pmos w=1.8u l=0.25u ad=0.612p as=0.612p pd=4.28u ps=4.28u  $ x 0.9: threshold
 xbq  q q vss vss      sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ takes the excess
 xbq2 w q vss vss      sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u      $ x 5
-xbp2 w w vdd vdd      sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbp2 w w vdd vdd      sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u      $ diode of the x 9 mirror (xbp is 9 times its width)
 xbp  vbn w vdd vdd    sg13_lv_pmos w=18u l=0.13u ad=6.12p as=6.12p pd=36.68u ps=36.68u   $ x 9 into the line
 
 * ---- vbt: the core tail is 50 unit bottoms at about the unit's Vds (0.25-0.5 V), so it takes vbn;
@@ -106,9 +106,9 @@ xhp  vbc vbc vdd vdd  sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.
 xnd  nd nd vss vss    sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=7.92u  $ senses xpf's current
 xnm  qc nd vss vss    sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ 1/4 of it
 xcsp qc pg2 vdd vdd   sg13_lv_pmos w=2.4u l=0.25u ad=0.816p as=0.816p pd=5.48u ps=5.48u  $ 0.6 x 25 uA: threshold
-xcq  qc qc vss vss    sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcq  qc qc vss vss    sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ takes the shortfall below the threshold
 xcq2 wc qc vss vss    sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u      $ x 4
-xcp2 wc wc vdd vdd    sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcp2 wc wc vdd vdd    sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u      $ diode of the x 1.5 mirror into vbc (xcb)
 xcb  vbc wc vdd vdd   sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u      $ x 1.5 into the line
 
 * ---- vbm: a mixer replica (4 fingers of W=8u L=0.13u, source vdd) diode-connected at vbm_ua per
@@ -123,7 +123,7 @@ xcm  vbm vss cap_cmim w=6u l=6u                                                 
 * ramp through xco and decays through xro (1.2 ns); xcl sinks meanwhile and is off after 3 ns.
 xco  f vdd cap_cmim w=8u l=8u                                                             $ 96 fF, bottom plate at vdd
 xro  f vss vss rppd w=0.5u l=25u                                                          $ 13 kohm
-xcl  vbm f vss vss    sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xcl  vbm f vss vss    sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u    $ 8u: sinks the 0.3 mA while f is high
 
 * ---- vcmi: the pair's gates at vdd give its cascode tail the most room (slow_cold); a tracking
 * replica could not go higher. RC low-pass of the supply: 1.1 kohm, 300 fF. ----

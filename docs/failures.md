@@ -4,8 +4,10 @@ Each failure met while building addivq: what failed, its cause, its fix, and the
 showed it. "Core bench" below is a development deck of the core alone (ip/addivq_core.sp or
 its parameterised forerunner) with the four tank inductors, ideal sources on gp/gn
 (vbm ± A at f_in) and a 100 µA diode for vbt, started from the supply ramp with a 20 ps
-kick into ip and judged over the last 2 ns like the benches; it is not committed (the
-development decks live in the untracked build/ folder). Dates are 2026-12-20.
+kick into ip and judged over the last 2 ns like the benches. The injection, bias and
+buffer "block benches" below are likewise development decks of one block with ideal
+sources around it. None of these decks is committed (they live in the untracked build/
+folder); the committed benches are op235, lockgrid, quadkick and edges. Dates are 2026-12-20.
 
 ## 1. The core oscillated weakly and its input range stayed under ±0.45 GHz
 
