@@ -1,13 +1,13 @@
-"""Measurement library of addivq: raw-file reader, lock judgement, ngspice runner.
+# ----------------------------------------------------------------
+# __init__.py: addivq measurement library
+# ----------------------------------------------------------------
 
-    raw    read_raw(), Raw, RawError: strict reader of ngspice raw files
-    ilfd   window_phases(), judge(), Outcome and the quadrature figures
-    spice  run_ngspice(), SpiceRun, SimError, nan_figures(), print_figures()
-"""
-
+# lock and quadrature
 from .ilfd import (Outcome, amp_imb_db, judge, phase_err_deg, q_lags_i, quad_delta_deg,
                    window_phases, worse)
+# raw files
 from .raw import Raw, RawError, read_plots, read_raw
+# ngspice runs, printed figures
 from .spice import SimError, SpiceRun, nan_figures, print_figures, run_ngspice
 
 __all__ = [

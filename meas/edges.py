@@ -1,21 +1,8 @@
-"""edges: band 1's transistor lock edges against the model's (command bench, typical corner).
-
-Band 1 holds 23.5 GHz (its designed centre, 22.95 GHz, lies nearest; architecture "Band
-plan", design review D5). Each edge is found by a search that splits the bracket
-[locked inner point, unlocked outer point] with SPLIT interior points run in parallel,
-until the bracket is at most RESOLUTION wide (the specification asks 20 MHz or finer);
-the edge is the last locked frequency. A bracket whose ends are not locked and unlocked
-as assumed is an error. Prints:
-
-    tran_lo_ghz, tran_hi_ghz    transistor edges (input frequency)
-    pos_235                     where 23.5 GHz falls in band 1: 0 at the low edge, 1 at the high
-    model_lo_ghz, model_hi_ghz  the Verilog-A model's edges by the same criterion
-    edge_err_mhz                the larger of the two edge differences
-    runs                        ngspice runs used
-
-The Verilog-A model is not built yet: its three figures print nan (the row edge_match stays
-on the pending list). A failed ngspice run ends the search and prints nan (D8).
-"""
+# ----------------------------------------------------------------
+# edges.py: band 1's lock edges, transistors against model (command bench)
+# ----------------------------------------------------------------
+# The Verilog-A model is not built yet: its figures print nan, and edge_match stays
+# pending. A failed ngspice run ends the search and prints nan (design review D8).
 
 import math
 import sys
@@ -27,24 +14,24 @@ if __package__ in (None, ""):
 from meas.lockrun import env, lock_run, parallel
 from meas.spice import SimError, nan_figures, print_figures
 
-BAND = 1
-INNER = 23.5e9              # locked in band 1 (the op235 point)
-OUTER_LO, OUTER_HI = 21.0e9, 25.5e9     # far outside band 1's range at every corner
-RESOLUTION = 20e6
-SPLIT = 3                   # interior points a step: the bracket shrinks 4 times a step
+BAND = 1                    # holds 23.5 GHz (D5)
+INNER = 23.5e9              # op235's point, locked
+OUTER_LO, OUTER_HI = 21.0e9, 25.5e9     # unlocked at every corner
+RESOLUTION = 20e6           # specification: 20 MHz or finer
+SPLIT = 3                   # parallel points a step
 FIGURES = ["tran_lo_ghz", "tran_hi_ghz", "pos_235", "model_lo_ghz", "model_hi_ghz",
            "edge_err_mhz", "runs"]
 
 
 def search(e, inner, outer, tag, count):
-    """Last locked frequency between inner (locked) and outer (unlocked)."""
+    """Last locked frequency between inner (locked) and outer (unlocked), to RESOLUTION."""
     step = 0
     while abs(outer - inner) > RESOLUTION:
         points = [inner + (outer - inner) * k / (SPLIT + 1) for k in range(1, SPLIT + 1)]
         res = parallel(lambda f: lock_run(e, f, BAND, f"{tag}_{step}_{f / 1e6:.0f}"), points, SPLIT)
         count[0] += len(points)
         locked = [r["status"] == "locked" for r in res]
-        # move inner to the last locked point before the first unlocked one, outer to that one
+        # new bracket at the first unlocked point
         first_unlocked = locked.index(False) if False in locked else len(points)
         if first_unlocked > 0:
             inner = points[first_unlocked - 1]
@@ -57,6 +44,7 @@ def search(e, inner, outer, tag, count):
 def main():
     e = env()
     count = [0]
+    # bracket: inner locked, both outer ends unlocked, else an error
     try:
         ends = parallel(lambda fr: lock_run(e, fr[0], BAND, fr[1]),
                         [(INNER, "inner"), (OUTER_LO, "outer_lo"), (OUTER_HI, "outer_hi")], 3)

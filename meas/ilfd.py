@@ -1,24 +1,9 @@
-"""Lock judgement and quadrature figures of the divider outputs.
-
-Phase convention: an output is written x(t) = A·cos(2πf·t + φ) + c, with φ referred
-to absolute time t. If the output runs at exactly f, φ is constant; an output at
-f + δf shows φ growing by 360°·δf per second. The phase is taken at exactly half
-the input frequency, f = f_in / 2.
-
-Locked (specification, "Definitions that the figures follow"): the phase of each
-output at f drifts by less than 5° peak to peak over the last 2 ns of the run. To
-this the design review (D8) adds an amplitude floor: an output whose mean fitted
-amplitude is below the floor is unlocked, whatever its phase does.
-
-Every run ends as one of three outcomes:
-    locked    every output passes the drift limit and the amplitude floor;
-    unlocked  the data are good but some output fails either test;
-    error     the data cannot be judged (NaN or inf, too few points, time not
-              increasing, or data that do not reach the stop time).
-judge() never raises for bad data: it returns status "error" with the reason, and
-the bench turns that into nan figures and a non-zero exit. It raises ValueError
-only for a wrong call (no waves, a non-positive frequency or window).
-"""
+# ----------------------------------------------------------------
+# ilfd.py: lock judgement and quadrature figures
+# ----------------------------------------------------------------
+# Phase: x(t) = A·cos(2πf·t + φ) + c at f = f_in / 2, φ referred to absolute time, so an
+# output off f drifts by 360°·δf a second. The amplitude floor (design review D8) joins
+# the specification's drift test: a dead output with a steady phase is unlocked.
 
 from __future__ import annotations
 
@@ -27,20 +12,15 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-STOP_TOL = 1e-3          # data may end short of stop by at most 0.1 % of stop
-MIN_POINTS_PER_PERIOD = 8  # fewer simulator points than this per output period: error
+STOP_TOL = 1e-3            # allowed shortfall of stop
+MIN_POINTS_PER_PERIOD = 8  # simulator points a period
 
 
 def window_phases(t, x, f, t0, t1, points_per_period=64):
-    """Phase and amplitude of x at frequency f in consecutive one-period windows.
+    """(t_centre, phase_rad, amplitude) of x at f in each whole period of [t0, t1].
 
-    x is resampled linearly onto a uniform grid of points_per_period points a period,
-    and in each window [t0 + k/f, t0 + (k+1)/f] lying inside [t0, t1] the least-squares
-    fit x ≈ a·cos(2πft) + b·sin(2πft) + c gives x ≈ A·cos(2πft + φ) + c with
-    A = √(a² + b²) and φ = atan2(−b, a).
-
-    Returns (t_centre, phase_rad, amplitude), one entry per window. Raises ValueError
-    when [t0, t1] is not inside the data or holds no whole period.
+    A least-squares fit of a·cos + b·sin + c on a uniform resampling. ValueError when
+    [t0, t1] is outside the data or holds no whole period.
     """
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
@@ -67,10 +47,7 @@ def window_phases(t, x, f, t0, t1, points_per_period=64):
 
 
 def cycle_peaks(t, x, f, t0, t1):
-    """Peak of |x| in each one-period window [t0 + k/f, t0 + (k+1)/f] inside [t0, t1].
-
-    Taken over the simulator's own points in the window and x interpolated at its ends.
-    """
+    """Peak of |x| in each whole period of [t0, t1], the ends interpolated."""
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
     period = 1.0 / f
@@ -86,22 +63,15 @@ def cycle_peaks(t, x, f, t0, t1):
 
 @dataclass
 class Outcome:
-    """Result of judge(); angles in degrees, amplitudes in volts.
+    """Result of judge(); degrees and volts, dicts by output."""
 
-    drift_deg  largest peak-to-peak unwrapped phase drift over the outputs
-    drift      per output: peak-to-peak unwrapped phase drift
-    phase_deg  per output: circular mean of the window phases
-    amp        per output: mean fitted amplitude at f
-    swing      per output: smallest per-cycle peak of |x| over the window
-    """
-
-    status: str                      # "locked" | "unlocked" | "error"
+    status: str                                       # "locked" | "unlocked" | "error"
     reason: str = ""
-    drift_deg: float = math.nan
-    phase_deg: dict = field(default_factory=dict)
-    amp: dict = field(default_factory=dict)
-    swing: dict = field(default_factory=dict)
-    drift: dict = field(default_factory=dict)
+    drift_deg: float = math.nan                       # worst output's drift
+    phase_deg: dict = field(default_factory=dict)     # circular mean phase
+    amp: dict = field(default_factory=dict)           # mean fitted amplitude
+    swing: dict = field(default_factory=dict)         # smallest cycle peak
+    drift: dict = field(default_factory=dict)         # peak-to-peak phase drift
     f_out: float = math.nan
     t0: float = math.nan
     t1: float = math.nan
@@ -118,13 +88,10 @@ class Outcome:
 
 def judge(t, waves, f_out, stop, window=2e-9, drift_limit_deg=5.0, amp_floor=0.02,
           points_per_period=64) -> Outcome:
-    """Judge lock of every output over the last `window` seconds before `stop`.
+    """Outcome of the waves (name -> waveform on t) over the last `window` before `stop`.
 
-    waves: dict output name -> differential waveform (e.g. v(p) - v(n)) on the times t.
-    Locked when, for every output, the peak-to-peak drift of its phase at f_out is below
-    drift_limit_deg and its mean fitted amplitude at f_out is at least amp_floor volts.
-    Bad data give status "error" (see the module text); this function does not raise
-    for them.
+    Locked: every output drifts less than drift_limit_deg with a mean amplitude of at
+    least amp_floor. Bad data give status "error"; ValueError only for a wrong call.
     """
     if not waves:
         raise ValueError("judge: no waves")
@@ -134,6 +101,7 @@ def judge(t, waves, f_out, stop, window=2e-9, drift_limit_deg=5.0, amp_floor=0.0
     def error(reason):
         return Outcome("error", reason, f_out=f_out)
 
+    # data checks
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 2:
         return error("fewer than two time points")
@@ -152,6 +120,7 @@ def judge(t, waves, f_out, stop, window=2e-9, drift_limit_deg=5.0, amp_floor=0.0
         return error(f"{n_in} points in the window, fewer than {MIN_POINTS_PER_PERIOD} "
                      f"a period at {f_out:.6g} Hz")
 
+    # per output
     out = Outcome("locked", f_out=f_out, t0=t0, t1=t1)
     for name, x in waves.items():
         x = np.asarray(x, dtype=float)
@@ -172,6 +141,7 @@ def judge(t, waves, f_out, stop, window=2e-9, drift_limit_deg=5.0, amp_floor=0.0
         out.swing[name] = float(np.min(cycle_peaks(t, x, f_out, t0, t1)))
     out.drift_deg = max(out.drift.values())
 
+    # verdict
     why = [f"{n}: drift {d:.3g} deg >= {drift_limit_deg:g}" for n, d in out.drift.items()
            if not d < drift_limit_deg]
     why += [f"{n}: amplitude {a:.3g} V < floor {amp_floor:g}" for n, a in out.amp.items()
@@ -194,11 +164,9 @@ def quad_delta_deg(phi_i_deg, phi_q_deg):
 
 
 def phase_err_deg(delta_deg):
-    """Quadrature phase error, specification's definition: sign(Δ)·(|Δ| − 90°).
+    """sign(Δ)·(|Δ| − 90°), the specification's quadrature error; sign(0) = +1.
 
-    +93° and −93° give +3° and −3°; +87° and −87° give −3° and +3°. Note it reads 0
-    for both Δ = +90° and Δ = −90°: the sequence is judged apart, by q_lags_i().
-    sign(0) is taken as +1, so I and Q in phase (Δ = 0) read −90°, never 0.
+    It reads 0 for Δ = ±90° (q_lags_i() judges the sequence) and −90° for Δ = 0.
     """
     d = np.asarray(delta_deg, dtype=float)
     e = np.where(d >= 0, 1.0, -1.0) * (np.abs(d) - 90.0)
@@ -206,22 +174,19 @@ def phase_err_deg(delta_deg):
 
 
 def q_lags_i(delta_deg) -> bool:
-    """True when Δ lies in (−180°, 0): Q lags I, i.e. φ(Q) = φ(I) − 90° for ideal quadrature."""
+    """True for Δ in (−180°, 0): Q lags I."""
     return bool(-180.0 < float(delta_deg) < 0.0)
 
 
 def amp_imb_db(a_i, a_q):
-    """I/Q amplitude imbalance 20·log10(A(Q)/A(I)) in dB; NaN unless both are positive."""
+    """20·log10(A(Q)/A(I)) in dB; NaN unless both are positive."""
     if not (a_i > 0 and a_q > 0):
         return math.nan
     return 20.0 * math.log10(a_q / a_i)
 
 
 def worse(rx, tx):
-    """Of the receive and transmit values, the one of larger magnitude, sign kept.
-
-    A NaN in either (an unlocked or failed pair) gives NaN.
-    """
+    """Of rx and tx, the larger magnitude, sign kept; NaN if either is NaN."""
     if math.isnan(rx) or math.isnan(tx):
         return math.nan
     return rx if abs(rx) >= abs(tx) else tx

@@ -1,18 +1,8 @@
-"""lockgrid: the specification's grid of inputs, 22.0, 22.5 ... 25.0 GHz (command bench).
-
-For each input the bands are tried in order of their designed centre's distance from it
-(architecture: "Band plan"); the first band that locks wins. Prints, as name = number:
-
-    locked_points       inputs locked in at least one band (the specification's lock_grid)
-    min_swing_mv        smallest per-cycle peak of |v(p) - v(n)| over the four buffer
-                        outputs at every locked input (nan when none locked)
-    worst_quad_err_deg  largest |phase_err_deg| over the locked inputs (D0, D6)
-    sequence_ok         1 when every locked input delivers RX-Q and TX-Q lagging I (D3)
-    per input (22p0 ... 25p0): band_, drift_, delta_rx_, delta_tx_, seq_, swing_
-                        (band = -1 and nan figures where no band locked)
-
-A failed ngspice run prints every figure as nan and exits 1 (design review D8).
-"""
+# ----------------------------------------------------------------
+# lockgrid.py: the 22.0-25.0 GHz input grid (command bench)
+# ----------------------------------------------------------------
+# Bands are tried nearest designed centre first; the first that locks wins. A failed
+# ngspice run prints every figure as nan and exits 1 (design review D8).
 
 import math
 import sys
@@ -33,7 +23,7 @@ def key(f):
 
 
 def one_input(e, f):
-    """First band that locks at f, nearest designed centre first; None when none does."""
+    """(first band's result that locks at f or None, every result tried)."""
     tried = []
     for band in sorted(range(4), key=lambda b: abs(CENTRES[b] - f)):
         res = lock_run(e, f, band, f"in_{key(f)}_band{band}")
@@ -52,6 +42,7 @@ def main():
         nan_figures(SUMMARY + [f"{n}_{key(f)}" for f in INPUTS
                                for n in ("band", "drift", "delta_rx", "delta_tx", "seq", "swing")])
         return 1
+    # per input
     figures, per = {}, {}
     locked = [r for r, _ in results if r is not None]
     for f, (r, tried) in zip(INPUTS, results):
@@ -64,6 +55,7 @@ def main():
             per.update({f"band_{k}": r["band"], f"drift_{k}": r["drift_deg"],
                         f"delta_rx_{k}": r["delta_rx_deg"], f"delta_tx_{k}": r["delta_tx_deg"],
                         f"seq_{k}": r["sequence"], f"swing_{k}": r["swing_mv"]})
+    # summary
     figures["locked_points"] = len(locked)
     figures["min_swing_mv"] = min(r["swing_mv"] for r in locked) if locked else math.nan
     figures["worst_quad_err_deg"] = (max(abs(r["phase_err_deg"]) for r in locked)

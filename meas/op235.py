@@ -1,10 +1,6 @@
-"""Post of the op235 bench (benches/op235.sp): the divider at 23.5 GHz in band 1.
-
-Reads op235.raw from $SIGNOFF_DIR and prints, as `name = number`: drift_deg,
-phase_err_deg, amp_imb_db, sequence, swing_mv, power_mw, delta_rx_deg, delta_tx_deg,
-core_delta_deg (meas/divider.py defines each), and locked (1 or 0). A raw file that
-cannot be read, or a run that cannot be judged, prints every figure as nan and exits 1.
-"""
+# ----------------------------------------------------------------
+# op235.py: post of the op235 bench, 23.5 GHz in band 1
+# ----------------------------------------------------------------
 
 import math
 import os
@@ -18,13 +14,14 @@ from meas.divider import FIGURES, measure
 from meas.raw import RawError, read_raw
 from meas.spice import nan_figures, print_figures
 
-F_IN = 23.5e9      # benches/op235.sp: the injection frequency
-STOP = 16e-9       # benches/op235.sp: the .tran stop time
+F_IN = 23.5e9      # as benches/op235.sp
+STOP = 16e-9       # its .tran stop
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else math.nan
+    # an unreadable or unjudged run: nan, exit 1 (D8)
     try:
         raw = read_raw(folder / "op235.raw", stop=STOP)
     except RawError as exc:

@@ -1,31 +1,10 @@
-"""quadkick: the delivered I/Q sequence against the core's start (command bench; D3, D6).
-
-At 23.5 GHz, in the band that holds it at this corner (bands tried nearest designed centre
-first, as lockgrid does; band 1 at tt), four runs from the supply ramp:
-
-    kick_ip   the 20 ps kick into the I tank (ip); this run also finds the band
-    kick_qp   the kick into the Q tank (qp): the core starts in the other sequence
-    change    kick into ip, the band pins switched to the neighbouring band (band + 1, or
-              band - 1 from band 3) from 8 ns to 14 ns, then back; judged at 24 ns
-    skew      kick into ip, with the Q tanks' inductance 1 % low (45 nH beside each 450 pH)
-              and 10 fF more on ip (routing asymmetry)
-
-Prints, as name = number:
-
-    home_band                            the band that holds 23.5 GHz here (-1: none)
-    phase_err_ip_deg, phase_err_qp_deg   quadrature error (meas/divider.py) after each kick
-    phase_err_band_deg                   after the band change and back
-    sequence_match                       1 when kick_ip, kick_qp and change all deliver RX-Q
-                                         and TX-Q lagging I, 0 when one does not
-    core_delta_ip_deg, core_delta_qp_deg the core's own Q - I phase after each kick: opposite
-                                         signs show the two starts took the core into
-                                         opposite sequences, so the detector was exercised
-    skew_phase_err_deg, skew_amp_imb_db  the skew run
-    drift_ip_deg, drift_qp_deg, drift_band_deg, drift_skew_deg
-
-An unlocked run prints nan for its phase figures (and sequence_match); a failed ngspice run
-prints every figure as nan and exits 1 (D8).
-"""
+# ----------------------------------------------------------------
+# quadkick.py: delivered I/Q sequence against the core's start (command bench)
+# ----------------------------------------------------------------
+# Opposite signs of core_delta_ip_deg and core_delta_qp_deg show that the two kicks took
+# the core into opposite sequences, so the detector was exercised (design review D3).
+# An unlocked run prints nan for its phase figures; a failed ngspice run prints nan for
+# all and exits 1 (D8).
 
 import math
 import sys
@@ -38,6 +17,7 @@ from meas.lockrun import CENTRES, env, lock_run, parallel
 from meas.spice import SimError, nan_figures, print_figures
 
 F_IN = 23.5e9
+# 45 nH beside 450 pH: 1 % less (D6)
 SKEW = "\n".join(["* skew: 1 % less inductance on the Q tanks, 10 fF of routing on ip",
                   "lskqp vdd xdut.qp 45n", "lskqn vdd xdut.qn 45n", "cskip xdut.ip 0 10f"])
 FIGURES = ["home_band", "phase_err_ip_deg", "phase_err_qp_deg", "phase_err_band_deg",
@@ -47,6 +27,7 @@ FIGURES = ["home_band", "phase_err_ip_deg", "phase_err_qp_deg", "phase_err_band_
 
 def main():
     e = env()
+    # home band: nearest centre first, the first to lock (kick into ip)
     try:
         home, kick_ip = -1, None
         for band in sorted(range(4), key=lambda b: abs(CENTRES[b] - F_IN)):
@@ -61,9 +42,10 @@ def main():
             return 0
         other = home + 1 if home < 3 else home - 1
         kick_qp, change, skew = parallel(lambda job: job(), [
-            lambda: lock_run(e, F_IN, home, "kick_qp", kick="qp"),
-            lambda: lock_run(e, F_IN, home, "change", stop=24e-9, change=(other, 8e-9, 14e-9)),
-            lambda: lock_run(e, F_IN, home, "skew", extra=SKEW)], 3)
+            lambda: lock_run(e, F_IN, home, "kick_qp", kick="qp"),        # kick into qp
+            lambda: lock_run(e, F_IN, home, "change", stop=24e-9,          # neighbour band
+                             change=(other, 8e-9, 14e-9)),                 # 8-14 ns, then back
+            lambda: lock_run(e, F_IN, home, "skew", extra=SKEW)], 3)       # tank skew
     except SimError as exc:
         print(f"quadkick: {exc}", file=sys.stderr)
         nan_figures(FIGURES)

@@ -1,33 +1,9 @@
-r"""Strict reader of ngspice raw files (binary and ascii).
-
-A raw file holds one or more plots. Each plot is a text header
-
-    Title: ...
-    Date: ...
-    Plotname: Transient Analysis
-    Flags: real                      (or: complex)
-    No. Variables: N
-    No. Points: P
-    Variables:
-    \t0\ttime\ttime
-    \t1\tv(out)\tvoltage
-    ...
-    Binary:                          (or: Values:)
-
-followed by P points of N values each. Binary data are little-endian float64,
-point after point; a complex plot stores every value, the scale included, as a
-(re, im) pair. Ascii data list each point as "index<TAB>value" and then one
-value a line ("re,im" for complex).
-
-The reader is strict: anything that is not a complete, finite, well-formed
-plot raises RawError, so a failed or cut-short simulation cannot be read as
-data. In particular ngspice writes "No. Points: 0" into the header at the
-start of a run and fixes it at the end, so a run that was killed leaves a
-header that declares fewer points than follow it; that is an error too.
-
-When a file holds several plots (ngspice `write` with `set appendwrite`),
-read_raw returns the last transient plot unless `plot` picks one by index.
-"""
+# ----------------------------------------------------------------
+# raw.py: strict reader of ngspice raw files
+# ----------------------------------------------------------------
+# Anything but a complete, finite, well-formed plot raises RawError. ngspice writes
+# "No. Points: 0" at the start of a run and fixes it at the end, so a killed run leaves a
+# header that declares fewer points than follow it.
 
 from __future__ import annotations
 
@@ -88,7 +64,7 @@ class Raw:
         return any(canonical(n) == key for n in self.names)
 
     def vec(self, name: str) -> np.ndarray:
-        """A vector by name, case-insensitive; v(x) and x, i(v1) and v1#branch are the same."""
+        """A vector by name: case-insensitive, v(x) = x, i(v1) = v1#branch."""
         key = canonical(name)
         for i, n in enumerate(self.names):
             if canonical(n) == key:
@@ -100,7 +76,7 @@ _FLOAT = np.dtype("<f8")
 
 
 def _header(buf: bytes, pos: int, path: str) -> tuple[dict, list, list, int, str]:
-    """Parse one plot header from pos; return fields, names, kinds, data start, mode."""
+    """One plot header from pos: fields, names, kinds, data start, mode."""
     fields: dict[str, str] = {}
     while True:
         end = buf.find(b"\n", pos)
@@ -148,7 +124,7 @@ def _header(buf: bytes, pos: int, path: str) -> tuple[dict, list, list, int, str
 
 
 def _ascii_values(text: str, nvars: int, npoints: int, cplx: bool, path: str) -> np.ndarray:
-    """Values of an ascii plot: per point an index, then nvars numbers."""
+    """Values of an ascii plot: an index, then nvars numbers a point."""
     if text and not text.rstrip(" \t").endswith("\n"):
         raise RawError(f"{path}: ascii data end inside a line (truncated)")
     tokens = text.split()
@@ -197,6 +173,7 @@ def read_plots(path) -> list[Raw]:
             raise RawError(f"{path}: flags '{fields['flags']}' are neither real nor complex")
         if npoints < 1:
             raise RawError(f"{path}: zero points declared (run did not finish?)")
+        # binary: little-endian float64; complex as (re, im) pairs
         if mode == "Binary:":
             width = 2 if cplx else 1
             nbytes = npoints * nvars * width * _FLOAT.itemsize
@@ -214,6 +191,7 @@ def read_plots(path) -> list[Raw]:
             end = len(buf) if nxt < 0 else nxt + 1
             values = _ascii_values(buf[pos:end].decode("latin-1"), nvars, npoints, cplx, path)
             pos = end
+        # next plot, or stray bytes
         while pos < len(buf) and buf[pos] in b" \t\r\n":
             pos += 1
         if pos < len(buf) and not buf.startswith(b"Title:", pos):
@@ -225,16 +203,12 @@ def read_plots(path) -> list[Raw]:
 
 
 def read_raw(path, stop=None, names=None, plot=None) -> Raw:
-    """Read one plot of an ngspice raw file and check it; raise RawError on any fault.
+    """One plot of a raw file, checked; RawError on any fault.
 
-    plot:  index into the file's plots (negative counts from the end); by default the
-           last transient plot, or the last plot if none is transient.
-    stop:  the transient stop time; the last time point may fall short of it by at most
-           0.1 % of stop (a run aborted by 'timestep too small' ends early but is well formed).
-    names: vectors that must be present (ngspice drops an unknown vector from `write`
-           with only a warning).
-    Checked always: complete header, at least one point, all declared points present,
-    every value finite, and for a transient plot time strictly increasing.
+    plot:  index into the plots; by default the last transient (else last) plot.
+    stop:  the last time may fall short by 0.1 % at most ('timestep too small' leaves
+           a well-formed file that ends early).
+    names: vectors that must be present (`write` drops an unknown one with a warning).
     """
     plots = read_plots(path)
     if plot is None:
@@ -245,6 +219,7 @@ def read_raw(path, stop=None, names=None, plot=None) -> Raw:
             raw = plots[plot]
         except IndexError:
             raise RawError(f"{path}: no plot {plot} (file has {len(plots)})") from None
+    # checks
     bad = ~np.isfinite(raw.data)
     if bad.any():
         cols = sorted({raw.names[c] for c in np.nonzero(bad)[1]})
@@ -266,7 +241,7 @@ def read_raw(path, stop=None, names=None, plot=None) -> Raw:
 
 def write_raw(path, names, columns, kinds=None, title="meas", plotname="Transient Analysis",
               ascii=False) -> None:
-    """Write a real plot in ngspice's raw format (used by the tests to make input files)."""
+    """Write a real plot in ngspice's raw format (test inputs)."""
     data = np.column_stack([np.asarray(c, dtype=float) for c in columns])
     kinds = kinds or ["time"] + ["voltage"] * (len(names) - 1)
     head = [f"Title: {title}", "Date: -", f"Plotname: {plotname}", "Flags: real",

@@ -1,21 +1,8 @@
-"""Run ngspice in batch mode and tell a good run from a failed one.
-
-A run is an error when any of these holds:
-  - ngspice exits non-zero (it does on a parse error, a missing include, and on
-    'Timestep too small' in batch mode);
-  - its log holds an error line (ERROR_PATTERNS, taken from what ngspice 45 prints
-    for broken decks: an unknown model or subcircuit, a dropped instance line, a
-    floating node, a missing vector in `write` or `meas`, an aborted transient);
-    some of these exit 0, so the log is read in every case;
-  - the raw file is missing, or read_raw() rejects it (truncated, NaN, ends short
-    of the stop time, a required vector absent).
-The raw file is deleted before the run, so a file left by an earlier run is never
-read as this run's data. There is no time-out in seconds: the benches bound work by
-counts (points, runs, bisection steps).
-
-Figures are printed one a line as `name = number`; a figure that a failed run could
-not give is printed as `name = nan`.
-"""
+# ----------------------------------------------------------------
+# spice.py: ngspice batch runs, failed-run detection, printed figures
+# ----------------------------------------------------------------
+# Some broken decks exit 0, so the log is read after every run; the raw file is deleted
+# first, so a file of an earlier run is never read as this one's.
 
 from __future__ import annotations
 
@@ -33,9 +20,7 @@ class SimError(Exception):
     """An ngspice run failed (see SpiceRun.reason)."""
 
 
-# Lines of an ngspice log that mark a failed run (matched case-insensitively).
-# The kit's own warnings ("Model issue", "Unknown model type pspnqs103va - ignored")
-# are not errors and match none of these.
+# Failed-run log lines, case-insensitive; the kit's own warnings match none.
 ERROR_PATTERNS = [
     r"\berror\b",                          # "Error: ...", "Error on line", "ERROR: fatal error"
     r"timestep too small",                 # "doAnalyses: TRAN:  Timestep too small; ..."
@@ -55,8 +40,7 @@ _ERROR_RE = re.compile("|".join(ERROR_PATTERNS), re.IGNORECASE)
 
 
 def error_lines(log_text: str) -> list[str]:
-    """The lines of an ngspice log that match ERROR_PATTERNS (the deck's title line,
-    echoed as "Circuit: ...", is skipped)."""
+    """Log lines matching ERROR_PATTERNS; the echoed title ("Circuit: ...") is skipped."""
     return [ln.strip() for ln in log_text.splitlines()
             if _ERROR_RE.search(ln) and not ln.lstrip().startswith("Circuit:")]
 
@@ -93,14 +77,11 @@ def _has_control(deck: Path) -> bool:
 
 def run_ngspice(deck_path, cwd, raw_path, stop=None, names=None, log_path=None,
                 deck_writes_raw=None, ngspice="ngspice") -> SpiceRun:
-    """Run `ngspice -b -r raw_path deck_path` in cwd and read the raw file.
+    """`ngspice -b -r raw_path deck_path` in cwd, its raw file read: a SpiceRun.
 
-    Relative paths are taken from cwd. A deck with a .control section writes the raw
-    file itself (`write raw_path ...`) and is run as `ngspice -b deck_path`: ngspice
-    ignores -r for such a deck and, given -r, deletes that file at exit.
-    deck_writes_raw=None looks for a .control line in the deck; True or False forces it.
-    The log (stdout and stderr) goes to log_path, by default the raw file's name with
-    the suffix .log. stop and names are passed to read_raw().
+    A deck with .control writes its own raw file and runs without -r: given -r, ngspice
+    deletes that file at exit (deck_writes_raw=None looks for .control). No time-out:
+    the benches bound their work by counts of runs.
     """
     cwd = Path(cwd)
     raw_abs = cwd / raw_path
@@ -109,12 +90,14 @@ def run_ngspice(deck_path, cwd, raw_path, stop=None, names=None, log_path=None,
     if deck_writes_raw is None:
         deck_writes_raw = _has_control(cwd / deck_path)
     cmd = [ngspice, "-b"] + ([] if deck_writes_raw else ["-r", str(raw_path)]) + [str(deck_path)]
+    # run
     try:
         with open(log_abs, "w") as log:
             proc = subprocess.run(cmd, cwd=cwd, stdout=log, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL)
     except OSError as exc:
         return SpiceRun("error", f"cannot run {ngspice}: {exc}", log_path=str(log_abs))
+    # log, exit code, raw file
     errors = error_lines(log_abs.read_text(errors="replace"))
     run = SpiceRun("error", log_path=str(log_abs), returncode=proc.returncode, errors=errors)
     if proc.returncode != 0:

@@ -1,4 +1,6 @@
-"""Let the tests import the project's `meas` package from the repository root."""
+# ----------------------------------------------------------------
+# conftest.py: import meas from the repository root
+# ----------------------------------------------------------------
 
 import sys
 from pathlib import Path

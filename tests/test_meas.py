@@ -1,9 +1,8 @@
-"""Tests of the measurement library (meas/).
-
-Each test is one definite case. The waveforms are made here from their equations; the
-raw files are written by meas.raw.write_raw or by ngspice from the small decks in
-tests/cases/, always into pytest's temporary folder.
-"""
+# ----------------------------------------------------------------
+# test_meas.py: tests of the measurement library
+# ----------------------------------------------------------------
+# Raw files are written by meas.raw.write_raw, or by ngspice from tests/cases/, always
+# into pytest's temporary folder.
 
 import math
 import shutil
@@ -17,7 +16,7 @@ from meas import (RawError, amp_imb_db, judge, nan_figures, phase_err_deg, q_lag
 from meas.raw import write_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
-F_OUT = 12e9           # output frequency of the synthetic cases (24 GHz input / 2)
+F_OUT = 12e9           # synthetic output: 24 GHz / 2
 STOP = 10e-9
 
 
@@ -145,7 +144,7 @@ def test_raw_file_cut_at_a_point_boundary_fails(tmp_path):
 
 
 def test_header_of_a_killed_run_fails(tmp_path):
-    # ngspice writes "No. Points: 0" at the start and fixes it at the end of the run
+    # as a killed run leaves the header
     t = ngspice_like_time()
     path = tmp_path / "killed.raw"
     write_case(path, t, quad_waves(t, 93.0))
