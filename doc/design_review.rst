@@ -1,39 +1,174 @@
-# Review table
+=======================
+addivq — review table
+=======================
 
-One row for each finding of the plan's design review ("addivq — design review of the plan",
-D0–D9), and one for each case of the second review of the plan: the run or test that
-shows it and its latest result. "tt" and the other corner names are the specification's
-corners. Unless a row says otherwise, results are from the sign-off run of README.md ("Results":
-`signoff run signoff/addivq.toml` through `.ci/run` on a clean clone of commit b30f938,
-2026-12-20, schematic netlists).
+One row for each finding of the design review (D0–D9 on the plan, D10–D14 on the revision
+after the first cut) and one for each case of the project's second review of the plan (R1,
+R2). Severity is the effect of the failing case on a binding row of the specification:
+*high*, a binding row fails or cannot be judged; *medium*, a binding row passes a faulty
+divider or loses its margin; *low*, no binding row is touched. Unless a row says otherwise,
+results are from the sign-off run (``signoff run signoff/addivq.toml`` through ``.ci/run``
+on a clean clone of commit b30f938, 2026-12-20, schematic netlists); the figures of the
+failing cases are the reviewers' hand estimates. Corner names are the specification's.
 
-| finding | shown by | latest result |
-|---|---|---|
-| D0 — the mixer ring alone gives no quadrature | lockgrid.worst_quad_err_deg at every corner (row quad_grid); op235.phase_err_deg; the planted fault split_tail (row quad_kick_tt) | worst over the locked grid: tt 0.08°, slow_hot 2.0°, fast_cold 0.19°, slow_cold 0.11°; op235 at tt −0.07°; split_tail caught. The common node alone did not hold 90° until the tanks' fixed capacitance was made single-ended and the 2f resonator added (docs/failures.md, 2 and 3). |
-| D1 — band plan gaps at the corners | model rows range_width, range_overlap (model not built); lockgrid.locked_points at every corner | 7 of 7 at every corner (slow_hot after the mixer bias change, docs/failures.md, 9). The model is not built: pending. |
-| D2 — the injection pair cannot reach the planned η | injection block bench (gp/gn swing); the model's injection-path and mixer benches (not built) | gp/gn 0.29–0.41 V peak over 22–25 GHz at every corner after inductive peaking (injection block bench; docs/failures.md, 4); with the resistive load alone 53–66 mV. η itself waits for the model's benches: pending. |
-| D3 — the I/Q sequence is a coin toss | quadkick.sequence_match (rows sequence, sequence_tt); op235.sequence (seq_235, seq_235_mc); lockgrid.sequence_ok (seq_grid); the planted fault tied_select | at every corner the kick into ip and the kick into qp leave the core in opposite sequences (Δ = ∓90°) and the delivered sequence is Q lagging I after both and after the band change and back (sequence_match 1); every locked grid input and all 30 op235 samples deliver Q lagging I; tied_select caught. |
-| D4 — small-signal model parameters miss the edges | edges.edge_err_mhz at tt (row edge_match) | the model is not built; edges prints band 1's transistor edges, 22.15 and 23.83 GHz at tt, and nan for the model: pending. |
-| D5 — the benches could measure the wrong range | edges.pos_235 (where 23.5 GHz falls in band 1) | 0.80 at tt: 23.5 GHz lies in band 1, 330 MHz inside its upper edge. At slow_hot and slow_cold 23.5 GHz locks in band 2 (lockgrid); quadkick takes the band that holds it at each corner. |
-| D6 — quadrature rests on one term never checked at the corners | lockgrid.worst_quad_err_deg at every corner; quadkick.skew_phase_err_deg (row quad_skew); op235 mismatch samples (row quad_phase) | grid: at most 2.0° (slow_hot). Mismatch: mean ± 3σ −10.1 … +12.7° (σ 3.8°) at tt; the skew run does not lock at any corner. The 2f coupling through the common node is too weak against I/Q tank mismatch: pending (docs/failures.md, 8). |
-| D7 — start-up gain against the common node, tail headroom | lockgrid at slow_hot and slow_cold | both 7 of 7 with at least 265 mV; band 0 does not oscillate at slow_hot (no grid input needs it there): pending (docs/failures.md, 10). |
-| D8 — failed runs and samples can read as data | tests/test_meas.py (truncated raw file, raw file short of its stop time, unlocked beat, dead output, failed ngspice runs); tests/test_benches.py (lockgrid, edges and quadkick exit non-zero and print nan when ngspice fails; op235's post on a truncated raw file) | 34 passed (pytest, same run). |
-| D9 — the buffer swing budget was thin | lockgrid.min_swing_mv at every corner (row swing) | tt 366, slow_hot 332, fast_cold 331, slow_cold 265 mV (limit 250). Buffer block bench: 324–404 mV with 0.3 V a side over 10.8–12.8 GHz at every corner. |
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 8 22 18 18
 
-## Second review of the plan
-
-Two cases from reading the plan and the specification; each held for the plan as written.
-
-1. **An input that locks with I and Q in line still passes.** lock_grid and swing count a
-   point that locks with I and Q in phase, and the plan gave lockgrid's quadrature figure no
-   limit. Now the project row quad_grid bounds lockgrid.worst_quad_err_deg to 4° at every
-   corner. The case did arise: at slow_hot 23.0 GHz locked in band 1 with I and Q 167° apart,
-   and quad_grid read 77° there (first sign-off run, commit 7f40741; fixed by the mixer
-   bias, docs/failures.md, 9; now 2.0°).
-2. **A wrong delivered sequence passes every row, and judged runs try one start.**
-   phase_err_deg reads 0 for +90° and −90° alike, and op235 and lockgrid always kick ip. Now
-   op235 and lockgrid print the delivered sequence (rows seq_235 at every corner, seq_235_mc
-   over the 30 mismatch samples, seq_grid at every corner), and quadkick, which starts from
-   both kicks and a band change, has rows at every corner on sequence_match and on both
-   phase errors (sequence, quad_kick_ip, quad_kick_qp). The measurement also reads Δ = 0 as a
-   −90° error, never 0 (tests/test_meas.py).
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - latest result
+   * - D0 — the mixer ring alone gives no quadrature
+     - reciprocal mixers cancel the linear I–Q coupling; I and Q lock at 0° or 180°
+     - high: quad_phase
+     - both pairs on one common source node with a 2f resonator; the tanks' fixed
+       capacitance single-ended (doc/failures.md, 2 and 3)
+     - lockgrid.worst_quad_err_deg at every corner (row quad_grid); op235.phase_err_deg;
+       the planted fault split_tail
+     - worst over the locked grid: tt 0.08°, slow_hot 2.0°, fast_cold 0.19°, slow_cold
+       0.11°; op235 at tt −0.07°; split_tail caught
+   * - D1 — band plan gaps at the corners
+     - 24.0 GHz locks in no range at slow_hot with 1.2 GHz steps and a 1.1 GHz width floor
+     - high: lock_grid, range_width, range_overlap
+     - graded bank units, centres 21.7/22.95/24.2/25.5 GHz, width ≥ 1.5 GHz and overlaps
+       ≥ 0.2 GHz at every corner
+     - model rows range_width, range_overlap; lockgrid.locked_points at every corner
+     - 7 of 7 at every corner (slow_hot after the mixer bias change, doc/failures.md, 9);
+       the model is not built: pending
+   * - D2 — the injection pair cannot reach the planned η
+     - 3 mA gives a gain near 1 at 25 GHz: η ≈ 0.25, ranges of 0.5–0.6 GHz
+     - high: lock_grid, range_width
+     - injection tail 5.5 mA, gate load ≤ 50 fF a side; inductive peaking
+       (doc/failures.md, 4)
+     - injection block bench (gp/gn swing); the model's injection-path and mixer benches
+     - gp/gn 0.29–0.41 V peak over 22–25 GHz at every corner (injection block bench); with
+       the resistive load alone 53–66 mV; η waits for the model's benches: pending
+   * - D3 — the I/Q sequence is a coin toss
+     - power-up, a band change or a gap in the LO re-locks at +90° or −90°; the receiver
+       takes the image
+     - medium: phase_err_deg reads 0 for both sequences
+     - addivq_seq samples the core's Q with I and sets the Q buffers' polarity
+     - quadkick.sequence_match (rows sequence, sequence_tt); op235.sequence (seq_235,
+       seq_235_mc); lockgrid.sequence_ok (seq_grid); the planted fault tied_select
+     - the kicks into ip and qp leave the core in opposite sequences (Δ = ∓90°) and the
+       delivered Q lags I after both and after the band change (sequence_match 1 at every
+       corner); every locked grid input and all 30 op235 samples deliver Q lagging I;
+       tied_select caught
+   * - D4 — small-signal model parameters miss the edges
+     - an AC run at the DC point misses the edges by 240–480 MHz against a 150 MHz limit
+     - high: edge_match, range_width, range_overlap
+     - ω0 and I_osc from a free-running transient of the loaded core, H0 and Q from an AC
+       run of the loaded tank, η = I_inj/I_osc; nothing fitted to lock edges
+     - edges.edge_err_mhz at tt (row edge_match)
+     - the model is not built; edges prints band 1's transistor edges, 22.15 and
+       23.83 GHz at tt, and nan for the model: pending
+   * - D5 — the benches could measure the wrong range
+     - with unequal steps 23.5 GHz lay nearer band 2's centre while the benches fixed band 1
+     - medium: op235 and edges figures taken in another range than the specification's
+     - band 1's designed centre (22.95 GHz) lies nearest 23.5 GHz; edges prints pos_235
+     - edges.pos_235
+     - 0.80 at tt: 23.5 GHz lies in band 1, 330 MHz inside its upper edge; at slow_hot and
+       slow_cold it locks in band 2 (lockgrid), and quadkick takes the band that holds it
+   * - D6 — quadrature rests on one term never checked at the corners
+     - the 2f restoring force falls with the node's capacitance and with swing; a point may
+       lock at 0° or 180° and still count as locked
+     - high: quad_phase
+     - a node impedance budget (D0); a quadrature budget of 3°; a skew run with 1 % I/Q
+       inductance mismatch and 10 fF of routing asymmetry
+     - lockgrid.worst_quad_err_deg at every corner; quadkick.skew_phase_err_deg (row
+       quad_skew); op235 mismatch samples (row quad_phase)
+     - grid: at most 2.0° (slow_hot); mismatch: mean ± 3σ −10.1 … +12.7° (σ 3.8°) at tt;
+       the skew run locks at no corner: pending (doc/failures.md, 8)
+   * - D7 — start-up gain against the common node, tail headroom
+     - loop gain 2 at slow_hot in band 0 needs devices whose capacitance cuts the common
+       node's impedance; a cascoded tail has no room at slow_cold
+     - high: lock_grid at slow_hot and slow_cold
+     - a single-device core tail, the 2f resonator, start-up loop gain ≥ 2 at slow_hot in
+       every band
+     - lockgrid at slow_hot and slow_cold
+     - both 7 of 7 with at least 265 mV; band 0 does not oscillate at slow_hot (no grid
+       input needs it there): pending (doc/failures.md, 10)
+   * - D8 — failed runs and samples can read as data
+     - a run cut short by 'timestep too small' reads as unlocked; a dropped sample leaves
+       the 3σ tail out; min_swing over no lock prints 0
+     - high: every row
+     - locked / unlocked / error per run; an error prints nan and exits non-zero; an
+       amplitude floor in the lock test
+     - tests/test_meas.py (truncated raw file, raw file short of its stop time, unlocked
+       beat, dead output, failed ngspice runs); tests/test_benches.py (the command benches
+       exit non-zero and print nan when ngspice fails; op235's post on a truncated raw file)
+     - 34 passed (pytest, same run)
+   * - D9 — the buffer swing budget was thin
+     - a 15 GHz pole with 65 fF allows about 258 mV at fast_cold against 250
+     - medium: swing margin
+     - load 200–300 Ω, about 2 mA a buffer, ≥ 280 mV at every corner as the target
+     - lockgrid.min_swing_mv at every corner (row swing); buffer block bench
+     - tt 366, slow_hot 332, fast_cold 331, slow_cold 265 mV (limit 250); buffer block
+       bench: 324–404 mV with 0.3 V a side over 10.8–12.8 GHz at every corner
+   * - D10 — a resistive injection pair does not fit the power limit
+     - a 60 Ω load on the mixer gates takes 5–6.7 mA a side: 29.5–33.5 mW against 26
+     - high: power
+     - none needed: the peaked amplifier stays, listed as inj_topology; a resistive attempt
+       only if the mixers' gate load halves (doc/failures.md, 4.1)
+     - op235.power_mw; the injection block bench at slow_cold for any resistive attempt
+     - 24.1 mW at tt with the peaked amplifier (op235); open: the injection block bench at
+       slow_cold for a resistive attempt (not yet run; no attempt made)
+   * - D11 — stiffness alone cannot bring quadrature within the limit
+     - device mismatch acts as an I/Q skew of σx = 0.13–0.19 %; even at 1.0° per 0.1 % the
+       bound is 4.2–6.4°
+     - high: quad_phase
+     - S·σx ≤ 0.9° with \|mean\| ≤ 0.3°: more stiffness and less minimum-length gate width
+       on the tank nodes, or devices as several instances
+     - S at 0.1 % skew; the ranking by mismatch group with mm_ok = 0; op235 with 30 samples
+     - open: shown by S at 0.1 % skew, the mismatch-group ranking and op235 with 30 samples
+       (not yet run on a fix); the first cut reads −10.1 … +12.7° (σ 3.8°)
+   * - D12 — wire loads move 23.5 GHz out of band 1
+     - 20 fF a node lowers the bands by 2.3–2.9 %: op235 loses lock and edges its bracket;
+       5 fF on each output cuts slow_cold's swing to about 252 mV
+     - high: quad_phase, iq_amplitude, edge_match, swing
+     - retune the fixed tank MIM after every load change (centres at tt within ±0.5 % of
+       the plan); a project row bounds edges.pos_235 to 0.2–0.8 at tt; buffers for
+       ≥ 280 mV at every corner
+     - op235, edges and lockgrid at slow_cold with the wire loads, and on the extracted core
+     - open: shown by op235, edges and lockgrid at slow_cold with the wire loads and on the
+       extracted core (not yet run); without wire loads pos_235 is 0.80 at tt and the
+       swing 265 mV at slow_cold
+   * - D13 — the logic rows cannot judge a decoder with no clock and no reset
+     - addivq_ctrl is combinational: OpenSTA finds no constrained path, and a reset test
+       passes by construction
+     - low: no binding row (the control logic's own rows)
+     - set_max_delay and set_min_delay from a stated need and the real loads; nan when
+       fewer endpoints are constrained than outputs; a planted logic fault
+     - the ctrl and flow benches; with the constraints removed they must print nan
+     - open: shown by the ctrl and flow benches (not yet run; the control RTL and its flow
+       are not built: control_rtl pending)
+   * - D14 — inj_stability as first written measures bias settling, not ringing
+     - gp and gn settle through 2.7 kΩ into about 280 fF (τ ≈ 0.76 ns): a 20 fC kick
+       leaves 5.1 mV (tt) and 6.2 mV (wcs) after 2 ns with no oscillation at all
+     - medium: a ringing amplifier would pass and move every lock figure
+     - kick the input gate node; the figure is the peak of gp − gn in the 15–30 GHz band
+     - the stability bench at every corner; a development run of the over-neutralised
+       version (4.4 µm MIMs), which must fail it
+     - open: shown by the stability bench at every corner and the over-neutralised run
+       (not yet run)
+   * - R1 — an input that locks with I and Q in line still passes
+     - lock_grid and swing count a point that locks with I and Q in phase; lockgrid's
+       quadrature figure had no limit
+     - medium: lock_grid and swing pass a divider with no quadrature
+     - the project row quad_grid bounds lockgrid.worst_quad_err_deg to 4° at every corner
+     - lockgrid at every corner (row quad_grid)
+     - the case arose: 77° at slow_hot in the sign-off run of commit 7f40741 (23.0 GHz in
+       band 1, I and Q 167° apart); after the mixer bias change (doc/failures.md, 9)
+       2.0°
+   * - R2 — a wrong delivered sequence passes every row, and judged runs try one start
+     - phase_err_deg reads 0 for +90° and −90° alike, and op235 and lockgrid always kick ip
+     - medium: every binding row passes the wrong sequence
+     - op235 and lockgrid print the delivered sequence; quadkick starts from both kicks and
+       a band change; Δ = 0 reads a −90° error, never 0
+     - rows seq_235, seq_235_mc, seq_grid, sequence, quad_kick_ip, quad_kick_qp;
+       tests/test_meas.py
+     - all met: Q lags I at every corner and in all 30 samples; quad_kick_ip and
+       quad_kick_qp −0.19 … +0.04°

@@ -78,11 +78,11 @@ slow_hot 1, 1, 2, 2, 2, 3, 3; slow_cold 1, 1, 1, 2, 2, 2, 3. 23.5 GHz lies at 0.
   delivered sequence right, at all four corners.
 - Open (signoff/pending): the quadrature under mismatch (quad_phase, quad_skew): the I–Q
   coupling through the common node is too weak against I/Q tank mismatch
-  (docs/failures.md, 8); band 0 does not oscillate at slow_hot (docs/failures.md, 10); the
+  (doc/failures.md, 8); band 0 does not oscillate at slow_hot (doc/failures.md, 10); the
   drawn core and its extraction; the Verilog-A model and its rows; the control RTL and
   flow; the datasheet; the divide-by-four variant.
-- Departure from the brief: the injection pair carries inductive peaking besides its rppd
-  loads (docs/failures.md, 4); it stands in signoff/pending for the specification's owner.
+- Departure from the specification: the injection pair carries inductive peaking besides its
+  rppd loads (doc/failures.md, 4); it stands in signoff/pending for the specification's owner.
 
 ## How to run
 
@@ -113,5 +113,5 @@ one core (ngspice 45, tt, 2026-12-20, with other runs sharing the machine); the 
   `signoff/addivq.limits.toml`), `signoff/pending` what is not met or not built.
 - `tests/` pytest; `tests/cases/` inputs the project writes (test decks, the planted
   faults' patches in `tests/cases/faults/`).
-- `docs/failures.md` each design failure met, with cause and fix; `docs/review.md` the
-  review table (design review D0–D9 and the second review's cases).
+- `doc/failures.md` each design failure met, with cause and fix; `doc/design_review.rst`
+  the review table (design review D0–D14 and the second review's cases).
