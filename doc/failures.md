@@ -65,11 +65,11 @@ and the first cut's figures; nothing was simulated) against the first cut:
 | load | near 60 Ω a side: pole near 25 GHz with about 100 fF a side | rppd loads with peaking | design review D10 |
 | current | the drop vdd − vbm, about 0.3–0.4 V, across 60 Ω: 5–6.7 mA a side | 5.5 mA in the tail | design review D10; ip/addivq_inj.sp |
 | op235.power_mw at tt | 29.5–33.5 mW against the 26 mW limit | 24.1 mW | design review D10; op235, sign-off run of commit b30f938 |
-| gate swing | not built | 0.29–0.41 V; the AC-coupled resistive attempt reached 53–66 mV of the 0.25 V needed | injection block bench, as above |
+| gate swing | not built; the AC-coupled resistive attempt reached 53–66 mV of the 0.25 V needed | 0.29–0.41 V | injection block bench, as above |
 
 D10 also finds that such a pair leaves saturation at the drain trough at slow_cold, and
 that a DC coupling puts the pair's offset on gp − gn. The inductive peaking therefore
-stays; signoff/pending lists it as inj_topology with both figures (53–66 mV, 29.5–33.5 mW)
+stays; signoff/pending lists it as inj_topology, with the gate swing and the power above,
 for the specification's owner. A resistive attempt is worth making only if the mixers'
 gate load halves; op235.power_mw and the injection block bench at slow_cold would then
 show it.
