@@ -1,80 +1,110 @@
-* addivq_core: the quadrature ILFD core (the part that is drawn).
-* Two NMOS cross-coupled pairs (I on ip/in, Q on qp/qn) share one common source node cs;
-* the tail device's drain td meets cs through the 2f resonator outside the core (addivq_ind).
-* Four PMOS mixers close the loop ip->qp->in->qn->ip with gates gp, gn, gp, gn: the 2f
-* injection modulates their conductance and locks the pair; the shared node forces 90 deg.
-* Each tank node: an inductor to vdd outside the core (addivq_ind, 450 pH, Q = 10), a fixed
-* single-ended MIM to vss and one differential thermometer bank (I and Q banks identical).
-* Ports as in the architecture: ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 vdd vss cs td.
-* Junction geometry (ad as pd ps) follows the kit's formula for ng fingers with the inner
-* diffusions as drain: wf = w/ng, ad = wf*0.19u*ng, as = wf*(0.68u+(ng-2)/2*0.38u),
-* pd = (wf+0.38u)*ng, ps = 2*(wf*(2+(ng-2)/2)+0.68u+(ng-2)/2*0.38u).
+* ----------------------------------------------------------------
+* addivq_core.sp: quadrature ILFD core, mixer loop, banks
+* ----------------------------------------------------------------
+* Every device on a tank node is drawn as separate two-finger instances: the
+* kit draws one 2 nm length spread an instance, and in silicon each finger's
+* length varies on its own (doc/failures.md, 11).
 
 .subckt addivq_core ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 vdd vss cs td
 
-* Cross-coupled pairs. 16u/0.13u: about 1.25 mA each at balance (5 mA shared tail); the
-* 0.45 V per side swing needs gm*Rp well above 2 with the mixers' conduction loss on the
-* tank (4 x 10 u failed to start in band 0 and lost quadrature). Separate instances so that
-* mismatch acts on each device.
-XNI1 ip in cs vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-XNI2 in ip cs vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-XNQ1 qp qn cs vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-XNQ2 qn qp cs vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+* cross-coupled pairs: 32u each, 8 x 4u
+* 32u (not 16u): lower overdrive sharpens the shared-node coupling,
+* quadrature stiffness 2.4 -> 0.6 deg per 0.1 % skew; band 0 starts at slow_hot
+XNI1a  ip  in  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI1b  ip  in  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI1c  ip  in  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI1d  ip  in  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI1e  ip  in  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI1f  ip  in  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI1g  ip  in  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI1h  ip  in  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI2a  in  ip  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI2b  in  ip  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI2c  in  ip  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI2d  in  ip  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI2e  in  ip  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI2f  in  ip  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI2g  in  ip  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNI2h  in  ip  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ1a  qp  qn  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ1b  qp  qn  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ1c  qp  qn  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ1d  qp  qn  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ1e  qp  qn  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ1f  qp  qn  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ1g  qp  qn  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ1h  qp  qn  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ2a  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ2b  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ2c  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ2d  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ2e  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ2f  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ2g  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XNQ2h  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 
-* Shared tail: one device, no cascode (cs sits near 0.4 V; no room at slow_cold).
-* 200u/0.4u = 50 units of the bias block's 4u/0.4u mirror device: 5.0 mA at vbt.
-XNT td vbt vss vss sg13_lv_nmos w=200u l=0.4u ng=50 ad=38p as=39.2p pd=219u ps=227.6u
-* td decoupling: makes td an AC ground so that the resonator inductor tunes out the
-* capacitance of cs near 2f (2 pF: 6.6 ohm at 12 GHz, 3.3 ohm at 24 GHz).
-XCTD td vss cap_cmim w=36.5u l=36.5u
+* shared tail: one device, no cascode room
+XNT    td  vbt vss vss sg13_lv_nmos w=200u l=0.4u ng=50 ad=38p   as=39.2p pd=219u ps=227.6u  $ 50 bias units: 5.0 mA
+XCTD   td  vss          cap_cmim     w=36.5u l=36.5u                                        $ 2 pF: td an AC ground at 2f
 
-* Mixer loop ip->qp->in->qn->ip, gates gp gn gp gn. Drain on the first node of each link,
-* so every tank node carries one mixer drain and one mixer source (I and Q alike).
-* 24u/0.13u: modulated conductance of about 2 mS with 0.25 V at the gates gives a
-* 1.5 GHz input range (16u gave 1.0 GHz); gate at vbm ~ vdd - |Vtp| so the mixers conduct
-* in short pulses (their mean conduction loads the tanks).
-XPM1 ip gp qp vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-XPM2 qp gn in vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-XPM3 in gp qn vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-XPM4 qn gn ip vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
+* mixer loop ip->qp->in->qn->ip, gates gp gn gp gn
+* 24u each, 6 x 4u: about 2 mS pumped for a 1.5 GHz range; drain on the
+* first node of each link, so each tank node holds one drain and one source
+XPM1a  ip  gp  qp  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM1b  ip  gp  qp  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM1c  ip  gp  qp  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM1d  ip  gp  qp  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM1e  ip  gp  qp  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM1f  ip  gp  qp  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM2a  qp  gn  in  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM2b  qp  gn  in  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM2c  qp  gn  in  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM2d  qp  gn  in  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM2e  qp  gn  in  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM2f  qp  gn  in  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM3a  in  gp  qn  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM3b  in  gp  qn  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM3c  in  gp  qn  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM3d  in  gp  qn  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM3e  in  gp  qn  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM3f  in  gp  qn  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM4a  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM4b  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM4c  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM4d  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM4e  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XPM4f  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 
-* Fixed tank capacitance, single-ended to vss: 174 fF a node (10.77u square at 1.5 fF/um2)
-* sets the band centres (below). Single-ended on purpose: the tanks' common mode must be low
-* impedance at 2f, or I and Q lock in phase below the range centre (a differential MIM
-* here lost quadrature; see docs/failures.md).
-XCFIP ip vss cap_cmim w=10.77u l=10.77u
-XCFIN in vss cap_cmim w=10.77u l=10.77u
-XCFQP qp vss cap_cmim w=10.77u l=10.77u
-XCFQN qn vss cap_cmim w=10.77u l=10.77u
+* fixed tank capacitance, single-ended
+* Single-ended on purpose: a differential MIM leaves the tanks' common mode
+* high-impedance at 2f and I, Q lock in phase (doc/failures.md, 2).
+XCFIP  ip  vss          cap_cmim     w=7.45u l=7.45u                                        $ band centres (retuned)
+XCFIN  in  vss          cap_cmim     w=7.45u l=7.45u                                        $ band centres (retuned)
+XCFQP  qp  vss          cap_cmim     w=7.45u l=7.45u                                        $ band centres (retuned)
+XCFQN  qn  vss          cap_cmim     w=7.45u l=7.45u                                        $ band centres (retuned)
 
-* Band banks: graded thermometer units, the same set in I and Q. t = vdd switches a unit on.
-* Unit 2 (62 fF), unit 1 (53 fF), unit 0 (47 fF) give about equal steps in frequency; with
-* the buffers and the sequence detector on the tanks (about 46 fF a node) the free-running
-* centres are band 0 (111) 21.76, band 1 (011) 22.97, band 2 (001) 24.15, band 3 (000) 25.33
-* GHz in (whole divider, gates held at vbm, tt).
-XBI2 ip in t2 tb2 vss addivq_core_unit wc=6.43u
-XBI1 ip in t1 tb1 vss addivq_core_unit wc=5.94u
-XBI0 ip in t0 tb0 vss addivq_core_unit wc=5.60u
-XBQ2 qp qn t2 tb2 vss addivq_core_unit wc=6.43u
-XBQ1 qp qn t1 tb1 vss addivq_core_unit wc=5.94u
-XBQ0 qp qn t0 tb0 vss addivq_core_unit wc=5.60u
+* band banks: graded thermometer units, same set in I and Q
+XBI2   ip  in  t2  tb2 vss addivq_core_unit wc=6.67u                                        $ 62 fF
+XBI1   ip  in  t1  tb1 vss addivq_core_unit wc=6.30u                                        $ 53 fF
+XBI0   ip  in  t0  tb0 vss addivq_core_unit wc=6.00u                                        $ 47 fF
+XBQ2   qp  qn  t2  tb2 vss addivq_core_unit wc=6.67u
+XBQ1   qp  qn  t1  tb1 vss addivq_core_unit wc=6.30u
+XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=6.00u
 .ends addivq_core
 
-* One differential bank unit: MIM - NMOS switch - MIM between the two tank nodes of one
-* pair. On (t = vdd, tb = 0): both switch terminals pulled to 0 V, each node gains about
-* the MIM's value. Off (t = 0, tb = vdd): both terminals pulled to vdd, the switch is off
-* with reverse-biased junctions and only its small off capacitance remains in series.
+* one bank unit: MIM, NMOS switch, MIM
+* On (t = vdd): both plates' switch side at 0 V. Off (tb = vdd): the switch
+* side sits at vdd, the switch off with reverse-biased junctions.
 .subckt addivq_core_unit p n t tb vss wc=6u
-* MIMs wc x wc at 1.5 fF/um2; top plate on the tank node.
-XCA p a cap_cmim w={wc} l={wc}
-XCB n b cap_cmim w={wc} l={wc}
-* Bottom-plate parasitic of each MIM, about 10 % of its value, until the layout gives it.
-CPA a vss {0.1*1.5e-15*(wc*1e6)*(wc*1e6)}
-CPB b vss {0.1*1.5e-15*(wc*1e6)*(wc*1e6)}
-* Switch 24u/0.13u: about 12 ohm on each side in series with 200-250 ohm of MIM at
-* 12 GHz (switched Q near 20, above the inductor's 10).
-XS a t b vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
-* Level setting through 10 kohm rppd (0.5u x 20u): slow next to the 12 GHz signal.
-XRA a tb vss rppd w=0.5u l=20u
-XRB b tb vss rppd w=0.5u l=20u
+XCA    p   a            cap_cmim     w={wc} l={wc}
+XCB    n   b            cap_cmim     w={wc} l={wc}
+CPA    a   vss          {0.1*1.5e-15*(wc*1e6)*(wc*1e6)}                                  $ bottom plate, 10 %
+CPB    b   vss          {0.1*1.5e-15*(wc*1e6)*(wc*1e6)}
+* switch 24u, 4 x 6u: 12 ohm against 200-250 ohm of MIM at 12 GHz
+XSa    a   t   b   vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u  ps=13.36u
+XSb    a   t   b   vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u  ps=13.36u
+XSc    a   t   b   vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u  ps=13.36u
+XSd    a   t   b   vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u  ps=13.36u
+XRA    a   tb  vss      rppd         w=0.5u l=20u                                           $ 10 kohm: slow level
+XRB    b   tb  vss      rppd         w=0.5u l=20u
 .ends addivq_core_unit
