@@ -1,14 +1,10 @@
-"""One lock run of the whole divider, for the command benches (lockgrid, edges).
-
-Each run is its own ngspice deck in its own folder under $SIGNOFF_DIR: signoff's header
-($SIGNOFF_HEADER: models of the corner, temperature, vdd) and netlist ($SIGNOFF_NETLIST:
-the leaf blocks), the top level ip/addivq.sp and the shared fixture
-benches/addivq_tb.inc, the same as the plain decks use. It starts from the supply ramp
-with the kick into ip, runs to STOP and is judged over the last 2 ns (meas/divider.py).
-
-A failed simulation raises meas.spice.SimError; the bench then prints its figures as nan
-and exits non-zero (design review D8: an error is never read as unlocked).
-"""
+# ----------------------------------------------------------------
+# lockrun.py: runs of the whole divider for command benches
+# ----------------------------------------------------------------
+# Each run is its own deck in its own folder under $SIGNOFF_DIR: signoff's header and
+# netlist, the top level ip/addivq.sp and the shared fixture benches/addivq_tb.inc, as
+# the plain decks use them. A failed run raises meas.spice.SimError; the bench then
+# prints nan and exits non-zero (design review D8: an error is never read as unlocked).
 
 from __future__ import annotations
 
@@ -28,39 +24,50 @@ JOBS = 4                   # ngspice runs at a time (one thread each) in one com
 
 
 def env():
-    """Corner settings from signoff's environment (KeyError if a bench runs outside it)."""
+    """Corner settings from signoff's environment (KeyError outside it)."""
     return {"dir": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": float(os.environ["SIGNOFF_VDD"]),
             "corner": os.environ.get("SIGNOFF_CORNER", "")}
 
 
-def deck_text(e, finj, band, stop=STOP, kick="ip", change=None, extra=""):
-    """One run's deck. change = (band, t_from, t_to): the band pins switch to that band
-    between the two times and back (static when None); extra: lines added to the fixture."""
+def deck_text(e, finj, band, stop=STOP, kick="ip", change=None, extra="", ainj=None,
+              saved=SAVED):
+    """One run's deck.
+
+    kick    "ip", "qp" or None (no kick)
+    change  (band, t_from, t_to): the band pins switch between the two times (None: static)
+    extra   lines added after the fixture
+    ainj    injection EMF a side in V (None: the fixture's 0.1 V)
+    saved   vectors written to run.raw
+    """
     b1, b0 = band >> 1, band & 1
     cb, t1, t2 = change if change else (band, 1.0, 2.0)
-    kip, kqp = ("1m", "0") if kick == "ip" else ("0", "1m")
+    kip, kqp = {"ip": ("1m", "0"), "qp": ("0", "1m"), None: ("0", "0")}[kick]
     return "\n".join([
-        f"addivq lock run: {finj / 1e9:.4f} GHz in band {band}",
+        f"addivq run: {finj / 1e9:.4f} GHz in band {band}",
         f".include {e['header']}",
         f".include {e['netlist']}",
         f".include {ROOT / 'ip' / 'addivq.sp'}",
         f".param finj={finj:.6e} b1={b1} b0={b0} b1s={cb >> 1} b0s={cb & 1} tsw1={t1:.6e} tsw2={t2:.6e}",
         f".param kip={kip} kqp={kqp} tkick=0.5n",
         f".include {ROOT / 'benches' / 'addivq_tb.inc'}",
+        "" if ainj is None else f".param ainj={ainj:.6g}",
         extra,
         f".tran 1p {stop:.6e} 0 1p",
-        ".control", "run", f"write run.raw {SAVED}", ".endc", ".end", ""])
+        ".control", "run", f"write run.raw {saved}", ".endc", ".end", ""])
+
+
+def run_deck(e, tag, text, stop):
+    """Write a deck into its folder, run it and return its Raw; SimError on a failed run."""
+    folder = e["dir"] / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    return run_ngspice("run.sp", folder, "run.raw", stop=stop).check()
 
 
 def lock_run(e, finj, band, tag, stop=STOP, **deck):
-    """Run one point and return meas.divider.measure()'s dict; SimError on a failed run.
-    deck: kick, change, extra as deck_text() takes them."""
-    folder = e["dir"] / tag
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text(e, finj, band, stop, **deck))
-    run = run_ngspice("run.sp", folder, "run.raw", stop=stop)
-    raw = run.check()
+    """meas.divider.measure() of one run; SimError on a failed run. deck: as deck_text()."""
+    raw = run_deck(e, tag, deck_text(e, finj, band, stop, **deck), stop)
     res = measure(raw, finj, stop, e["vdd"])
     if res["status"] == "error":
         raise SimError(f"{tag}: {res['reason']}")
@@ -69,6 +76,6 @@ def lock_run(e, finj, band, tag, stop=STOP, **deck):
 
 
 def parallel(fn, items, jobs=JOBS):
-    """fn over items with at most `jobs` ngspice runs at a time; the first error raises."""
+    """fn over items, at most `jobs` ngspice runs at a time; the first error raises."""
     with ThreadPoolExecutor(jobs) as pool:
         return list(pool.map(fn, items))
