@@ -1,10 +1,8 @@
-"""The benches' own behaviour on failed runs (design review D8).
-
-A failed ngspice run must make a command bench exit non-zero and print its figures as
-nan; a post whose raw file is cut short must do the same. The failing inputs are made
-here: a netlist file without the blocks (ngspice stops on the unknown subcircuits), and
-a real raw file of the project's test deck tests/cases/rc_tran.sp cut short.
-"""
+# ----------------------------------------------------------------
+# test_benches.py: failed runs make the benches fail (D8)
+# ----------------------------------------------------------------
+# The failing inputs are made here: a netlist file without the blocks (ngspice stops on
+# the unknown subcircuits), and a real raw file of tests/cases/rc_tran.sp cut short.
 
 import os
 import subprocess
@@ -35,7 +33,7 @@ def figures(text):
     return out
 
 
-@pytest.mark.parametrize("bench", ["lockgrid", "edges", "quadkick"])
+@pytest.mark.parametrize("bench", ["lockgrid", "edges", "quadkick", "startup"])
 def test_failed_ngspice_run_makes_command_bench_fail_with_nan(tmp_path, bench):
     proc = subprocess.run([sys.executable, str(ROOT / "meas" / f"{bench}.py")], cwd=ROOT,
                           env=bench_env(tmp_path), capture_output=True, text=True)
@@ -46,14 +44,16 @@ def test_failed_ngspice_run_makes_command_bench_fail_with_nan(tmp_path, bench):
     assert "unknown subckt" in proc.stderr.lower()
 
 
-def test_post_of_a_truncated_raw_file_fails_with_nan(tmp_path):
+@pytest.mark.parametrize("post", ["op235"])
+def test_post_of_a_truncated_raw_file_fails_with_nan(tmp_path, post):
     subprocess.run(["ngspice", "-b", "-r", str(tmp_path / "full.raw"), str(ROOT / "tests" / "cases" / "rc_tran.sp")],
                    cwd=tmp_path, capture_output=True, check=True)
     data = (tmp_path / "full.raw").read_bytes()
-    (tmp_path / "op235.raw").write_bytes(data[: len(data) // 2])
+    (tmp_path / f"{post}.raw").write_bytes(data[: len(data) // 2])
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
-    proc = subprocess.run([sys.executable, str(ROOT / "meas" / "op235.py")], cwd=ROOT, env=env,
+    proc = subprocess.run([sys.executable, str(ROOT / "meas" / f"{post}.py")], cwd=ROOT, env=env,
                           capture_output=True, text=True)
     assert proc.returncode != 0
     figs = figures(proc.stdout)
-    assert figs["drift_deg"] == "nan" and figs["phase_err_deg"] == "nan" and figs["power_mw"] == "nan"
+    assert figs, "the post printed no figures"
+    assert all(v == "nan" for v in figs.values()), figs
