@@ -44,7 +44,7 @@ def test_failed_ngspice_run_makes_command_bench_fail_with_nan(tmp_path, bench):
     assert "unknown subckt" in proc.stderr.lower()
 
 
-@pytest.mark.parametrize("post", ["op235"])
+@pytest.mark.parametrize("post", ["op235", "stability"])
 def test_post_of_a_truncated_raw_file_fails_with_nan(tmp_path, post):
     subprocess.run(["ngspice", "-b", "-r", str(tmp_path / "full.raw"), str(ROOT / "tests" / "cases" / "rc_tran.sp")],
                    cwd=tmp_path, capture_output=True, check=True)
