@@ -6,8 +6,8 @@
 vdd vdd 0 pwl(0 0 200p {vdd})                         $ vdd: the corner's supply
 vss vss 0 0
 * iref from its own source, so that vdd's current is the supply current alone
-vref vref 0 {vdd}
-iref vref iref 100u
+vref vref 0 pwl(0 0 200p {vdd})
+iref vref iref pwl(0 0 200p 100u)
 * band pins: band = 2*b1 + b0, b1s b0s between tsw1 and tsw2 (static: tsw1 past the stop)
 vb1 band1 0 pwl(0 0 200p {vdd*b1} {tsw1} {vdd*b1} {tsw1+20p} {vdd*b1s} {tsw2} {vdd*b1s} {tsw2+20p} {vdd*b1})
 vb0 band0 0 pwl(0 0 200p {vdd*b0} {tsw1} {vdd*b0} {tsw1+20p} {vdd*b0s} {tsw2} {vdd*b0s} {tsw2+20p} {vdd*b0})
