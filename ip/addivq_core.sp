@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------
 * addivq_core.sp: quadrature ILFD core, mixer loop, banks
 * ----------------------------------------------------------------
-* Every device on a tank node is drawn as separate two-finger instances: the
-* kit draws one 2 nm length spread an instance, and in silicon each finger's
-* length varies on its own (doc/failures.md, 11).
+* Pairs and mixers are drawn as separate two-finger instances: the kit draws
+* one 2 nm length spread an instance, and in silicon each finger's length
+* varies on its own (doc/failures.md, 11).
 
 .subckt addivq_core ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 vdd vss cs td
 
@@ -93,18 +93,18 @@ XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=6.00u
 .ends addivq_core
 
 * one bank unit: MIM, NMOS switch, MIM
-* On (t = vdd): both plates' switch side at 0 V. Off (tb = vdd): the switch
-* side sits at vdd, the switch off with reverse-biased junctions.
+* On (t = vdd): the switch side at 0 V. Off (tb = vdd): the switch side at
+* 0.8 vdd, so that its peak stays under 1.5 V at fast_cold (doc/failures.md, 13).
 .subckt addivq_core_unit p n t tb vss wc=6u
 XCA    p   a            cap_cmim     w={wc} l={wc}
 XCB    n   b            cap_cmim     w={wc} l={wc}
 CPA    a   vss          {0.1*1.5e-15*(wc*1e6)*(wc*1e6)}                                  $ bottom plate, 10 %
 CPB    b   vss          {0.1*1.5e-15*(wc*1e6)*(wc*1e6)}
-* switch 24u, 4 x 6u: 12 ohm against 200-250 ohm of MIM at 12 GHz
-XSa    a   t   b   vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u  ps=13.36u
-XSb    a   t   b   vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u  ps=13.36u
-XSc    a   t   b   vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u  ps=13.36u
-XSd    a   t   b   vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u  ps=13.36u
+* switch 24u: 12 ohm against 200-250 ohm of MIM at 12 GHz
+* One instance: behind its MIM it moved quadrature 0.5 deg sigma in the first cut.
+XS     a   t   b   vss sg13_lv_nmos w=24u  l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
 XRA    a   tb  vss      rppd         w=0.5u l=20u                                           $ 10 kohm: slow level
+XRA2   a   vss vss      rppd         w=0.5u l=80u                                           $ 40 kohm: off at 0.8 vdd
 XRB    b   tb  vss      rppd         w=0.5u l=20u
+XRB2   b   vss vss      rppd         w=0.5u l=80u
 .ends addivq_core_unit

@@ -104,20 +104,20 @@ A run of 8 ns misread a locked point at slow_hot, with an ideal gate drive of 0.
 | cause | near a range's centre the two quadrature sequences are almost equally favoured, and the pair takes several nanoseconds to settle into one | |
 | fix | every lock run lasts 16 ns (meas/lockrun.py for lockgrid, edges and quadkick; benches/op235.sp) | |
 
-## 8. I/Q tank mismatch breaks quadrature (open)
+## 8. I/Q tank mismatch broke quadrature
 
-The skew run (Q tanks' inductance 1 % low, 10 fF more on ip) and the mismatch samples fail
-as follows:
+The skew run (Q tanks' inductance 1 % low, 10 fF more on ip) and the mismatch samples of
+the first cut failed as follows:
 
 | | finding | run |
 |---|---|---|
 | failed | the skew run does not lock: I and Q run apart at about 34°/ns | quadkick, tt |
 | failed | the skew run locks at no corner; the mismatch samples give −10.1 … +12.7° (mean ± 3σ) | sign-off run of commit b30f938 (quadkick; op235) |
-| cause | the pumped injection through the mixers reaches I through Q's voltage and Q through I's, so both see the same injection phase: it holds φ(I) + φ(Q) but exerts no pull on φ(Q) − φ(I). Only the 2f coupling through the common source node holds the difference, and it is weak against a difference in the tanks' own frequencies | |
-| fix | none yet (see below) | |
+| cause | the pumped injection through the mixers reaches I through Q's voltage and Q through I's, so both see the same injection phase: it holds φ(I) + φ(Q) but exerts no pull on φ(Q) − φ(I). Only the 2f coupling through the common source node holds the difference, and it was weak against the device mismatch on the tank nodes (section 11) | |
+| fix | section 11 | |
 
-The quadrature error grows with I/Q tank mismatch as follows (core bench, tt, band 1,
-0.36 V on the gates):
+The quadrature error grew with I/Q tank mismatch as follows (core bench, tt, band 1,
+0.36 V on the gates, first cut):
 
 | mismatch | quadrature error |
 |---|---|
@@ -126,11 +126,6 @@ The quadrature error grows with I/Q tank mismatch as follows (core bench, tt, ba
 | 0.5 % inductance | 9–14°; 14° with a 400 pH 2f resonator, 11° with 800 pH; 150 pH lost lock |
 | 1 % inductance | up to 58° |
 | 10 fF on ip alone, or 5 fF on both I nodes | quadrature broken at some inputs |
-
-Open work: strengthen the I–Q coupling (the common node's 2f impedance and the pairs' 2f
-current, or a direct quadrature coupling) and show it on the skew run and the mismatch
-samples; design review D11 adds that stiffness alone will not do and that the mismatch
-itself must shrink. quad_phase and quad_skew stay in signoff/pending until then.
 
 ## 9. slow_hot: 22.0 GHz locked in no band, 23.0 GHz locked without quadrature
 
