@@ -44,7 +44,8 @@ XNQ2g  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.7
 XNQ2h  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 
 * shared tail: one device, no cascode room
-XNT    td  vbt vss vss sg13_lv_nmos w=200u l=0.4u ng=50 ad=38p   as=39.2p pd=219u ps=227.6u  $ 50 bias units: 5.0 mA
+* 6.0 mA (not 5): a larger swing lowers the pairs' offset effect on quadrature.
+XNT    td  vbt vss vss sg13_lv_nmos w=240u l=0.4u ng=60 ad=45.6p as=47.04p pd=262.8u ps=273.1u $ 60 bias units: 6.0 mA
 XCTD   td  vss          cap_cmim     w=36.5u l=36.5u                                        $ 2 pF: td an AC ground at 2f
 
 * mixer loop ip->qp->in->qn->ip, gates gp gn gp gn

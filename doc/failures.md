@@ -137,15 +137,99 @@ lockgrid at slow_hot read 6 of 7:
 | cause | at slow_hot the mixers' gate bias vbm = vdd − \|Vtp\| (0.68 V) leaves them conducting much of the cycle; the mean conduction loads the tanks, the pairs settle slowly near a range's centre and lose quadrature near its edge | |
 | fix | vbm about 50 mV higher (addivq_bias vbm_ua = 4 in the top level): at slow_hot 22.0 GHz locks in band 1 (2.0° error, 332 mV) and 23.0 GHz locks in band 2, not band 1 (0.0°, 344 mV); at tt, fast_cold and slow_cold the points tried still lock with errors under 0.2° | whole divider, development runs of single points, 16 ns |
 
-## 10. Band 0 does not oscillate at slow_hot (open)
+## 10. Band 0 did not oscillate at slow_hot
 
-Band 0 fails at slow_hot on the whole divider:
+Band 0 failed at slow_hot on the whole divider of the first cut:
 
 | | finding | run |
 |---|---|---|
 | failed | in band 0 the core's amplitude is zero with or without injection at 22.0 GHz, at vbm_ua 11 and 4 alike. No grid input needs band 0 at slow_hot (its centres move down about 3.5 %), so lock_grid does not see it | whole divider, slow_hot |
-| cause | band 0 has all bank units on: their switches' loss and the largest capacitance give the lowest tank resistance, and at 85 °C and ss the pairs' gain falls short of the plan's start-up loop gain of 2 (design review D7) | |
-| fix | none yet | |
+| failed | with the LO at zero amplitude band 0 does start, slowly (200 mV near 6.5 ns, 380 mV at 10 ns); with the LO on at 22.0 GHz it stays dead (0.13 mV) | startup bench; a development run with the LO on, slow_hot, first cut |
+| cause | band 0 has all bank units on: their switches' loss and the largest capacitance give the lowest tank resistance, and at 85 °C and ss the 16 µm pairs' gain falls short of the plan's start-up loop gain of 2 (design review D7) | |
+| fix | the 32 µm pairs of section 11: band 0 starts at slow_hot on the core bench (0.33 V differential free-running, where the first cut gave 0) and in the whole divider ({{B0SH}}) | core bench, slow_hot, band 0; {{B0SHRUN}} |
 
-Open work: raise band 0's start-up gain at slow_hot to the loop gain of 2; band0_slow_hot
-stays in signoff/pending until then.
+## 11. Quadrature under device mismatch: the ranking, then wider pairs in fingers
+
+Before any change, the first cut was measured at tt, 23.5 GHz, band 1 (whole divider,
+op235 deck). The stiffness S is the quadrature error for 0.1 % I/Q inductance skew (a
+parallel inductance of 1000 × 450 pH on both nodes of one tank):
+
+| skew | core_delta error | run |
+|---|---|---|
+| Q tanks 0.1 % low | +1.56° | op235 deck with the skew, tt |
+| I tanks 0.1 % low | −1.70° | same |
+| Q tanks 0.3 % low | +4.98° | same |
+| the core bench (ideal gate drive, capacitive loads) | ±2.5° for ±0.1 % | core bench, tt, band 1 |
+
+So S = 1.6° in the whole divider (the behavioural model of the plan gives 0.75°). The
+contributors were then ranked with the 30 seeds of the sign-off, mismatch left in one
+device group at a time (`mm_ok=0` on every other kit device, in development copies of the
+netlists; op235 at tt, `signoff sim --samples 30`). The equivalent skew is σx = σ/S × 0.1 %:
+
+| group left in | σ of core_delta_deg | σx | σ of phase_err_deg | σ of amp_imb_db |
+|---|---|---|---|---|
+| all | 3.62° | 0.22 % | 3.81° | 0.107 dB |
+| cross-coupled pairs | 2.79° | 0.17 % | 2.85° | 0.061 dB |
+| mixers | 2.08° | 0.13 % | 2.19° | 0.006 dB |
+| buffers | 0.91° | 0.056 % | 1.10° | 0.061 dB |
+| tank MIMs | 0.59° | 0.036 % | 0.61° | 0.005 dB |
+| bank units | 0.53° | 0.033 % | 0.55° | 0.005 dB |
+| sequence detector | 0.14° | 0.009 % | 0.15° | 0.002 dB |
+| injection path and bias | 0.11° | 0.007 % | 0.13° | 0.014 dB |
+| core tail and its MIM | 0.00° | 0 | 0.00° | 0.000 dB |
+
+The pairs and the mixers are 95 % of the variance. On the core bench, a 5 mV threshold
+offset on one pair device moved the quadrature 2.9°, 2 nm more length on one pair device
+1.4°, and 2 nm more length on one mixer 1.7°: both the threshold and the per-instance
+length draw act, through the currents more than through the capacitance.
+
+The fix, with the core bench's S and the whole divider's:
+
+| change | S, core bench | S, whole divider | run |
+|---|---|---|---|
+| first cut: pairs 16 µm, mixers 24 µm, one instance each | 2.44° | 1.6° | core bench; op235 deck with the skew |
+| pairs 24 µm | 0.91° | | core bench, retuned to the same free-running frequency |
+| pairs 32 µm (8 instances of 4 µm) | 0.62° | 0.5° (+0.44°, −0.57°) | core bench; op235 deck with the skew |
+| pairs 48 µm, or 32 µm at L = 0.2 µm | 0.82°, 0.99° | | core bench: the larger common-node capacitance costs amplitude |
+| tail 6 or 7 mA with 32 µm pairs | 0.49°, 0.42° | | core bench; not taken: power |
+| mixers 16 µm | 0.54° with 24 µm pairs | | core bench; not taken: the range narrows |
+
+Wider pairs lower the overdrive, which sharpens how the shared node hands the tail current
+between the pairs; the 2f resonator's value (250–1600 pH) hardly mattered. The pairs and
+mixers are drawn and simulated as separate two-finger instances of 4 µm, so that each
+finger pair's length and threshold are drawn on their own, as in silicon; the buffers'
+input devices likewise. The band banks and the fixed MIM were retuned (section 14).
+
+Result on the 30 seeds ({{MCRUN}}):
+
+| | first cut | now |
+|---|---|---|
+| phase_err_deg, mean ± 3σ | −10.1 … +12.7° (σ 3.81°) | {{MCPE}} |
+| amp_imb_db, mean ± 3σ | −0.36 … +0.28 dB | {{MCAI}} |
+| core group only / the rest only (σ of core_delta_deg) | | 1.49° / 0.29° (28 of 30 seeds each) |
+
+{{MCVERDICT}}
+
+## 12. Bias lines overshot after the supply ramp
+
+| | finding | run |
+|---|---|---|
+| failed | bias_overshoot_pct 16.4 % at tt and 26.1 % at fast_cold (vbc; vbn and vbt near 20 % at fast_cold) | stability bench, first cut, each corner |
+| cause | the fixture's ideal 100 µA reference was on from t = 0 while the supply ramped, and drove the iref pin to 8 V; once the reference ramps with the supply, as a supply-derived reference does, 5.9 / 4.4 / 5.6 / 10.5 % remain (tt, slow_hot, fast_cold, slow_cold): the pin still overshoots while vcp is low, master 2's gate pg2 dips, and xpg lifts vcp and with it vbc | stability bench; development runs with the reference ramped |
+| fix | the fixture's reference ramps with the supply; xpg's gate through 10 kΩ and 50 fF (0.5 ns): 2.9 / 6.1 / 3.9 / 8.1 % (a 100 or 200 fF capacitor on pg2 itself made tt worse, 8.0–8.6 %) | development copy of the stability bench, four corners; stability, slow_cold, on the changed circuit: 8.07 % |
+
+## 13. An off bank switch saw 1.54 V at fast_cold
+
+| | finding | run |
+|---|---|---|
+| failed | the largest device voltage of the core and buffers at fast_cold was an off bank switch: gate at 0 V, its terminals at vdd plus the tank swing through the MIM, 1.54 V from gate to drain (target 1.5 V; process 1.65 V). Next: the buffers' input devices (1.17 V), the pairs (0.98 V), the mixers (1.00 V) | whole divider, fast_cold, band 3 at 25.0 GHz and band 0 at 22.5 GHz, peaks over the last 10 ns |
+| cause | the off level of the switch terminals was vdd | |
+| fix | 40 kΩ from each switch terminal to vss: the off level is 0.8 vdd (0.8 vdd: the switch now sees at most 1.28 V, the buffers' inputs 1.18 V, the pairs 0.98 V, the mixers 1.01 V) | whole divider, fast_cold, band 3 at 25.0 GHz, on the changed circuit |
+
+## 14. Wire loads and wider pairs moved the bands
+
+| | finding | run |
+|---|---|---|
+| failed | with the estimated wire loads (doc/floorplan.md) and the 32 µm pairs, the free-running centres fell and the band steps shrank: 21.82, 22.99, 24.10, 25.20 GHz against the plan's 21.7, 22.95, 24.2, 25.5 | whole divider, LO at zero amplitude, tt, each band |
+| cause | more fixed capacitance on the tanks (20 fF of wiring, 16 µm more pair a node) lowers the tuning ratio of the same bank units | |
+| fix | the fixed MIM from 174 to 83 fF (7.45 µm) and the bank units 6.67, 6.30 and 6.00 µm: 21.69, 22.93, 24.19, 25.50 GHz (with the bank's off level of section 13), within ±0.1 % of the plan | same runs, on the changed circuit |
