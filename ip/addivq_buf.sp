@@ -26,10 +26,11 @@ xm3b  outp inp  sb  vss sg13_lv_nmos w=4u  l=0.13u ng=2  ad=0.76p as=1.36p pd=4.
 xm4a  outn inn  sb  vss sg13_lv_nmos w=4u  l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xm4b  outn inn  sb  vss sg13_lv_nmos w=4u  l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
-* tail: 20 bias units, 2.0 mA
-xmt   x    vbn  vss vss sg13_lv_nmos w=80u l=0.4u  ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u  $ unit bottoms
-xswa  sa   sel  x   vss sg13_lv_nmos w=80u l=0.13u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u  $ cascodes, pair A
-xswb  sb   selb x   vss sg13_lv_nmos w=80u l=0.13u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u  $ cascodes, pair B
+* tail: 18 bias units, 1.8 mA
+* 18 (not 20): 300 mV or more at every corner pays for the 6 mA core tail.
+xmt   x    vbn  vss vss sg13_lv_nmos w=72u l=0.4u  ng=18 ad=13.7p as=14.8p pd=78.8u ps=86.6u  $ unit bottoms
+xswa  sa   sel  x   vss sg13_lv_nmos w=72u l=0.13u ng=18 ad=13.7p as=14.8p pd=78.8u ps=86.6u  $ cascodes, pair A
+xswb  sb   selb x   vss sg13_lv_nmos w=72u l=0.13u ng=18 ad=13.7p as=14.8p pd=78.8u ps=86.6u  $ cascodes, pair B
 
 * select decoupling: 0.15 pF each
 * The steering gate sits in triode; 2f ripple on sel moved the Q outputs

@@ -79,18 +79,18 @@ XPM4f  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.7
 * fixed tank capacitance, single-ended
 * Single-ended on purpose: a differential MIM leaves the tanks' common mode
 * high-impedance at 2f and I, Q lock in phase (doc/failures.md, 2).
-XCFIP  ip  vss          cap_cmim     w=7.45u l=7.45u                                        $ band centres (retuned)
-XCFIN  in  vss          cap_cmim     w=7.45u l=7.45u                                        $ band centres (retuned)
-XCFQP  qp  vss          cap_cmim     w=7.45u l=7.45u                                        $ band centres (retuned)
-XCFQN  qn  vss          cap_cmim     w=7.45u l=7.45u                                        $ band centres (retuned)
+XCFIP  ip  vss          cap_cmim     w=7.62u l=7.62u                                        $ 87 fF: band centres
+XCFIN  in  vss          cap_cmim     w=7.62u l=7.62u                                        $ 87 fF: band centres
+XCFQP  qp  vss          cap_cmim     w=7.62u l=7.62u                                        $ 87 fF: band centres
+XCFQN  qn  vss          cap_cmim     w=7.62u l=7.62u                                        $ 87 fF: band centres
 
 * band banks: graded thermometer units, same set in I and Q
-XBI2   ip  in  t2  tb2 vss addivq_core_unit wc=6.67u                                        $ 62 fF
-XBI1   ip  in  t1  tb1 vss addivq_core_unit wc=6.30u                                        $ 53 fF
-XBI0   ip  in  t0  tb0 vss addivq_core_unit wc=6.00u                                        $ 47 fF
+XBI2   ip  in  t2  tb2 vss addivq_core_unit wc=6.67u                                        $ 67 fF
+XBI1   ip  in  t1  tb1 vss addivq_core_unit wc=6.30u                                        $ 60 fF
+XBI0   ip  in  t0  tb0 vss addivq_core_unit wc=5.74u                                        $ 49 fF
 XBQ2   qp  qn  t2  tb2 vss addivq_core_unit wc=6.67u
 XBQ1   qp  qn  t1  tb1 vss addivq_core_unit wc=6.30u
-XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=6.00u
+XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=5.74u
 .ends addivq_core
 
 * one bank unit: MIM, NMOS switch, MIM

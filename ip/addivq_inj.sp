@@ -20,7 +20,7 @@ xrin  gin  vcmi vss rppd     w=0.5u l=10u
 * Q near 2.5, flat over 22-25 GHz.
 xli   gip  gin  addivq_ind   l=450p
 
-* pair: 64u, 16 x 4u, 2.5 mA a side
+* pair: 64u, 16 x 4u, 2.75 mA a side
 * 64u (not 48u) keeps cs at 0.36 V or more at slow_cold; 80u pulls the gate
 * resonance under 25 GHz.
 xm1   dn   gip  cs  vss sg13_lv_nmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u $ drives gn
@@ -42,10 +42,9 @@ xln   vdd  dn   addivq_ind   l=350p
 xrlp  vdd  dp   vss rppd     w=1u   l=1.5u                                                       $ 455 ohm (420-495)
 xrln  vdd  dn   vss rppd     w=1u   l=1.5u
 
-* tail: 50 bias units, 5.0 mA
-* 50 (not 55): the 6.0 mA core tail takes the power (doc/failures.md, 11).
-xtc   cs   vbc  tx  vss sg13_lv_nmos w=200u l=0.13u ng=50 ad=38.5p as=38.5p pd=222.9u ps=222.9u $ unit cascodes
-xtb   tx   vbn  vss vss sg13_lv_nmos w=200u l=0.4u  ng=50 ad=38.5p as=38.5p pd=222.9u ps=222.9u $ unit bottoms
+* tail: 55 bias units, 5.5 mA
+xtc   cs   vbc  tx  vss sg13_lv_nmos w=220u l=0.13u ng=55 ad=42.4p as=42.4p pd=245.2u ps=245.2u $ unit cascodes
+xtb   tx   vbn  vss vss sg13_lv_nmos w=220u l=0.4u  ng=55 ad=42.4p as=42.4p pd=245.2u ps=245.2u $ unit bottoms
 
 * output coupling: 216 fF into the mixer gates
 * 0.77-0.82 of the drain swing reaches gp, gn; larger MIMs load the drain faster

@@ -233,3 +233,20 @@ Result on the 30 seeds ({{MCRUN}}):
 | failed | with the estimated wire loads (doc/floorplan.md) and the 32 µm pairs, the free-running centres fell and the band steps shrank: 21.82, 22.99, 24.10, 25.20 GHz against the plan's 21.7, 22.95, 24.2, 25.5 | whole divider, LO at zero amplitude, tt, each band |
 | cause | more fixed capacitance on the tanks (20 fF of wiring, 16 µm more pair a node) lowers the tuning ratio of the same bank units | |
 | fix | the fixed MIM from 174 to 83 fF (7.45 µm) and the bank units 6.67, 6.30 and 6.00 µm: 21.69, 22.93, 24.19, 25.50 GHz (with the bank's off level of section 13), within ±0.1 % of the plan | same runs, on the changed circuit |
+
+## 15. The over-neutralised injection amplifier rings only at the slow corners
+
+The stability bench (design review D14) was shown against the amplifier that is known to
+oscillate with its input open: the neutralisation MIMs xnp, xnn at 4.4 µm instead of
+3.8 µm, in a development copy of the first cut (5.5 mA tail), judged by inj_ring_mv:
+
+| corner | inj_ring_mv, 4.4 µm | inj_ring_mv, 3.8 µm (as built) | run |
+|---|---|---|---|
+| tt | 0.45 (decays, τ about 0.36 ns) | 3.7e-9 | stability, development copy, first cut |
+| slow_hot | 361.8 | 4.2e-6 | same |
+| fast_cold | 1.3e-6 | 1.8e-5 | same |
+| slow_cold | 400.9 | 3.0e-7 | same |
+
+The row inj_stability (≤ 5 mV at every corner) fails on the over-neutralised amplifier at
+slow_hot and slow_cold, so it catches it; at tt and fast_cold that amplifier is stable in
+this bench, and the plan's "oscillates with its input open" holds at the slow corners only.
