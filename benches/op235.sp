@@ -1,6 +1,7 @@
-op235: addivq locked at 23.5 GHz in band 1 (the range whose designed centre, 22.95 GHz, lies nearest)
-* One run from the supply ramp with the kick into ip; meas/op235.py judges the last 2 ns and
-* prints drift_deg, phase_err_deg, amp_imb_db, sequence, swing_mv and power_mw.
+op235: addivq locked at 23.5 GHz in band 1
+* ----------------------------------------------------------------
+* op235.sp: 23.5 GHz in band 1, the nearest centre
+* ----------------------------------------------------------------
 * 23.5 GHz and 16 ns: meas/op235.py reads the same two numbers.
 .include ip/addivq.sp
 .param finj=23.5e9 tstop=16n b1=0 b0=1 b1s=0 b0s=1 tsw1=1 tsw2=2 kip=1m kqp=0 tkick=0.5n

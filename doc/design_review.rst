@@ -7,9 +7,8 @@ after the first cut) and one for each case of the project's second review of the
 R2). Severity is the effect of the failing case on a binding row of the specification:
 *high*, a binding row fails or cannot be judged; *medium*, a binding row passes a faulty
 divider or loses its margin; *low*, no binding row is touched. Unless a row says otherwise,
-results are from the sign-off run (``signoff run signoff/addivq.toml`` through ``.ci/run``
-on a clean clone of commit b30f938, 2026-12-20, schematic netlists); the figures of the
-failing cases are the reviewers' hand estimates. Corner names are the specification's.
+results are from the sign-off run of README.md, section 2 (schematic netlists with the
+estimated wire loads); the figures of the failing cases are the reviewers' hand estimates. Corner names are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -28,16 +27,14 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        capacitance single-ended (doc/failures.md, 2 and 3)
      - lockgrid.worst_quad_err_deg at every corner (row quad_grid); op235.phase_err_deg;
        the planted fault split_tail
-     - worst over the locked grid: tt 0.08°, slow_hot 2.0°, fast_cold 0.19°, slow_cold
-       0.11°; op235 at tt −0.07°; split_tail caught
+     - worst over the locked grid tt 0.09°, slow_hot 0.03°, fast_cold 0.20°, slow_cold 0.05°; op235 at tt −0.04°; split_tail caught
    * - D1 — band plan gaps at the corners
      - 24.0 GHz locks in no range at slow_hot with 1.2 GHz steps and a 1.1 GHz width floor
      - high: lock_grid, range_width, range_overlap
      - graded bank units, centres 21.7/22.95/24.2/25.5 GHz, width ≥ 1.5 GHz and overlaps
        ≥ 0.2 GHz at every corner
      - model rows range_width, range_overlap; lockgrid.locked_points at every corner
-     - 7 of 7 at every corner (slow_hot after the mixer bias change, doc/failures.md, 9);
-       the model is not built: pending
+     - 7 of 7 at every corner, with band 0 starting at slow_hot (doc/failures.md, 10 and 16); the model is not built: pending
    * - D2 — the injection pair cannot reach the planned η
      - 3 mA gives a gain near 1 at 25 GHz: η ≈ 0.25, ranges of 0.5–0.6 GHz
      - high: lock_grid, range_width
@@ -70,8 +67,7 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - medium: op235 and edges figures taken in another range than the specification's
      - band 1's designed centre (22.95 GHz) lies nearest 23.5 GHz; edges prints pos_235
      - edges.pos_235
-     - 0.80 at tt: 23.5 GHz lies in band 1, 330 MHz inside its upper edge; at slow_hot and
-       slow_cold it locks in band 2 (lockgrid), and quadkick takes the band that holds it
+     - 0.88 at tt (band 1 22.13–23.69 GHz), over the project row's 0.8: pending (pos_235); at slow_hot and slow_cold 23.5 GHz locks in band 2 (lockgrid), and quadkick takes the band that holds it
    * - D6 — quadrature rests on one term never checked at the corners
      - the 2f restoring force falls with the node's capacitance and with swing; a point may
        lock at 0° or 180° and still count as locked
@@ -80,8 +76,8 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        inductance mismatch and 10 fF of routing asymmetry
      - lockgrid.worst_quad_err_deg at every corner; quadkick.skew_phase_err_deg (row
        quad_skew); op235 mismatch samples (row quad_phase)
-     - grid: at most 2.0° (slow_hot); mismatch: mean ± 3σ −10.1 … +12.7° (σ 3.8°) at tt;
-       the skew run locks at no corner: pending (doc/failures.md, 8)
+     - grid: at most 0.20° (fast_cold); mismatch: mean ± 3σ −3.99 … +3.66° (σ 1.28°) at tt (first cut −10.1 … +12.7°);
+       the skew run locks at every corner with 16.1–28.9° of error: pending (quad_skew) (doc/failures.md, 8 and 11)
    * - D7 — start-up gain against the common node, tail headroom
      - loop gain 2 at slow_hot in band 0 needs devices whose capacitance cuts the common
        node's impedance; a cascoded tail has no room at slow_cold
@@ -89,8 +85,7 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - a single-device core tail, the 2f resonator, start-up loop gain ≥ 2 at slow_hot in
        every band
      - lockgrid at slow_hot and slow_cold
-     - both 7 of 7 with at least 265 mV; band 0 does not oscillate at slow_hot (no grid
-       input needs it there): pending (doc/failures.md, 10)
+     - lockgrid 7 of 7 at slow_hot and slow_cold; startup: every band starts at every corner, band 0 with 660 mV at slow_hot (doc/failures.md, 10)
    * - D8 — failed runs and samples can read as data
      - a run cut short by 'timestep too small' reads as unlocked; a dropped sample leaves
        the 3σ tail out; min_swing over no lock prints 0
@@ -100,22 +95,21 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - tests/test_meas.py (truncated raw file, raw file short of its stop time, unlocked
        beat, dead output, failed ngspice runs); tests/test_benches.py (the command benches
        exit non-zero and print nan when ngspice fails; op235's post on a truncated raw file)
-     - 34 passed (pytest, same run)
+     - 36 passed (pytest)
    * - D9 — the buffer swing budget was thin
      - a 15 GHz pole with 65 fF allows about 258 mV at fast_cold against 250
      - medium: swing margin
      - load 200–300 Ω, about 2 mA a buffer, ≥ 280 mV at every corner as the target
      - lockgrid.min_swing_mv at every corner (row swing); buffer block bench
-     - tt 366, slow_hot 332, fast_cold 331, slow_cold 265 mV (limit 250); buffer block
-       bench: 324–404 mV with 0.3 V a side over 10.8–12.8 GHz at every corner
+     - tt 348, slow_hot 326, fast_cold 345, slow_cold 344 mV (limit 250, target 280)
    * - D10 — a resistive injection pair does not fit the power limit
      - a 60 Ω load on the mixer gates takes 5–6.7 mA a side: 29.5–33.5 mW against 26
      - high: power
      - none needed: the peaked amplifier stays, listed as inj_topology; a resistive attempt
        only if the mixers' gate load halves (doc/failures.md, 4.1)
      - op235.power_mw; the injection block bench at slow_cold for any resistive attempt
-     - 24.1 mW at tt with the peaked amplifier (op235); open: the injection block bench at
-       slow_cold for a resistive attempt (not yet run; no attempt made)
+     - 25.0 mW at tt with the peaked amplifier (op235); no resistive attempt: the
+       mixers' gate load did not halve
    * - D11 — stiffness alone cannot bring quadrature within the limit
      - device mismatch acts as an I/Q skew of σx = 0.13–0.19 %; even at 1.0° per 0.1 % the
        bound is 4.2–6.4°
@@ -123,8 +117,9 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - S·σx ≤ 0.9° with \|mean\| ≤ 0.3°: more stiffness and less minimum-length gate width
        on the tank nodes, or devices as several instances
      - S at 0.1 % skew; the ranking by mismatch group with mm_ok = 0; op235 with 30 samples
-     - open: shown by S at 0.1 % skew, the mismatch-group ranking and op235 with 30 samples
-       (not yet run on a fix); the first cut reads −10.1 … +12.7° (σ 3.8°)
+     - S 1.6° for 0.1 % in the first cut, 0.5° with 32 µm pairs; ranking: pairs 2.79°,
+       mixers 2.08°, buffers 0.91°, the rest under 0.6° (doc/failures.md, 11); op235 with
+       30 samples: −3.99 … +3.66° (σ 1.28°)
    * - D12 — wire loads move 23.5 GHz out of band 1
      - 20 fF a node lowers the bands by 2.3–2.9 %: op235 loses lock and edges its bracket;
        5 fF on each output cuts slow_cold's swing to about 252 mV
@@ -133,9 +128,9 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        the plan); a project row bounds edges.pos_235 to 0.2–0.8 at tt; buffers for
        ≥ 280 mV at every corner
      - op235, edges and lockgrid at slow_cold with the wire loads, and on the extracted core
-     - open: shown by op235, edges and lockgrid at slow_cold with the wire loads and on the
-       extracted core (not yet run); without wire loads pos_235 is 0.80 at tt and the
-       swing 265 mV at slow_cold
+     - with the wire loads, retuned (doc/failures.md, 14 and 16): centres at tt within
+       0.45 % of the plan; 0.88 at tt (band 1 22.13–23.69 GHz), over the project row's 0.8: pending (pos_235); at slow_hot and slow_cold 23.5 GHz locks in band 2 (lockgrid), and quadkick takes the band that holds it; slow_cold swing 344 mV; the extracted core is not
+       built: pending
    * - D13 — the logic rows cannot judge a decoder with no clock and no reset
      - addivq_ctrl is combinational: OpenSTA finds no constrained path, and a reset test
        passes by construction
@@ -144,7 +139,7 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        fewer endpoints are constrained than outputs; a planted logic fault
      - the ctrl and flow benches; with the constraints removed they must print nan
      - open: shown by the ctrl and flow benches (not yet run; the control RTL and its flow
-       are not built: control_rtl pending)
+       are not built: the ctrl and flow rows are pending)
    * - D14 — inj_stability as first written measures bias settling, not ringing
      - gp and gn settle through 2.7 kΩ into about 280 fF (τ ≈ 0.76 ns): a 20 fC kick
        leaves 5.1 mV (tt) and 6.2 mV (wcs) after 2 ns with no oscillation at all
@@ -152,8 +147,8 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - kick the input gate node; the figure is the peak of gp − gn in the 15–30 GHz band
      - the stability bench at every corner; a development run of the over-neutralised
        version (4.4 µm MIMs), which must fail it
-     - open: shown by the stability bench at every corner and the over-neutralised run
-       (not yet run)
+     - inj_ring_mv at most 8.4e-6 mV, bias_overshoot_pct 3.1 / 6.1 / 4.5 / 8.1 % (tt, slow_hot, fast_cold, slow_cold); the over-neutralised amplifier reads 362 and 401 mV at slow_hot and
+       slow_cold (fails), 0.45 mV at tt (doc/failures.md, 15)
    * - R1 — an input that locks with I and Q in line still passes
      - lock_grid and swing count a point that locks with I and Q in phase; lockgrid's
        quadrature figure had no limit

@@ -16,7 +16,7 @@ from .divider import measure
 from .spice import SimError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-STOP = 16e-9               # s: long enough to settle near a range's centre (docs/failures.md)
+STOP = 16e-9               # s: long enough to settle near a range's centre (doc/failures.md, 7)
 CENTRES = [21.7e9, 22.95e9, 24.2e9, 25.5e9]   # designed band centres (input), architecture
 SAVED = ("v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd) "
          "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)")

@@ -1,5 +1,8 @@
-* Measurement-library test input: a complex (AC) raw file.
-* The same RC low-pass from 1 GHz to 100 GHz; at the corner (15.9 GHz) v(out) is 1/sqrt(2) of v(in).
+rc_ac: complex raw file
+* ----------------------------------------------------------------
+* rc_ac.sp: RC low-pass, AC, a complex raw file
+* ----------------------------------------------------------------
+* corner 15.9 GHz: v(out) = v(in)/sqrt(2)
 V1 in 0 DC 0 AC 1
 R1 in out 1k
 C1 out 0 10f

@@ -146,7 +146,7 @@ Band 0 failed at slow_hot on the whole divider of the first cut:
 | failed | in band 0 the core's amplitude is zero with or without injection at 22.0 GHz, at vbm_ua 11 and 4 alike. No grid input needs band 0 at slow_hot (its centres move down about 3.5 %), so lock_grid does not see it | whole divider, slow_hot |
 | failed | with the LO at zero amplitude band 0 does start, slowly (200 mV near 6.5 ns, 380 mV at 10 ns); with the LO on at 22.0 GHz it stays dead (0.13 mV) | startup bench; a development run with the LO on, slow_hot, first cut |
 | cause | band 0 has all bank units on: their switches' loss and the largest capacitance give the lowest tank resistance, and at 85 °C and ss the 16 µm pairs' gain falls short of the plan's start-up loop gain of 2 (design review D7) | |
-| fix | the 32 µm pairs of section 11: band 0 starts at slow_hot on the core bench (0.33 V differential free-running, where the first cut gave 0) and in the whole divider ({{B0SH}}) | core bench, slow_hot, band 0; {{B0SHRUN}} |
+| fix | the 32 µm pairs of section 11: band 0 starts at slow_hot on the core bench (0.33 V differential free-running, where the first cut gave 0) and in the whole divider: 659 mV in band 0 with the LO at zero amplitude, and 0.68 V differential with the LO on at 22.0 GHz (it locks in band 1 there) | core bench, slow_hot, band 0; startup and lockgrid (run in_22p0_band0), slow_hot, sign-off run of the 6 mA design with a 5 mA injection tail |
 
 ## 11. Quadrature under device mismatch: the ranking, then wider pairs in fingers
 
@@ -183,7 +183,8 @@ offset on one pair device moved the quadrature 2.9°, 2 nm more length on one pa
 1.4°, and 2 nm more length on one mixer 1.7°: both the threshold and the per-instance
 length draw act, through the currents more than through the capacitance.
 
-The fix, with the core bench's S and the whole divider's:
+The fix, with the core bench's S and the whole divider's (S is the mean of the ±0.1 %
+runs; the core bench retunes the fixed MIM to the first cut's free-running frequency):
 
 | change | S, core bench | S, whole divider | run |
 |---|---|---|---|
@@ -191,7 +192,7 @@ The fix, with the core bench's S and the whole divider's:
 | pairs 24 µm | 0.91° | | core bench, retuned to the same free-running frequency |
 | pairs 32 µm (8 instances of 4 µm) | 0.62° | 0.5° (+0.44°, −0.57°) | core bench; op235 deck with the skew |
 | pairs 48 µm, or 32 µm at L = 0.2 µm | 0.82°, 0.99° | | core bench: the larger common-node capacitance costs amplitude |
-| tail 6 or 7 mA with 32 µm pairs | 0.49°, 0.42° | | core bench; not taken: power |
+| tail 6 or 7 mA with 32 µm pairs | 0.49°, 0.42° | | core bench; 6 mA taken, with the buffers at 1.8 mA to pay for it |
 | mixers 16 µm | 0.54° with 24 µm pairs | | core bench; not taken: the range narrows |
 
 Wider pairs lower the overdrive, which sharpens how the shared node hands the tail current
@@ -200,15 +201,24 @@ mixers are drawn and simulated as separate two-finger instances of 4 µm, so tha
 finger pair's length and threshold are drawn on their own, as in silicon; the buffers'
 input devices likewise. The band banks and the fixed MIM were retuned (section 14).
 
-Result on the 30 seeds ({{MCRUN}}):
+The same 30 seeds after each step (op235, `signoff sim --samples 30` or the sign-off run):
 
-| | first cut | now |
-|---|---|---|
-| phase_err_deg, mean ± 3σ | −10.1 … +12.7° (σ 3.81°) | {{MCPE}} |
-| amp_imb_db, mean ± 3σ | −0.36 … +0.28 dB | {{MCAI}} |
-| core group only / the rest only (σ of core_delta_deg) | | 1.49° / 0.29° (28 of 30 seeds each) |
+| step | phase_err_deg, mean ± 3σ | σ | amp_imb_db, mean ± 3σ |
+|---|---|---|---|
+| first cut | −10.1 … +12.7° | 3.81° | −0.36 … +0.28 dB |
+| 32 µm pairs, pairs, mixers and buffer inputs in fingers, wire loads | −5.8 … +5.9° | 1.95° | −0.33 … +0.29 dB |
+| the same with the bias and bank changes of sections 12 and 13 | −4.7 … +4.5° | 1.53° | −0.34 … +0.27 dB |
+| core tail 6 mA, injection tail 5 mA | −3.96 … +3.52° | 1.25° | −0.26 … +0.15 dB |
+| injection tail back to 5.5 mA, buffers 1.8 mA, band 3 retuned (section 16; the sign-off run) | −3.99 … +3.66° | 1.28° | −0.26 … +0.14 dB |
 
-{{MCVERDICT}}
+With mismatch left in the core alone the third step gave σ 1.49° of core_delta_deg, and
+with it left in everything else 0.29° (28 of 30 seeds each): the core still dominates. On
+the core bench the 32 µm pairs at 6.5 mA moved 1.24° for a 5 mV offset on one pair device,
+0.76° for 2 nm more length on one pair device and 0.62° for 2 nm more on one mixer: the
+pairs' threshold offsets lead. The specification's 4° holds; the plan's 3° does not
+(signoff/pending, quad_target). Wider pairs (48 µm) or longer ones (0.2 µm) did worse on
+the core bench, the common node's larger capacitance costing amplitude; single-finger
+instances (16 × 2 µm) gained 4 % and were not taken.
 
 ## 12. Bias lines overshot after the supply ramp
 
@@ -250,3 +260,12 @@ oscillate with its input open: the neutralisation MIMs xnp, xnn at 4.4 µm inste
 The row inj_stability (≤ 5 mV at every corner) fails on the over-neutralised amplifier at
 slow_hot and slow_cold, so it catches it; at tt and fast_cold that amplifier is stable in
 this bench, and the plan's "oscillates with its input open" holds at the slow corners only.
+
+## 16. The 6 mA core tail narrowed the ranges
+
+| | finding | run |
+|---|---|---|
+| failed | lockgrid at slow_hot read 6 of 7: 24.5 GHz locked neither in band 2 (upper edge near 24.35 GHz) nor in band 3 (lower edge near 24.55 GHz) | sign-off run of the 6 mA design with a 5 mA injection tail; development runs at 24.4 and 24.6 GHz |
+| failed | edges.pos_235 read 0.91 at tt (band 1 22.14–23.63 GHz), over the project row's 0.8 | same sign-off run |
+| cause | η = I_inj/I_osc fell with the larger tail current and the smaller injection current | |
+| fix | the injection tail back to 5.5 mA (the buffers at 1.8 mA pay for it) and 4 fF moved from bank unit 0 into the fixed MIM, so band 3 alone moves 0.45 % down (free-running centres at tt 21.72, 22.97, 24.23, 25.39 GHz, within the plan's ±0.5 %): 24.5 and 24.4 GHz lock in band 3 at slow_hot; band 1 still reaches only to about 23.65 GHz at tt, and pos_235 stays listed | whole divider, slow_hot and tt, development runs; sign-off run (README.md, section 2): lockgrid 7 of 7 at every corner |
