@@ -124,7 +124,7 @@ ends other than PASS or OPEN. While designing, one bench at one corner:
 One op235 run (whole divider, 16 ns from the supply ramp, 1 ps maximum step) takes
 60–100 s on one core (ngspice 45, tt). The sign-off run of the design took 31 minutes for
 its rows and 5 for the planted faults on 8 cores, with development runs sharing the
-machine; {{CITIME}}
+machine. The first cut's whole `.ci/run` took 27 minutes on 8 cores.
 
 ## 5. Files
 
