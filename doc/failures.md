@@ -181,7 +181,7 @@ netlists; op235 at tt, `signoff sim --samples 30`). The equivalent skew is σx =
 The pairs and the mixers are 95 % of the variance. On the core bench, a 5 mV threshold
 offset on one pair device moved the quadrature 2.9°, 2 nm more length on one pair device
 1.4°, and 2 nm more length on one mixer 1.7°: both the threshold and the per-instance
-length draw act, through the currents more than through the capacitance.
+length draw act.
 
 The fix, with the core bench's S and the whole divider's (S is the mean of the ±0.1 %
 runs; the core bench retunes the fixed MIM to the first cut's free-running frequency):
@@ -211,9 +211,10 @@ The same 30 seeds after each step (op235, `signoff sim --samples 30` or the sign
 | core tail 6 mA, injection tail 5 mA | −3.96 … +3.52° | 1.25° | −0.26 … +0.15 dB |
 | injection tail back to 5.5 mA, buffers 1.8 mA, band 3 retuned (section 16; the sign-off run) | −3.99 … +3.66° | 1.28° | −0.26 … +0.14 dB |
 
-With mismatch left in the core alone the third step gave σ 1.49° of core_delta_deg, and
-with it left in everything else 0.29° (28 of 30 seeds each): the core still dominates. On
-the core bench the 32 µm pairs at 6.5 mA moved 1.24° for a 5 mV offset on one pair device,
+With mismatch left in the core alone the second step gave σ 1.48° of core_delta_deg, and
+with it left in everything else 0.31° (30 seeds each; the reference ramp of section 12 came
+in during these runs): the core still dominates. On the core bench the 32 µm pairs at
+6.5 mA with 0.33 V on the gates moved 1.24° for a 5 mV offset on one pair device,
 0.76° for 2 nm more length on one pair device and 0.62° for 2 nm more on one mixer: the
 pairs' threshold offsets lead. The specification's 4° holds; the plan's 3° does not
 (signoff/pending, quad_target). Wider pairs (48 µm) or longer ones (0.2 µm) did worse on
@@ -226,7 +227,7 @@ instances (16 × 2 µm) gained 4 % and were not taken.
 |---|---|---|
 | failed | bias_overshoot_pct 16.4 % at tt and 26.1 % at fast_cold (vbc; vbn and vbt near 20 % at fast_cold) | stability bench, first cut, each corner |
 | cause | the fixture's ideal 100 µA reference was on from t = 0 while the supply ramped, and drove the iref pin to 8 V; once the reference ramps with the supply, as a supply-derived reference does, 5.9 / 4.4 / 5.6 / 10.5 % remain (tt, slow_hot, fast_cold, slow_cold): the pin still overshoots while vcp is low, master 2's gate pg2 dips, and xpg lifts vcp and with it vbc | stability bench; development runs with the reference ramped |
-| fix | the fixture's reference ramps with the supply; xpg's gate through 10 kΩ and 50 fF (0.5 ns): 2.9 / 6.1 / 3.9 / 8.1 % (a 100 or 200 fF capacitor on pg2 itself made tt worse, 8.0–8.6 %) | development copy of the stability bench, four corners; stability, slow_cold, on the changed circuit: 8.07 % |
+| fix | the fixture's reference ramps with the supply; xpg's gate through 10 kΩ and 50 fF (0.5 ns): 2.9 / 6.1 / 3.9 / 8.1 % (a 100 or 200 fF capacitor on pg2 itself made tt worse, 8.0–8.6 %) | development copy of the stability bench, four corners; stability, slow_cold, on the changed circuit: 8.07 %; the sign-off run: 3.1 / 6.1 / 4.5 / 8.1 % |
 
 ## 13. An off bank switch saw 1.54 V at fast_cold
 
@@ -234,7 +235,7 @@ instances (16 × 2 µm) gained 4 % and were not taken.
 |---|---|---|
 | failed | the largest device voltage of the core and buffers at fast_cold was an off bank switch: gate at 0 V, its terminals at vdd plus the tank swing through the MIM, 1.54 V from gate to drain (target 1.5 V; process 1.65 V). Next: the buffers' input devices (1.17 V), the pairs (0.98 V), the mixers (1.00 V) | whole divider, fast_cold, band 3 at 25.0 GHz and band 0 at 22.5 GHz, peaks over the last 10 ns |
 | cause | the off level of the switch terminals was vdd | |
-| fix | 40 kΩ from each switch terminal to vss: the off level is 0.8 vdd (0.8 vdd: the switch now sees at most 1.28 V, the buffers' inputs 1.18 V, the pairs 0.98 V, the mixers 1.01 V) | whole divider, fast_cold, band 3 at 25.0 GHz, on the changed circuit |
+| fix | 40 kΩ from each switch terminal to vss: the off level is 0.8 vdd (0.8 vdd: the switch now sees at most 1.28 V, the buffers' inputs 1.18 V, the pairs 0.98 V, the mixers 1.01 V; 1.30 V at most with the final 6 mA tail, doc/corners.md) | whole divider, fast_cold, band 3 at 25.0 GHz, on the changed circuit |
 
 ## 14. Wire loads and wider pairs moved the bands
 
