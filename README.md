@@ -50,7 +50,8 @@ The pins of the top level:
 
 ## 2. Results
 
-From the sign-off run `signoff run signoff/addivq.toml` of the design (2026-12-21):
+From the sign-off run `signoff run signoff/addivq.toml` of commit 7a8dbb5 (2026-12-21; the
+later commits change documents and comments only):
 verdict SIGNOFF OPEN. Every transistor figure is on the schematic netlists with the
 estimated wire loads (the core is not drawn yet); the model rows wait for the Verilog-A
 model. The rows of the specification:
@@ -95,7 +96,7 @@ The state of each part, with its source:
 - Works on the schematic with estimated wire loads: every grid input 22.0 … 25.0 GHz locks
   with Q lagging I at all four corners; quadrature over 30 mismatch samples at tt is
   within the specification's ±4° (−3.99 … +3.66°); the core starts in every band at every
-  corner; the injection amplifier does not ring; the bias lines settle within 10 %.
+  corner; the injection amplifier does not ring; the bias lines overshoot at most 8.1 %.
 - Open (signoff/pending, each with its figure and reason): the plan's tighter 3°
   quadrature budget (the pairs' threshold offsets lead, doc/failures.md, 11); the 1 %
   skew run (16.1–28.9°; analysis bounds it near 4°); 23.5 GHz at 0.88 of band 1's range
