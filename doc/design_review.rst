@@ -95,7 +95,8 @@ estimated wire loads); the figures of the failing cases are the reviewers' hand 
      - tests/test_meas.py (truncated raw file, raw file short of its stop time, unlocked
        beat, dead output, failed ngspice runs); tests/test_benches.py (the command benches
        exit non-zero and print nan when ngspice fails; op235's post on a truncated raw file)
-     - 36 passed (pytest)
+     - 37 passed (pytest), with the stability post failing on an amplifier that does not
+       answer the kick
    * - D9 — the buffer swing budget was thin
      - a 15 GHz pole with 65 fF allows about 258 mV at fast_cold against 250
      - medium: swing margin

@@ -25,13 +25,18 @@ DT = 1e-12             # s: uniform grid for the filters
 RING_BAND = (15e9, 30e9)
 RING_ORDER = 4
 RING_WINDOW = (TKICK + 2e-9, TKICK + 4e-9)
+# A dead or unloaded amplifier would read no ringing and pass: the kick must first move
+# gp - gn in the band by KICK_FLOOR_MV within 0.5 ns (110-130 mV at the four corners).
+KICK_WINDOW = (TKICK, TKICK + 0.5e-9)
+KICK_FLOOR_MV = 20
 # bias_overshoot_pct: vbt and vbm carry the running core's ripple (11-25 GHz), so each line
 # is judged through a Gaussian low-pass: -52 dB at 11 GHz, and a kernel with no negative
 # part, which adds no overshoot of its own (a Butterworth would ring on the ramp).
 BIAS_SIGMA = 50e-12    # s: Gaussian kernel's standard deviation
 FINAL = 2e-9           # s: final value, unfiltered mean over the last 2 ns
 LINES = ["vbn", "vbc", "vbt", "vbm"]
-FIGURES = ["inj_ring_mv", "bias_overshoot_pct"] + [f"overshoot_{n}_pct" for n in LINES]
+FIGURES = (["inj_ring_mv", "bias_overshoot_pct"] + [f"overshoot_{n}_pct" for n in LINES]
+           + ["kick_response_mv"])
 
 
 def filtered(t, v, t0, t1, gain, keep_line):
@@ -56,10 +61,10 @@ def lowpass(f):
     return np.exp(-0.5 * (2 * np.pi * f * BIAS_SIGMA) ** 2)
 
 
-def ring_mv(raw):
+def ring_mv(raw, window=RING_WINDOW):
     tu, y = filtered(raw.time, raw.vec("v(agp)") - raw.vec("v(agn)"), TKICK - 1e-9, STOP,
                      bandpass, keep_line=False)
-    win = (tu >= RING_WINDOW[0]) & (tu <= RING_WINDOW[1])
+    win = (tu >= window[0]) & (tu <= window[1])
     return 1e3 * np.max(np.abs(y[win]))
 
 
@@ -84,6 +89,12 @@ def main():
     over = {f"overshoot_{n}_pct": overshoot_pct(raw, n) for n in LINES}
     figures = {"inj_ring_mv": ring_mv(raw), "bias_overshoot_pct": max(over.values())}
     figures.update(over)
+    figures["kick_response_mv"] = ring_mv(raw, KICK_WINDOW)
+    if figures["kick_response_mv"] < KICK_FLOOR_MV:
+        print(f"stability: the kick moved gp - gn by {figures['kick_response_mv']:.3g} mV, "
+              f"under {KICK_FLOOR_MV} mV: the amplifier did not respond", file=sys.stderr)
+        nan_figures(FIGURES)
+        return 1
     if any(math.isnan(v) for v in figures.values()):
         print("stability: a figure is not a number", file=sys.stderr)
         nan_figures(FIGURES)

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,3 +58,17 @@ def test_post_of_a_truncated_raw_file_fails_with_nan(tmp_path, post):
     figs = figures(proc.stdout)
     assert figs, "the post printed no figures"
     assert all(v == "nan" for v in figs.values()), figs
+
+
+def test_stability_post_fails_when_the_amplifier_does_not_respond(tmp_path):
+    # a dead amplifier: gp - gn flat through the kick, bias lines settled
+    from meas.raw import write_raw
+    t = np.linspace(0, 12e-9, 12001)
+    flat = np.full_like(t, 0.7)
+    names = ["time", "v(agp)", "v(agn)", "v(xdut.vbn)", "v(xdut.vbc)", "v(xdut.vbt)", "v(xdut.vbm)"]
+    write_raw(tmp_path / "stability.raw", names, [t, flat, flat, flat, flat, flat, flat])
+    proc = subprocess.run([sys.executable, str(ROOT / "meas" / "stability.py")], cwd=ROOT,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert figures(proc.stdout)["inj_ring_mv"] == "nan"
