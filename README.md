@@ -125,8 +125,8 @@ ends other than PASS or OPEN. While designing, one bench at one corner:
 One op235 run (whole divider, 16 ns from the supply ramp, 1 ps maximum step) takes
 60–100 s on one core (ngspice 45, tt). The sign-off run of the design took 31 minutes for
 its rows and 5 for the planted faults on 8 cores, with development runs sharing the
-machine. The whole `.ci/run` on a clean clone of commit 116b091, with an empty HOME, took
-33 minutes on 8 cores (2026-12-21: pytest 36 passed, SIGNOFF OPEN, the same figures);
+machine. The whole `.ci/run` on a clean clone of commit 28573af, with an empty HOME, took
+34 minutes on 8 cores (2026-12-21: pytest 37 passed, SIGNOFF OPEN, the same figures);
 the first cut's took 27.
 
 ## 5. Files
