@@ -1,25 +1,45 @@
 # ----------------------------------------------------------------
-# Makefile: addivq's sign-off and test commands
+# Makefile: addivq's build, sign-off and test commands
 # ----------------------------------------------------------------
-# signoff, ngspice and the IHP SG13G2 kit are tools of the machine (README.md).
+# signoff, ngspice, Magic, KLayout's Python ($PYTHON_EXE) and the IHP SG13G2 kit are
+# tools of the machine (README.md).
 
-PYTHON ?= python3
-CONFIG := signoff/addivq.toml
+PYTHON     ?= python3
+KLAYOUT_PY ?= $(PYTHON_EXE)
+CONFIG     := signoff/addivq.toml
+CORE       := signoff/addivq_core.toml
+GDS        := build/layout/addivq_core.gds
+SIMNET     := build/layout/addivq_core.sim.spice
 
-.PHONY: deps test signoff check
+.PHONY: deps layout plots test signoff check
 
 # Python packages the project imports
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
+# drawn core: GDS, then the netlist the sign-off simulates
+layout: $(SIMNET)
+
+$(GDS): layout/core.py ip/addivq_core.sp
+	mkdir -p build/layout
+	$(KLAYOUT_PY) layout/core.py $@
+
+$(SIMNET): $(GDS) layout/simnet.py
+	signoff extract layout/extract.toml addivq_core
+	$(PYTHON) layout/simnet.py build/extracted/addivq_core.spice ip/addivq_core.sp $@
+
+# committed plot of the layout (doc/layout.png)
+plots: $(GDS)
+	$(KLAYOUT_PY) layout/png.py $(GDS) doc/layout.png
+
 # pytest
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# main job: sign-off of the whole divider
-signoff: deps
+# main job: sign-off of the drawn core, then of the whole divider
+signoff: deps layout
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 # tests, then the sign-off
-check: test
-	signoff run $(CONFIG)
+check: test signoff

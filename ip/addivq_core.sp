@@ -79,18 +79,19 @@ XPM4f  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.7
 * fixed tank capacitance, single-ended
 * Single-ended on purpose: a differential MIM leaves the tanks' common mode
 * high-impedance at 2f and I, Q lock in phase (doc/failures.md, 2).
-XCFIP  ip  vss          cap_cmim     w=7.62u l=7.62u                                        $ 87 fF: band centres
-XCFIN  in  vss          cap_cmim     w=7.62u l=7.62u                                        $ 87 fF: band centres
-XCFQP  qp  vss          cap_cmim     w=7.62u l=7.62u                                        $ 87 fF: band centres
-XCFQN  qn  vss          cap_cmim     w=7.62u l=7.62u                                        $ 87 fF: band centres
+XCFIP  ip  vss          cap_cmim     w=3.27u  l=3.27u                                       $ 16 fF: band centres
+XCFIN  in  vss          cap_cmim     w=3.27u  l=3.27u                                       $ 16 fF: band centres
+* Q 0.25 fF larger: the drawn core's I/Q capacitance trim (doc/failures.md, 18)
+XCFQP  qp  vss          cap_cmim     w=3.295u l=3.295u
+XCFQN  qn  vss          cap_cmim     w=3.295u l=3.295u
 
 * band banks: graded thermometer units, same set in I and Q
-XBI2   ip  in  t2  tb2 vss addivq_core_unit wc=6.67u                                        $ 67 fF
-XBI1   ip  in  t1  tb1 vss addivq_core_unit wc=6.30u                                        $ 60 fF
-XBI0   ip  in  t0  tb0 vss addivq_core_unit wc=5.74u                                        $ 49 fF
-XBQ2   qp  qn  t2  tb2 vss addivq_core_unit wc=6.67u
-XBQ1   qp  qn  t1  tb1 vss addivq_core_unit wc=6.30u
-XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=5.74u
+XBI2   ip  in  t2  tb2 vss addivq_core_unit wc=6.91u                                        $ 72 fF
+XBI1   ip  in  t1  tb1 vss addivq_core_unit wc=6.43u                                        $ 62 fF
+XBI0   ip  in  t0  tb0 vss addivq_core_unit wc=6.15u                                        $ 57 fF
+XBQ2   qp  qn  t2  tb2 vss addivq_core_unit wc=6.91u
+XBQ1   qp  qn  t1  tb1 vss addivq_core_unit wc=6.43u
+XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=6.15u
 .ends addivq_core
 
 * one bank unit: MIM, NMOS switch, MIM
@@ -99,8 +100,6 @@ XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=5.74u
 .subckt addivq_core_unit p n t tb vss wc=6u
 XCA    p   a            cap_cmim     w={wc} l={wc}
 XCB    n   b            cap_cmim     w={wc} l={wc}
-CPA    a   vss          {0.1*1.5e-15*(wc*1e6)*(wc*1e6)}                                  $ bottom plate, 10 %
-CPB    b   vss          {0.1*1.5e-15*(wc*1e6)*(wc*1e6)}
 * switch 24u: 12 ohm against 200-250 ohm of MIM at 12 GHz
 * One instance: behind its MIM it moved quadrature 0.5 deg sigma in the first cut.
 XS     a   t   b   vss sg13_lv_nmos w=24u  l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u

@@ -1,0 +1,427 @@
+# ----------------------------------------------------------------
+# core.py: addivq_core layout, kit PCells, KLayout
+# ----------------------------------------------------------------
+# Units: um. Devices are the kit's PCells, one at a time; wiring is drawn here.
+# Layers: M2 row tracks, M3 vertical straps, M4 buses, M5/TopMetal1 MIMs and pins.
+
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.insert(0, os.path.join(KIT, "python"))
+sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
+import pya                                   # noqa: E402
+import sg13g2_pycell_lib                     # noqa: E402,F401  registers SG13_dev
+
+LY = pya.Layout()
+LY.dbu = 0.001
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN = {"Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "TopMetal1": (126, 2)}
+TXT = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "TopMetal1": (126, 25)}
+_pc = {}
+
+
+def L(name):
+    return LY.layer(*LAYERS[name])
+
+
+def pcell(name, **par):
+    key = (name, tuple(sorted(par.items())))
+    if key not in _pc:
+        _pc[key] = LY.create_cell(name, "SG13_dev", dict(par))
+    return _pc[key]
+
+
+def put(cell, child, x, y, mx=False, rot=0):
+    t = pya.DCplxTrans(1, rot, mx, x, y)
+    cell.insert(pya.DCellInstArray(child.cell_index(), t))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(L(layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(cell, b, t, x, y, nx=1, ny=1):
+    """Kit via stack centred at x, y."""
+    put(cell, pcell("via_stack", b_layer=b, t_layer=t, vn_columns=nx, vn_rows=ny), x, y)
+
+
+def vstack(cell, b, t, x, y):
+    """Via stack with pads large enough for the area rules on every layer between."""
+    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    via(cell, b, t, x, y)
+    for m in order[order.index(b):order.index(t) + 1]:
+        box(cell, m, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+
+
+def label(cell, layer, net, x1, y1, x2, y2):
+    cell.shapes(LY.layer(*PIN[layer])).insert(pya.DBox(x1, y1, x2, y2))
+    cell.shapes(LY.layer(*TXT[layer])).insert(pya.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
+
+
+# ---- transistor rows
+def mos_row(name, kind, w, l, ng, devs, pitch, sd, gates, grow=1):
+    """A row of one device size. devs: (S, D, G) a device; sd: net -> track ys in the
+    active; gates: net -> track y above it (grow=1) or below (grow=-1).
+    Returns the cell and its tracks: (net, layer, y, x1, x2)."""
+    cell = LY.create_cell(name)
+    wf, fp = w / ng, l + 0.38                 # finger width, finger pitch
+    dev = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+    span = {}
+    top = wf if grow > 0 else 0.0
+    for i, (s, d, g) in enumerate(devs):
+        x0 = i * pitch
+        put(cell, dev, x0, 0)
+        for k in range(ng + 1):               # S, D columns: vias to tracks
+            net = s if k % 2 == 0 else d
+            cx = x0 + 0.15 + k * fp
+            for y in sd[net]:
+                box(cell, "Metal1", cx - 0.145, y - 0.105, cx + 0.145, y + 0.105)
+                via(cell, "Metal1", "Metal2", cx, y)
+            span.setdefault((net, "sd"), []).append(cx)
+        # gate: poly bar, contacts over each D column, M1 pad, riser to its track
+        py = wf + 0.18 if grow > 0 else -0.48
+        box(cell, "GatPoly", x0 + 0.34, py, x0 + 0.34 + (ng - 1) * fp + l, py + 0.30)
+        for k in range(1, ng + 1, 2):
+            cx = x0 + 0.15 + k * fp
+            box(cell, "Cont", cx - 0.08, py + 0.07, cx + 0.08, py + 0.23)
+        box(cell, "Metal1", x0 + 0.34, py + 0.02, x0 + 0.34 + (ng - 1) * fp + l, py + 0.28)
+        gx = x0 + 0.15 + fp
+        gy = gates[g]
+        box(cell, "Metal1", gx - 0.145, min(py + 0.02, gy - 0.15), gx + 0.145, max(py + 0.28, gy + 0.15))
+        via(cell, "Metal1", "Metal2", gx, gy)
+        span.setdefault((g, "g"), []).extend([gx, x0 + 0.34 + (ng - 1) * fp + l - 0.145])
+    if kind == "pmos":                        # one implant over the row
+        box(cell, "pSD", -0.18, -0.3, (len(devs) - 1) * pitch + ng * fp + 0.22, wf + 0.3)
+    tracks = []
+    for (net, kindt), xs in span.items():
+        ys = sd[net] if kindt == "sd" else [gates[net]]
+        for y in ys:
+            x1, x2 = min(xs) - 0.145, max(xs) + 0.145
+            if x2 - x1 < 0.6:
+                x1, x2 = (x1 + x2) / 2 - 0.3, (x1 + x2) / 2 + 0.3
+            box(cell, "Metal2", x1, y - 0.14, x2, y + 0.14)
+            tracks.append((net, y, x1, x2))
+    return cell, tracks
+
+
+def tap_ring(cell, kind, x1, y1, x2, y2, wb):
+    """Guard ring of kit tap PCells, bars wb wide, outer edge x1 y1 x2 y2."""
+    tap = "ptap1" if kind == "p" else "ntap1"
+    for (a, b, c, d) in [(x1, y1, x2, y1 + wb), (x1, y2 - wb, x2, y2),
+                         (x1, y1 + wb, x1 + wb, y2 - wb), (x2 - wb, y1 + wb, x2, y2 - wb)]:
+        put(cell, pcell(tap, w=f"{c - a:.2f}u", l=f"{d - b:.2f}u"), a, b)
+    for (a, b, c, d) in [(x1, y1, x2, y1 + wb), (x1, y2 - wb, x2, y2), (x1, y1, x1 + wb, y2), (x2 - wb, y1, x2, y2)]:
+        box(cell, "Metal1", a + 0.05, b + 0.05, c - 0.05, d - 0.05)   # one ring of metal
+
+
+def strap(cell, x, y1, y2, stops):
+    """M3 strap at x from y1 to y2; stops: (y, 'M2' or 'M4') where it lands."""
+    box(cell, "Metal3", x - 0.145, min(y1, y2), x + 0.145, max(y1, y2))
+    for y, to in stops:
+        vstack(cell, "Metal2" if to == "M2" else "Metal3", "Metal3" if to == "M2" else "Metal4", x, y)
+
+
+def mim(cell, w, x, y):
+    """Kit cap_cmim, lower left corner of its MIM at x, y."""
+    put(cell, pcell("cmim", w=f"{w:g}u", l=f"{w:g}u"), x, y)
+
+
+def schematic_sizes():
+    """MIM sizes from the schematic, which LVS holds the layout to."""
+    sizes = {}
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", "addivq_core.sp")
+    for line in open(path):
+        f = line.split()
+        for key in ("w=", "wc="):
+            for t in f[1:]:
+                if f and f[0].startswith(("XCF", "XB")) and t.startswith(key):
+                    sizes[f[0]] = float(t[len(key):].rstrip("u"))
+    return sizes
+
+
+SIZES = schematic_sizes()
+
+
+# ---- floorplan (doc/floorplan.md): I left, Q right, mirrored about x = 0
+MP = 1.92                                     # device pitch in rows
+XM, YM = -11.70, 31.5                         # mixer bottom row origin
+XP = 48.12                                    # pair rows: first device at -XP (I), +XP (Q)
+YP = YM + 4.26                                # pair rows level with the top mixer row
+LV = {1: 42.7, 2: 45.0, 3: 48.4, 4: 50.7}     # tank bus levels (centres), 0.8 wide
+SH = [41.3, 46.7, 52.5]                       # vss: below, between I and Q levels, above
+XB = 63.0                                     # buses to +-XB, shields and frame beyond
+CTL = {"t2": 53.75, "tb2": 54.75, "t1": 55.75, "tb1": 56.75, "t0": 57.75, "tb0": 58.75}
+YU = 59.5                                     # bank units
+UNITS = [(-64, "I", 0), (-46, "Q", 1), (-28, "I", 2), (10, "Q", 2), (28, "I", 1), (46, "Q", 0)]
+# Bus segments: the I and Q nets swap levels at the centre, so that each half sees
+# its own tank on levels 1 and 2 and the other on 3 and 4 (mirror image).
+SEG = {1: [("ip", -XB, -1.15), ("qp", 1.15, XB)], 3: [("qp", -XB, -3.65), ("ip", -1.85, XB)],
+       2: [("in", -XB, 6.85), ("qn", 8.15, XB)], 4: [("qn", -XB, 5.15), ("in", 6.15, XB)]}
+
+
+def level(net, x):
+    for lv, segs in SEG.items():
+        for n, a, b in segs:
+            if n == net and a + 0.4 <= x <= b - 0.4:
+                return lv
+    raise ValueError(f"no {net} bus at x = {x}")
+
+
+def tank_strap(top, net, x, y0, stops_m2):
+    """M3 from a row's M2 tracks up to the net's bus."""
+    yl = LV[level(net, x)]
+    strap(top, x, y0, yl, [(y, "M2") for y in stops_m2] + [(yl, "M4")])
+
+
+def band(top):
+    for y in SH:
+        box(top, "Metal4", -XB - 3.2, y - 0.3, XB + 3.2, y + 0.3)
+    for lv, segs in SEG.items():
+        for net, a, b in segs:
+            box(top, "Metal4", a, LV[lv] - 0.4, b, LV[lv] + 0.4)
+    # ip 1 -> 3 on M5; qp 3 -> 1 on TopMetal1
+    box(top, "Metal5", -1.8, LV[1], -1.2, LV[3])
+    via(top, "Metal4", "Metal5", -1.5, LV[1])
+    via(top, "Metal4", "Metal5", -1.5, LV[3])
+    tm_path(top, [(-4.0, LV[3]), (1.5, LV[3]), (1.5, LV[1])])
+    # in 2 -> 4 on M5; qn 4 -> 2 on TopMetal1
+    box(top, "Metal5", 6.2, LV[2], 6.8, LV[4])
+    via(top, "Metal4", "Metal5", 6.5, LV[2])
+    via(top, "Metal4", "Metal5", 6.5, LV[4])
+    tm_path(top, [(4.8, LV[4]), (8.5, LV[4]), (8.5, LV[2])])
+    for name, y in CTL.items():
+        box(top, "Metal4", -XB, y - 0.25, XB, y + 0.25)
+        label(top, "Metal4", name, -XB, y - 0.25, -XB + 1.0, y + 0.25)
+
+
+def tm_landing(top, x, y):
+    put(top, pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                   vt1_columns=1, vt1_rows=1), x, y)
+
+
+def tm_path(top, pts):
+    """TopMetal1 path 1.64 wide, landed on M4 at both ends."""
+    for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
+        box(top, "TopMetal1", min(x1, x2) - 0.82, min(y1, y2) - 0.82, max(x1, x2) + 0.82, max(y1, y2) + 0.82)
+    tm_landing(top, *pts[0])
+    tm_landing(top, *pts[-1])
+
+
+def mixers(top):
+    """2 x 2 common centroid: XPM1 (gp) top left, XPM2 (gn) top right, XPM3 (gp)
+    bottom right, XPM4 (gn) bottom left; the top row half a pitch right so that
+    each row's gate risers pass between the other row's devices."""
+    bl, br = ("ip", "qn", "gn"), ("qn", "in", "gp")
+    tl, tr = ("qp", "ip", "gp"), ("in", "qp", "gn")
+    bot, _ = mos_row("mix_bot", "pmos", 4, 0.13, 2, [bl] * 6 + [br] * 6, MP,
+                     {"ip": [1.7], "in": [1.7], "qn": [0.3]},
+                     {"gn": 2.85, "gp": 3.35})
+    tp, _ = mos_row("mix_top", "pmos", 4, 0.13, 2, [tl] * 6 + [tr] * 6, MP,
+                    {"qp": [0.3], "ip": [1.7], "in": [1.7]},
+                    {"gp": 3.35 - 4.26, "gn": 2.85 - 4.26}, grow=-1)
+    put(top, bot, XM, YM)
+    put(top, tp, XM + 0.96, YM + 4.26)
+    # gate lines across both rows, out to the left
+    for net, y, xs in (("gp", YM + 3.35, -15.0), ("gn", YM + 2.85, -15.8)):
+        box(top, "Metal2", xs - 0.145, y - 0.14, XM + 23.6, y + 0.14)
+        strap(top, xs, y, YM - 2.6, [(y, "M2")])
+        label(top, "Metal3", net, xs - 0.145, YM - 2.6, xs + 0.145, YM - 2.0)
+    # vdd shields between the gate lines and each row's tracks: without them gp saw
+    # the top row's qp track and gn the bottom row's ip, in tracks, and the phase moved 0.24 deg
+    for y in (YM + 2.30, YM + 3.88):
+        box(top, "Metal2", XM - 1.75, y - 0.1, XM + 24.85, y + 0.1)
+        for x in (XM - 1.6, XM + 24.7):
+            vstack(top, "Metal1", "Metal2", x, y)
+    # tank straps: bottom row between its devices, top row between its own
+    for i, net in ((0, "ip"), (4, "ip"), (6, "in"), (9, "in"), (1, "qn"), (10, "qn")):
+        ys = {"ip": [1.7], "in": [1.7], "qn": [0.3]}[net]
+        tank_strap(top, net, XM + i * MP + 1.62, YM + ys[0], [YM + y for y in ys])
+    for j, net in ((3, "ip"), (5, "ip"), (7, "in"), (11, "in"), (2, "qp"), (8, "qp")):
+        ys = {"ip": [1.7], "in": [1.7], "qp": [0.3]}[net]
+        tank_strap(top, net, XM + j * MP + 0.66, YP + ys[0], [YP + y for y in ys])
+    # n-well, ntap ring to vdd
+    x1, x2, y1, y2 = XM - 2.1, XM + 25.2, YM - 2.1, YM + 8.1
+    box(top, "NWell", x1 - 0.24, y1 - 0.24, x2 + 0.24, y2 + 0.24)
+    tap_ring(top, "n", x1, y1, x2, y2, 1.0)
+    box(top, "Metal4", x1, y1 + 0.1, x2, y1 + 0.9)
+    for x in range(int(x1) + 2, int(x2) - 1, 3):
+        vstack(top, "Metal1", "Metal4", x, y1 + 0.5)
+    label(top, "Metal4", "vdd", x1, y1 + 0.1, x1 + 1.0, y1 + 0.9)
+
+
+def pairs(top):
+    """Cross-coupled pairs, ABBA x 4; Q the mirror image of I."""
+    for side, p, n in ((-1, "ip", "in"), (1, "qp", "qn")):
+        a, b = ("cs", p, n), ("cs", n, p)
+        row, _ = mos_row(f"pair_{p[0]}", "nmos", 4, 0.13, 2, [a, b, b, a] * 4, MP,
+                         {p: [0.25], "cs": [1.0], n: [1.75]}, {n: 2.33, p: 3.4})
+        if side < 0:
+            put(top, row, -XP, YP)
+        else:
+            put(top, row, XP, YP, mx=True, rot=180)
+        gx = lambda xl: side * (XP - xl)       # noqa: E731  local x -> global
+        for k in (0, 1, 4, 5, 8, 9, 12, 13):  # tank: drain and gate tracks together
+            net, ys = (p, [0.25, 3.4]) if k % 4 == 1 else (n, [1.75, 2.33])
+            tank_strap(top, net, gx(k * MP + 1.62), YP + ys[0], [YP + y for y in ys])
+        for i in range(0, 16, 2):             # cs down to its bus
+            strap(top, gx(i * MP + 0.66), YP + 1.0, 28.1, [(YP + 1.0, "M2"), (28.1, "M4")])
+        # ptap ring, to the band's first shield
+        xo, xi = side * (XP + 1.4), side * (XP - 15 * MP - 1.32 - 1.4)
+        tap_ring(top, "p", min(xo, xi), YP - 1.4, max(xo, xi), YP + 4.4, 0.6)
+        xs = xo - side * 0.3
+        vstack(top, "Metal1", "Metal2", xs, YP + 1.3)
+        strap(top, xs, YP + 1.3, SH[0], [(YP + 1.3, "M2"), (SH[0], "M4")])
+    box(top, "Metal4", -XP - 0.2, 27.5, XP + 0.2, 28.7)
+    label(top, "Metal4", "cs", -1.0, 27.5, 1.0, 28.7)
+
+
+def fixed_mims(top):
+    """Fixed tank MIM over the pair rows, tab centred; bottom plate to the first shield."""
+    for side, nets in ((-1, ("ip", "in")), (1, ("qp", "qn"))):
+        for k, net in enumerate(nets):
+            w = SIZES["XCF" + net.upper()]
+            xc = side * (42.18 - 10.0 * k)
+            mim(top, w, round((xc - w / 2) / 0.005) * 0.005, 32.6)     # 5 nm grid
+            lv = LV[level(net, xc)]
+            box(top, "TopMetal1", xc - 0.82, 32.6 + w / 2, xc + 0.82, lv + 0.82)
+            tm_landing(top, xc, lv)
+            box(top, "Metal5", xc - 0.5, 32.6 + w, xc + 0.5, SH[0] + 0.3)
+            via(top, "Metal4", "Metal5", xc, SH[0])
+
+
+def tail(top):
+    """Shared tail, 60 fingers; td MIMs either side; vss line over the ring."""
+    x0, y0 = -23.55, 16.0
+    row, _ = mos_row("tail", "nmos", 240, 0.4, 60, [("vss", "td", "vbt")], 50,
+                     {"vss": [0.5, 2.5], "td": [1.5, 3.5]}, {"vbt": -0.33}, grow=-1)
+    put(top, row, x0, y0)
+    col = lambda k: x0 + 0.15 + k * 0.78      # noqa: E731
+    for k in range(1, 60, 8):                 # td down to its bus
+        strap(top, col(k), y0 + 3.5, 13.0, [(y0 + 1.5, "M2"), (y0 + 3.5, "M2"), (13.0, "M4")])
+    for k in range(4, 61, 8):                 # vss up to its line
+        strap(top, col(k), y0 + 0.5, 21.4, [(y0 + 0.5, "M2"), (y0 + 2.5, "M2"), (21.4, "M4")])
+    strap(top, col(30), y0 - 0.33, 10.0, [(y0 - 0.33, "M2")])
+    label(top, "Metal3", "vbt", col(30) - 0.145, 10.0, col(30) + 0.145, 10.6)
+    tap_ring(top, "p", -25.0, 14.3, 25.0, 21.5, 0.6)
+    box(top, "Metal4", -XB - 3.2, 21.0, XB + 3.2, 21.8)
+    for x in [-24.7, 24.7] + [col(6.5 + 8 * m) for m in range(7)]:
+        vstack(top, "Metal1", "Metal4", x, 21.2)
+    box(top, "Metal4", -27.5, 12.4, 27.5, 13.6)
+    label(top, "Metal4", "td", -1.0, 12.4, 1.0, 13.6)
+    # 2 pF as two 1 pF MIMs: td on top, vss below
+    w = 25.8
+    for side in (-1, 1):
+        x1 = -55.9 if side < 0 else 55.9 - w
+        mim(top, w, x1, 0.6)
+        xt = side * 27.2
+        box(top, "TopMetal1", min(xt, side * 30.5), 12.18, max(xt, side * 30.5), 13.82)
+        tm_landing(top, xt, 13.0)
+        xf = side * (XB + 3.0)
+        box(top, "Metal5", min(xf, side * 56.0), 5.0, max(xf, side * 56.0), 6.0)
+        vstack(top, "Metal3", "Metal5", xf, 5.5)
+
+
+def frame(top):
+    """vss: M3 verticals at both sides, landing on every vss line."""
+    for side in (-1, 1):
+        x = side * (XB + 3.0)
+        box(top, "Metal3", x - 0.3, 0.0, x + 0.3, SH[-1] + 0.3)
+        for y in SH + [21.4]:
+            via(top, "Metal3", "Metal4", x, y)
+    label(top, "Metal3", "vss", -XB - 3.3, 0.0, -XB - 2.7, 1.0)
+
+
+def bank_unit(top, x0, side, bit, wc, p, n):
+    """One graded unit: switch in its ring, two MIMs, the 10 + 40 kohm dividers.
+    side = -1 draws the mirror image (right half)."""
+    X = (lambda xl: x0 + xl) if side > 0 else (lambda xl: x0 + 18.0 - xl)  # noqa: E731
+    def B(layer, a, b, c, d):                 # noqa: E306
+        box(top, layer, X(a), b, X(c), d)
+    # switch: a drain (MIM A), b source (MIM B), gate t
+    ys = YU + 1.6
+    sw, _ = mos_row("bank_sw", "nmos", 24, 0.13, 8, [("b", "a", "t")], 6,
+                    {"a": [0.5, 2.5], "b": [1.0, 2.0]}, {"t": -0.33}, grow=-1)
+    xs = 6.81 if side > 0 else 18.0 - 6.81 - 4.38
+    put(top, sw, x0 + xs, ys)
+    tap_ring(top, "p", x0 + 5.41, YU + 0.1, x0 + 12.59, YU + 5.6, 0.6)
+    strap(top, X(6.0), YU + 0.4, SH[-1], [(SH[-1], "M4")])
+    vstack(top, "Metal1", "Metal3", X(6.0), YU + 0.4)
+    tname, tbname = f"t{bit}", f"tb{bit}"
+    strap(top, X(8.3), ys - 0.33, CTL[tname], [(ys - 0.33, "M2"), (CTL[tname], "M4")])
+    # MIMs: A (p) at the outer edge, B (n) at the inner; bottom plates to the switch
+    ym = YU + 7.0
+    mim(top, wc, X(1.0) if side > 0 else X(1.0 + wc), ym)
+    mim(top, wc, X(17.0 - wc) if side > 0 else X(17.0), ym)
+    B("Metal5", 0.4, ym - 1.1, 7.85, ym)
+    B("Metal5", 10.15, ym - 1.1, 17.6, ym)
+    for xl, y1 in ((7.5, ys + 0.5), (10.5, ys + 1.0)):
+        vstack(top, "Metal3", "Metal5", X(xl), ym - 0.8)
+        strap(top, X(xl), y1, ym - 0.8, [(y1, "M2"), (y1 + 1.0 if xl == 10.5 else y1 + 2.0, "M2")])
+    # top plates down to the tank buses
+    for xl, net in ((2.22, p), (15.78, n)):
+        xg = X(xl)
+        lv = LV[level(net, xg)]
+        box(top, "TopMetal1", xg - 0.82, lv - 0.82, xg + 0.82, ym + wc / 2)
+        tm_landing(top, xg, lv)
+    # dividers: 10 kohm to tb and 40 kohm (4 x 10) to vss on each side
+    yr = ym + 6.67 + 0.6 + 1.6
+    seg = pcell("rppd", w="0.5u", l="20u")
+    for k in range(10):
+        xl = 1.5 + 1.6 * k
+        put(top, seg, X(xl) if side > 0 else X(xl + 0.5), yr)
+    hx = lambda k: (1.5 + 1.6 * k + 0.02, 1.5 + 1.6 * k + 0.48)  # noqa: E731
+    yb, yt = yr - 0.28, yr + 20.28
+    for k, y in ((0, yb), (2, yb), (4, yb), (6, yb), (8, yb), (1, yt), (3, yt), (5, yt), (7, yt)):
+        B("Metal1", hx(k)[0], y - 0.15, hx(k + 1)[1], y + 0.15)
+    for xl, y in ((2.5, yb), (15.3, yb)):      # a, b: down to the bottom plates
+        vstack(top, "Metal1", "Metal5", X(xl), y)
+        B("Metal5", xl - 0.35, ym + wc + 0.4 if xl < 9 else ym + wc + 0.4, xl + 0.35, y + 0.3)
+    # vss from the divider foot to the ring
+    vstack(top, "Metal1", "Metal2", X(8.3), yb)
+    strap(top, X(8.3), yb, YU + 5.3, [(yb, "M2"), (YU + 5.3, "M2")])
+    vstack(top, "Metal1", "Metal2", X(8.3), YU + 5.3)
+    # tb: both tops joined on M2, then down to the control line
+    for k in (0, 9):
+        via(top, "Metal1", "Metal2", X(sum(hx(k)) / 2), yt)
+    B("Metal2", sum(hx(0)) / 2 - 0.2, yt - 0.14, sum(hx(9)) / 2 + 0.2, yt + 0.14)
+    strap(top, X(9.7), yt, CTL[tbname], [(yt, "M2"), (CTL[tbname], "M4")])
+
+
+def banks(top):
+    for x0, half, bit in UNITS:
+        p, n = ("ip", "in") if half == "I" else ("qp", "qn")
+        wc = SIZES[f"XB{half}{bit}"]
+        bank_unit(top, x0, 1 if x0 < 0 or half == "I" else -1, bit, wc, p, n)
+
+
+def pins(top):
+    """Tank pins on TopMetal1 at the band's ends, facing the inductors."""
+    # ip and qp on the outer bank units' landings, in and qn on their own
+    for net, x, own in (("ip", -61.78, False), ("in", -58.0, True), ("qp", 61.78, False), ("qn", 58.0, True)):
+        y = LV[level(net, x)]
+        if own:
+            tm_landing(top, x, y)
+        label(top, "TopMetal1", net, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
+def build(path):
+    top = LY.create_cell("addivq_core")
+    band(top)
+    mixers(top)
+    pairs(top)
+    fixed_mims(top)
+    tail(top)
+    frame(top)
+    banks(top)
+    pins(top)
+    LY.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/addivq_core.gds")
