@@ -18,8 +18,11 @@ xrb   rx   iref vss vss sg13_lv_nmos w=4u   l=0.4u        ad=1.36p  as=1.36p  pd
 xpg   vcp  pg2f vdd vdd sg13_lv_pmos w=10u  l=0.25u ng=2  ad=1.9p   as=3.4p   pd=10.76u ps=21.36u  $ 50 uA + 12 uA for xpr
 * xpg's gate through 0.5 ns: the pin overshoots while vcp is low, pg2 dips, and
 * unfiltered vcp and vbc overshot 10.5 % at slow_cold (doc/failures.md, 12).
+* Its 50 fF split between vdd and vss starts pg2f near pg2's final value: all on vdd held
+* xpg off after the ramp, and vbc overshot 11.6 % at ss, bcs (doc/failures.md, 17).
 xrpf  pg2  pg2f vss     rppd         w=0.5u l=20u                                                  $ 10 kohm
-xcpf  pg2f vdd          cap_cmim     w=5.77u l=5.77u                                               $ 50 fF
+xcpf  pg2f vdd          cap_cmim     w=3.82u l=3.82u                                               $ 22.5 fF: 15 fF overshot 10.8 % at fast_cold
+xcpg  pg2f vss          cap_cmim     w=4.23u l=4.23u                                               $ 27.5 fF: 15 fF overshot 10.3 % at ss, bcs
 xg    vcp  vcp  gx  vss sg13_lv_nmos w=2u   l=0.13u       ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ half cascode as diode
 xrg   gx   vss  vss     rppd         w=0.5u l=12.4u                                                $ 6.4 kohm: Vx
 xk1   vdd  vdd  vcp vss sg13_lv_nmos w=4u   l=0.13u       ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u   $ start-up, off after

@@ -7,7 +7,8 @@ ranges (1.14–1.26 V, −40 to 85 °C, the kit's process, resistor and capacito
 allow the crossings below. Each block's shortest bench was run once at each, outside CI;
 the design of every run is the one of the sign-off run in README.md ("Results"), unless a
 row says otherwise. A block that failed there would have been mended and its case kept as
-a row, or listed in signoff/pending; none failed.
+a row, or listed in signoff/pending; one failed, the bias block at ss with bcs passives,
+since mended (doc/failures.md, 17).
 
 ## 2. Crossings
 
@@ -30,7 +31,7 @@ stability (the injection amplifier and the bias block) and startup (the core in 
 | op235: quadrature error, imbalance | in band 2: −0.03° (lockgrid) | −0.13°, −0.02 dB | in band 2: −0.12°, −0.03 dB | −0.02°, −0.02 dB |
 | op235: swing, power | in band 2: 357 mV (lockgrid); power is judged at tt | 347 mV, 25.5 mW | in band 2: 369 mV, 25.9 mW | 341 mV, 24.8 mW |
 | stability: inj_ring_mv | 4.4e-7 | 4.6e-8 | 3.9e-9 | 1.6e-8 |
-| stability: bias_overshoot_pct | 8.1 (vbc) | 2.7 (vbn) | 5.6 (vbn) | **11.6 (vbc)**: misses the 10 % of bias_stability |
+| stability: bias_overshoot_pct | 8.1 (vbc) | 2.7 (vbn) | 5.6 (vbn) | 6.9 (vbc), the mended bias block (11.6 before: missed the 10 % of bias_stability) |
 | startup: bands_started (band 0 … 3, mV) | 4 (650, 709, 765, 809) | 4 (721, 763, 800, 828) | 4 (655, 706, 752, 787) | 4 (741, 790, 833, 867) |
 
 Runs: `signoff sim` of op235, stability and startup on a development copy of the
@@ -38,8 +39,12 @@ configuration with the three crossings as corners (2026-12-21); slow_cold from t
 run (its lockgrid for 23.5 GHz); band 2 at ff_wcs from a development run of the whole
 divider. Two findings:
 
-- At ss with bcs passives the bias block's vbc overshoots 11.6 % after the supply ramp,
-  over bias_stability's 10 %: listed in signoff/pending (bias_ss_bcs), not mended.
+- At ss with bcs passives the bias block's vbc overshot 11.6 % after the supply ramp,
+  over bias_stability's 10 %: xpg's filter capacitor on vdd held xpg off after the ramp.
+  With it split, 22.5 fF to vdd and 27.5 fF to vss, vbc reads 6.9 % there and 6.5 % at
+  slow_cold (stability, development corner and sign-off corners, 2026-12-21), 1.2 % at the
+  fast, hot, 1.14 V crossing and 1.9 % with ff devices and wcs passives (stability, first
+  part, doc/failures.md, 17); no bias moves.
 - With ff devices and wcs MIMs the bands sit about 3 % low and 23.5 GHz leaves band 1 for
   band 2, as at slow_hot and slow_cold, where lockgrid finds it in band 2; the development
   run shows band 2 holding it at this crossing too. The lock grid itself was not run at

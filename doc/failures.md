@@ -10,6 +10,7 @@ these development decks, which are not committed (they live in the untracked bui
 |---|---|
 | core bench | the core alone (ip/addivq_core.sp or its parameterised forerunner) with the four tank inductors, ideal sources on gp/gn (vbm ± A at f_in) and a 100 µA diode for vbt; from the supply ramp with a 20 ps kick into ip, judged over the last 2 ns like the benches |
 | injection, bias, buffer block benches | one block with ideal sources around it |
+| stability, first part | benches/stability.sp without its second part (the amplifier on a bias of its own), every node of xbias saved; it reads the bench's bias figures (11.61 % at ss with bcs passives, 3.07 % at tt) |
 
 ## 1. The core oscillated weakly and its input range stayed under ±0.45 GHz
 
@@ -270,3 +271,47 @@ this bench, and the plan's "oscillates with its input open" holds at the slow co
 | failed | edges.pos_235 read 0.91 at tt (band 1 22.14–23.63 GHz), over the project row's 0.8 | same sign-off run |
 | cause | η = I_inj/I_osc fell with the larger tail current and the smaller injection current | |
 | fix | the injection tail back to 5.5 mA (the buffers at 1.8 mA pay for it) and 4 fF moved from bank unit 0 into the fixed MIM, so band 3 alone moves 0.45 % down (free-running centres at tt 21.72, 22.97, 24.23, 25.39 GHz, within the plan's ±0.5 %): 24.5 and 24.4 GHz lock in band 3 at slow_hot; band 1 still reaches only to about 23.65 GHz at tt, and pos_235 stays listed | whole divider, slow_hot and tt, development runs; sign-off run (README.md, section 2): lockgrid 7 of 7 at every corner |
+
+## 17. vbc overshot 11.6 % at ss devices with bcs passives
+
+| | finding | run |
+|---|---|---|
+| failed | at the crossing of ss devices with bcs passives (1.20 V, 27 °C; doc/corners.md) bias_overshoot_pct read 11.61 % (vbc), over bias_stability's 10 % | stability, development corner ss_bcs |
+| cause | xpg's filter capacitor hung from vdd, so pg2f stood at 1.09 V at 0.3 ns and xpg was nearly off until 1 ns; vcp stalled at 0.62–0.64 V from 0.4 to 0.9 ns, the pin's cascode starved, and the pin rose to 1.09 V (0.61 V final); master 2 pulled pg2 to 0.32 V (0.57 V final), and through the filter xpg then drove vcp to 1.056 V at 2.1 ns (0.957 V final). vgc rose 0.15 V over its final value, the follower starved, and vbc's booster, late to turn off, took vbc to 1.098 V at 2.5 ns (0.983 V final) | stability, first part, ss_bcs, every node of xbias |
+| fix | the filter's 50 fF split, 22.5 fF to vdd (xcpf) and 27.5 fF to vss (xcpg): pg2f starts at 0.70 V, near pg2's final value, xpg conducts right after the ramp, the pin peaks at 0.85 V, and vbc at 1.050 V. the same 10 kΩ and 0.5 ns; capacitors only, so no bias moves | stability, development corner ss_bcs and the four corners, on the changed circuit |
+| rejected | 50 or 100 fF from vgc to vcp (with a 25/25 split): 11.7 and 15.1 % at ss_bcs (with 50 fF vcp rose later and the pin to 1.03 V); xpr and xsr doubled (on the 25/25 split): 11.5 %, and vcp 52 mV lower | stability, first part, ss_bcs |
+
+The split, fF to vdd / to vss, against bias_overshoot_pct (%), each from stability, first
+part, at that corner; ss_bcs, ff_wcs (ff, 1.20 V, 27 °C, wcs) and ff_hot_lo (ff, 1.14 V,
+85 °C, bcs) are the crossings of doc/corners.md:
+
+| split | tt | slow_hot | fast_cold | slow_cold | ss_bcs | ff_wcs | ff_hot_lo |
+|---|---|---|---|---|---|---|---|
+| 50 / 0 (before) | 3.07 | 6.07 | 4.47 | 8.06 | 11.61 | 5.64 | 2.71 |
+| 35 / 15 | | | | 7.58 | 10.34 | | |
+| 25 / 25 | 2.11 | 4.18 | 2.27 | 6.89 | 7.96 | 2.27 | 1.31 |
+| 22.5 / 27.5 (built) | 2.02 | 3.21 | 1.99 | 6.49 | 6.85 | 1.94 | 1.22 |
+| 20 / 30 | 1.86 | 2.10 | 1.76 | 5.82 | 5.52 | 3.19 | 1.29 |
+| 17.5 / 32.5 | | | 6.17 | | | 8.30 | |
+| 15 / 35 | 4.30 | 1.58 | 10.76 | 3.50 | 2.97 | | |
+| 10 / 40 | | | | 3.29 | 4.18 | | |
+| 0 / 50 | | | | | 10.67 | | |
+
+Less on vdd helps the slow corners down to 15 fF; under 20 fF the fast corners overshoot
+again (at 15 fF xpg drove vcp to 1.00 V against 0.92 V final at fast_cold). 22.5 / 27.5
+sits between the two edges.
+
+Runs on the built circuit, `signoff sim` of stability on a development configuration with
+the ss_bcs corner added (2026-12-21), against the same before the change:
+
+| figure | tt | slow_hot | fast_cold | slow_cold | ss_bcs |
+|---|---|---|---|---|---|
+| bias_overshoot_pct, before | 3.07 (vbt) | 6.07 (vbc) | 4.47 (vbt) | 8.06 (vbc) | 11.61 (vbc) |
+| bias_overshoot_pct, after | 2.02 (vbt) | 3.21 (vbc) | 1.99 (vbt) | 6.49 (vbc) | 6.85 (vbc) |
+| inj_ring_mv, after | 2.7e-9 | 5.2e-6 | 8.4e-6 | 4.4e-7 | 1.6e-8 |
+
+The biases do not move: the bias block alone (.op, iref 100 µA) gives the same vbt, vbn,
+vbc, vbm, vcmi and supply current before and after to seven digits at the five corners; in
+the whole divider, the mean over the last 2 ns of the 12 ns bench moves at most 0.21 mV
+(vbn and vbt at slow_hot, still settling: 0.00 mV at 30 ns, stability, first part, 30 ns);
+power at tt 25.008 mW before, 25.010 mW after (op235, tt, no samples).
