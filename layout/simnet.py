@@ -5,8 +5,11 @@
 # 63 instances, which made each whole-divider run 3.2 times slower than on the
 # schematic. This writes the netlist that the sign-off simulates: Magic's every
 # capacitor, resistor and MIM as extracted, and its fingers merged back into the
-# schematic's instances (each instance one mismatch draw, as in the schematic),
-# with the drawn junction areas shared equally among the instances of a group.
+# schematic's instances (each instance one mismatch draw, as in the schematic):
+# an instance is its drawn finger times m, since the kit's model of one device
+# with ng fingers carries 17 % less gate capacitance than the same fingers apart
+# (4.74 against 3.94 fF for 4 um in two fingers, tt); the drawn junction areas are
+# shared equally among the fingers of a group.
 # Magic leaves each rppd body as a floating net (fF to vss behind 1e15 ohm): those
 # nets and their capacitors are dropped; they join nothing, and they slowed each
 # run by 40 %.
@@ -46,9 +49,9 @@ def schematic(path):
     for f in subs["addivq_core"]["lines"]:
         if f[0][0].upper() != "X":
             continue
-        if f[5] in MOS:
+        if len(f) > 5 and f[5] in MOS:
             out.append((f[0], *f[1:5], f[5], params(f[6:])))
-        elif f[-2 if "=" in f[-1] else -1] in subs:            # a bank unit
+        elif any(t in subs for t in f[1:]):                   # a bank unit
             cell = next(t for t in f[1:] if t in subs)
             sub = subs[cell]
             conn = dict(zip(sub["ports"], f[1:1 + len(sub["ports"])]))
@@ -87,10 +90,13 @@ def main(extracted, schem, target):
         w_sch = sum(num(p["w"]) for *_, p in members)
         if abs(grp["w"] - w_sch) > 0.01 * w_sch:
             sys.exit(f"simnet: {members[0][0]} group width {grp['w']:.3g} against {w_sch:.3g}")
+        if grp["n"] % m:
+            sys.exit(f"simnet: {members[0][0]} group has {grp['n']} fingers for {m} instances")
+        n = grp["n"]
         for name, d, g, s, b, model, p in members:
-            body.append(f"{name} {d} {g} {s} {b} {model} w={p['w']} l={p['l']} ng={p.get('ng', '1')} "
-                        f"ad={grp['area'][d] / m:.4g} as={grp['area'][s] / m:.4g} "
-                        f"pd={grp['perim'][d] / m:.4g} ps={grp['perim'][s] / m:.4g} pre_layout=0")
+            body.append(f"{name} {d} {g} {s} {b} {model} w={grp['w'] / n * 1e6:.6g}u l={p['l']} ng=1 "
+                        f"m={n // m} ad={grp['area'][d] / n:.4g} as={grp['area'][s] / n:.4g} "
+                        f"pd={grp['perim'][d] / n:.4g} ps={grp['perim'][s] / n:.4g} pre_layout=0")
     floating = {line.split()[1] for line in keep if line.startswith("Rfloat")}
     head = [line for line in keep if line.lower().startswith(".subckt")]
     rest = [line for line in keep if not line.lower().startswith((".subckt", "*"))

@@ -5,14 +5,15 @@ outputs at 11–12.5 GHz in quadrature: I and Q for the receive mixers (RX) and 
 the transmit mixers (TX), with RX-Q (and TX-Q) lagging I by 90°. Four switched ranges cover
 the input band. It is a mixer-loop quadrature ILFD: two NMOS cross-coupled LC oscillators
 on one common source node, coupled by a loop of four PMOS mixers whose gates carry the 2f
-injection, on sg13_lv devices, hand-written SPICE for ngspice. The tank inductors are
-lumped models (Q = 10) outside the core. Every figure below is on the schematic netlists
-with estimated wire loads; the core is not drawn yet.
+injection, on sg13_lv devices, hand-written SPICE for ngspice. The core is drawn
+(layout/core.py, 130 × 98 µm) and every transistor row runs on its extraction; the other
+blocks run on their schematics with estimated wire loads. The tank inductors are lumped
+models (Q = 10) outside the core.
 
 ## 1. Block diagram
 
 ```
- inp,inn ─► inj ──gp,gn──► ┌──────────────── core (ip/addivq_core.sp) ────────────────┐
+ inp,inn ─► inj ──gp,gn──► ┌─────────── core (ip/addivq_core.sp, drawn) ──────────────┐
  (AC-coupled,  (rppd loads, │ I pair, Q pair: cross-coupled NMOS on one common node cs │
   2 x 50 ohm)   peaking L)  │ 4 PMOS mixers ip→qp→in→qn→ip, gates gp gn gp gn         │
  band1,band0 ─► ctrl ─t,tb─►│ I bank, Q bank: 3 graded thermometer units each         │
@@ -29,8 +30,8 @@ The blocks, one a file:
 
 | block | file | what it is |
 |---|---|---|
-| addivq | ip/addivq.sp | top level: the blocks and the estimated wire loads |
-| addivq_core | ip/addivq_core.sp | 32 µm pairs on a 6 mA shared tail, mixer loop, band banks (the part to be drawn) |
+| addivq | ip/addivq.sp | top level: the blocks and the estimated wire loads outside the core |
+| addivq_core | ip/addivq_core.sp, layout/core.py | 32 µm pairs on a 6 mA shared tail, mixer loop, band banks; drawn (doc/floorplan.md, 5) |
 | addivq_ind | ip/addivq_ind.sp | lumped inductor, series r for Q = 10 at 12 GHz |
 | addivq_inj | ip/addivq_inj.sp | injection amplifier: MIM input, NMOS pair on a 5 mA cascode tail, rppd loads with inductive peaking, MIM output to gp/gn |
 | addivq_buf | ip/addivq_buf.sp | CML output buffer, two input pairs on shared rppd loads, polarity select |
@@ -110,38 +111,43 @@ The state of each part, with its source:
 ## 4. How to run
 
 The project needs these tools of the machine: **signoff** (the project's sign-off
-command), ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and make.
-Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending` with its reason.
+command), ngspice, Magic, KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with pip, and make. Only a run whose last line is `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`
+with its reason.
 
-- Main job, the sign-off of the whole divider: `make signoff`
-- Tests (pytest of the measurement library and benches, then the sign-off): `make check`
+- Main job, the drawn core (DRC, LVS, extraction, core_start) and then the whole divider:
+  `make signoff`
+- Tests (pytest of the measurement library, the benches and the netlist merge, then the
+  sign-off): `make check`
 
-Both install the Python packages the project imports (numpy, pytest) first. `.ci/run`
-runs `make check`, prints `signoff/pending` and fails when a test fails or the sign-off
-ends other than PASS or OPEN. While designing, one bench at one corner:
-`signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
+Both install the Python packages the project imports (numpy, pytest) first, and build the
+layout: `make layout` draws the core into build/layout/ (never committed), extracts it
+with `signoff extract` (Magic) and merges its fingers into the netlist that every
+transistor row simulates (layout/simnet.py; doc/failures.md, 18). `make plots` redraws
+doc/layout.png. `.ci/run` runs `make check`, prints `signoff/pending` and fails when a
+test fails or either sign-off ends other than PASS or OPEN. While designing, one bench at
+one corner: `signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
 
-One op235 run (whole divider, 16 ns from the supply ramp, 1 ps maximum step) takes
-60–100 s on one core (ngspice 45, tt). The sign-off run of the design took 31 minutes for
-its rows and 5 for the planted faults on 8 cores, with development runs sharing the
-machine. The whole `.ci/run` on a clean clone of commit 28573af, with an empty HOME, took
-34 minutes on 8 cores (2026-12-21: pytest 37 passed, SIGNOFF OPEN, the same figures);
-the first cut's took 27.
+CI_TIME_PLACEHOLDER
 
 ## 5. Files
 
-- `ip/` the blocks; `benches/` the plain decks op235 and stability and the shared fixture
-  `addivq_tb.inc`; `meas/` the measurement library and the bench scripts (the posts of
-  op235 and stability, and the command benches lockgrid, quadkick, edges and startup,
-  which write their own decks around the same fixture).
-- `signoff/addivq.toml` the configuration (it includes the locked
-  `signoff/addivq.limits.toml`), `signoff/pending` what is not met or not built;
-  `signoff/addivq_core.limits.toml` the drawn core's locked row, for a configuration that
-  comes with the layout.
-- `tests/` pytest; `tests/cases/` inputs the project writes (test decks, the planted
-  faults' patches in `tests/cases/faults/`).
+- `ip/` the blocks; `benches/` the plain decks op235, stability and coreosc and the shared
+  fixture `addivq_tb.inc`; `meas/` the measurement library and the bench scripts (the
+  posts of op235 and stability, and the command benches lockgrid, quadkick, edges and
+  startup, which write their own decks around the same fixture).
+- `layout/core.py` the core's layout (klayout.db, the kit's PCells); `layout/simnet.py`
+  the merge of Magic's extraction into the simulated netlist; `layout/extract.toml` the
+  configuration `signoff extract` reads for it; `layout/png.py` the picture.
+- `signoff/addivq.toml` the whole divider's configuration (it includes the locked
+  `signoff/addivq.limits.toml`); `signoff/addivq_core.toml` the drawn core's (it includes
+  the locked `signoff/addivq_core.limits.toml`); `signoff/pending` what is not met or not
+  built.
+- `tests/` pytest; `tests/cases/` inputs the project writes (test decks, the netlist
+  merge's test netlists, the planted faults' patches in `tests/cases/faults/`).
 - `doc/failures.md` each design failure met, with cause and fix; `doc/design_review.rst`
   the review table (design review D0–D14 and the second review's cases);
-  `doc/floorplan.md` the sketch behind the wire loads; `doc/corners.md` the crossings of
-  the specification's ranges and the device voltages.
+  `doc/floorplan.md` the floorplan, the drawn core and the wire loads outside it;
+  `doc/corners.md` the crossings of the specification's ranges and the device voltages;
+  `doc/layout.png` the drawn core.

@@ -4,9 +4,10 @@
 
 The specification's four corners pair slow devices with low supply and fast with cold. Its
 ranges (1.14–1.26 V, −40 to 85 °C, the kit's process, resistor and capacitor corners) also
-allow the crossings below. Each block's shortest bench was run once at each, outside CI;
-the design of every run is the one of the sign-off run in README.md ("Results"), unless a
-row says otherwise. A block that failed there would have been mended and its case kept as
+allow the crossings below. Each block's shortest bench was run once at each, outside CI,
+on the schematic netlists with estimated wire loads, before the core was drawn (the design
+of commit 7a8dbb5, and for the bias block that of doc/failures.md, 17), unless a row says
+otherwise; they were not run again on the extracted core. A block that failed there would have been mended and its case kept as
 a row, or listed in signoff/pending; one failed, the bias block at ss with bcs passives,
 since mended (doc/failures.md, 17).
 

@@ -315,3 +315,47 @@ vbc, vbm, vcmi and supply current before and after to seven digits at the five c
 the whole divider, the mean over the last 2 ns of the 12 ns bench moves at most 0.21 mV
 (vbn and vbt at slow_hot, still settling: 0.00 mV at 30 ns, stability, first part, 30 ns);
 power at tt 25.008 mW before, 25.010 mW after (op235, tt, no samples).
+
+## 18. The drawn core: its wiring moved the bands 6–9 % down and I against Q
+
+The first drawing of layout/core.py was clean in DRC and LVS (signoff/addivq_core.toml).
+Its extraction, in the whole divider, failed in four ways. Each row names its run; the
+runs are development runs of `signoff sim` on the configuration with the core's `layout`
+key (2026-12-21), and capacitances are Magic's extraction summed a net.
+
+| | finding | run |
+|---|---|---|
+| failed | op235 at tt did not lock (drift 1094°); the free-running bands sat 5.6, 6.6, 7.4 and 8.8 % under the plan | op235, tt; free-running runs of the whole divider with the LO at zero, tt |
+| cause | 109–116 fF of wiring a tank node, where the schematic carried none inside the core: the M4 tank buses, 1.2 µm wide at 0.5 µm from vss shields over the core's whole width, 28 fF; the pair rows' drain, source and gate tracks at the minimum spacing, 35 fF (ip to in 15.6 fF); the mixer rows, 27 fF | extraction of the whole core and of the core without each block |
+| fix | buses 0.8 µm wide, one vss shield only, between the I and the Q levels; in the pair rows the two drain tracks apart with the source track between; one track a net in the mixer rows; half the straps. 59–65 fF a node | the same extractions |
+| fix | retuned: the fixed MIM 87 → 16 fF (7.62 → 3.27 µm), the bank units 6.67, 6.30, 5.74 → 6.91, 6.43, 6.15 µm: free-running bands +0.15, +0.30, +0.34, +0.36 % from the plan | free-running runs, tt, on Magic's netlist |
+
+| | finding | run |
+|---|---|---|
+| failed | after the retune, op235 at tt read a quadrature error of +0.30°, and +1.20° once the gate lines were shielded (below); the schematic read −0.05° | op235, tt, no samples, on the first merge (below) |
+| cause | the error moves −4.3° for each fF added to both Q nodes: a tank must match its twin to 0.05 fF. The mixer loop is a ring, not a mirror image, so its wiring cannot match I to Q; the I tank carried 0.2 fF more than the Q tank | op235, tt, 1 fF added on qp and on qn: −3.99° |
+| fix | the Q tank's fixed MIMs 3.295 µm against I's 3.27 µm (0.25 fF more), a trim in the schematic and the layout alike: +0.15° on the first merge, −0.14° on the built netlist | op235, tt, no samples, on the first merge (below): Q MIMs 3.29 µm +0.35°, 3.30 µm −0.07°, 3.295 µm +0.15°; on fingers times m, 3.295 µm, −0.14° |
+
+| | finding | run |
+|---|---|---|
+| failed | the couplings of the mixer gates to the tanks were not those of the ring: gp to qp 1.29 fF against gn to in 0.81 fF, gn to ip 0.89 against gp to qn 0.31; gp ran beside the top row's qp track, gn beside the bottom row's ip and in tracks. Adding the missing couplings moved the error −0.24° | extraction; op235, tt, with 0.58 fF gp to qn and 0.48 fF gn to in added |
+| fix | vdd shields on Metal2 between the gate lines and each row's tracks: every gate-to-tank coupling 0.24–0.58 fF, in the ring's pattern | extraction |
+| failed | the bank units faced each other MIM to MIM only as in to qp and qn to ip (two of the ring's four links, 3.4 fF each) | extraction of the banks alone |
+| fix | the right half's I unit drawn unmirrored, so that its neighbours give the other two links: the four links 5.9, 6.4, 6.5, 5.9 fF | extraction |
+
+| | finding | run |
+|---|---|---|
+| failed | each whole-divider run took 3.2 times as long on the extraction (op235 at tt 3 min 34 s against 1 min 10 s), which would have taken CI past 60 minutes | op235, tt, no samples |
+| cause | Magic extracts every finger as a transistor, 220 for the schematic's 63 instances; and it leaves each rppd body as a floating net, fF to vss behind 1e15 Ω, which cost 40 % of a run alone | the same deck with the core's capacitors, or only the floating nets', removed |
+| fix | layout/simnet.py writes the netlist the sign-off simulates: every capacitor, resistor and MIM of Magic's, each schematic instance as its drawn finger times m (one mismatch draw an instance, as on the schematic) with the drawn junction areas, the floating nets dropped. signoff holds it to the schematic and to Magic's capacitance. op235 at tt about 1 min 40 s | op235, tt, no samples |
+| failed | the first merge wrote each instance as one device with ng fingers. The kit's model gives such a device 17 % less gate capacitance than the same fingers apart (4.74 against 3.94 fF for 4 µm in two fingers, tt, 1 GHz): every band ran 2–3 % high on it against Magic's netlist, band 1's lock range sat 0.5 GHz above its free-running centre, 22.0 and 24.0 GHz fell between bands at slow_hot (lock_grid 5 of 7), and a retune on it (fixed MIM 30 fF) made that 4 of 7 | one device against two, ngspice .ac at tt; free-running runs at tt on both netlists; lockgrid at slow_hot |
+| fix | fingers times m, which reproduces the two fingers' capacitances exactly; the free-running bands at tt on it +0.02, +0.22, +0.23, +0.26 % from the plan with the 16 fF fixed MIM | the same .ac; free-running runs, tt |
+
+Mismatch on the extraction: each instance draws once, as on the schematic. Quadrature over
+30 samples at tt missed the specification's 4° in both development runs on the first
+merge: mean +0.06°, σ 1.48°, −4.37 … +4.49° (op235), and mean −0.41°, σ 1.76°, −5.67 …
++4.86° (the sign-off run of that design, whose only other change was the bias block's new
+MIM of section 17); the schematic's run read σ 1.28° (−3.99 … +3.66°). The two runs differ
+in their draws, not in the design: one more device in the netlist moves every later
+instance to another random number, and with 30 samples σ is known to about 13 %. The
+sign-off run of README.md gives the figure that stands.
