@@ -51,59 +51,75 @@ The pins of the top level:
 
 ## 2. Results
 
-From the sign-off run `signoff run signoff/addivq.toml` of commit 7a8dbb5 (2026-12-21; the
-later commits change documents and comments only):
-verdict SIGNOFF OPEN. Every transistor figure is on the schematic netlists with the
-estimated wire loads (the core is not drawn yet); the model rows wait for the Verilog-A
-model. The rows of the specification:
+From the sign-off runs of commit fc600a6 (2026-12-21): `signoff run
+signoff/addivq_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/addivq.toml`,
+whose rows all ran on the drawn core's extraction (the other blocks on their schematics
+with estimated wire loads; signoff's own table words each status "on the schematic", as
+not every block is drawn). The later commits aim the planted fault tied_select at another
+row and change documents; `.ci/run` (section 4) repeats both runs. The schematic column
+is the sign-off run of commit 7a8dbb5, before the core was drawn.
 
-| row (specification) | limit | result | where | status |
+The drawn core (signoff/addivq_core.toml):
+
+| item | limit | result |
+|---|---|---|
+| KLayout DRC, kit deck | clean | clean |
+| LVS (Magic, netgen) | match | match; the planted fault mixer_drain is caught |
+| core_start: smallest tank swing, free-running from the supply ramp, four bands | ≥ 500 mV | 703 mV (fast_cold; tt 712, slow_hot 714, slow_cold 853) |
+| area | — | 12,727 µm² |
+
+The rows of the specification, extracted against schematic:
+
+| row (specification) | limit | extracted core | schematic | status (extracted) |
 |---|---|---|---|---|
-| lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner | every corner | met (schematic) |
-| range_width, range_overlap (model) | ≥ 0.9 GHz, ≥ 100 MHz | — | model | not built |
-| quad_phase: mean ± 3σ, 30 samples | −4 … +4° | −3.99 … +3.66° (mean −0.16°, σ 1.28°) | tt, mismatch | met (schematic) |
-| iq_amplitude: mean ± 3σ, 30 samples | −0.5 … +0.5 dB | −0.26 … +0.14 dB | tt, mismatch | met (schematic) |
-| swing: smallest buffer output peak | ≥ 250 mV | 326 mV (slow_hot; tt 348, fast_cold 345, slow_cold 344) | every corner | met (schematic) |
-| power | ≤ 26 mW | 25.0 mW | tt | met (schematic) |
-| edge_match (model against transistors) | ≤ 150 MHz | transistor edges of band 1: 22.13 and 23.69 GHz; model not built | tt | not built |
-| union_lo, union_hi (stretch, model) | ≤ 21.5, ≥ 26.0 GHz | — | model | not built |
-| power_stretch (stretch) | ≤ 14 mW | 25.0 mW | tt | missed |
+| lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at tt, fast_cold, slow_cold; **6 at slow_hot** (22.0 GHz) | 7 at every corner | **missed** |
+| range_width, range_overlap (model) | ≥ 0.9 GHz, ≥ 100 MHz | — | — | not built |
+| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | **−5.28 … +4.93°** (mean −0.18°, σ 1.70°) | −3.99 … +3.66° (σ 1.28°) | **missed** |
+| iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.26 … +0.20 dB | −0.26 … +0.14 dB | met |
+| swing: smallest buffer output peak | ≥ 250 mV | 300 mV (slow_cold; tt 346, slow_hot 329, fast_cold 343) | 326 mV (slow_hot) | met |
+| power, tt | ≤ 26 mW | 25.0 mW | 25.0 mW | met |
+| edge_match (model against transistors) | ≤ 150 MHz | transistor edges of band 1: 22.19 and 23.69 GHz; model not built | 22.13 and 23.69 GHz | not built |
+| lock_tt: op235 drift, tt | ≤ 5° | 0.04° | 0.03° | met |
+| startup: bands started, LO at zero | 4 of 4 | 4 at every corner (band 0 at slow_hot 635 mV) | 4 at every corner | met |
+| inj_stability: gate ringing 2 ns after a kick | ≤ 5 mV | at most 7.4e-6 mV | at most 8.4e-6 mV | met |
+| bias_stability: bias-line overshoot | ≤ 10 % | 6.5 % (slow_cold; tt 2.0) | 8.1 % (slow_cold) | met |
+| ctrl_bench, ctrl_reset, flow_slack_slow, flow_slack_fast, flow_route | 0 / ≥ 0 | — | — | not built |
+| union_lo, union_hi (stretch, model) | ≤ 21.5, ≥ 26.0 GHz | — | — | not built |
+| power_stretch (stretch) | ≤ 14 mW | 25.0 mW | 25.0 mW | missed |
 
-The rows of the lock that came with this revision, and the project's own rows:
+The project's own rows, on the extracted core:
 
 | row | limit | result | status |
 |---|---|---|---|
-| lock_tt: op235 drift at tt | ≤ 5° | 0.03° | met (schematic) |
-| startup: bands started from the supply ramp, LO at zero | 4 of 4 | 4 at every corner (band 0 at slow_hot: 660 mV) | met (schematic) |
-| inj_stability: gate ringing 2 ns after a kick, input open | ≤ 5 mV | at most 8.4e-6 mV | met (schematic) |
-| bias_stability: largest bias-line overshoot | ≤ 10 % | 8.1 % (slow_cold; tt 3.1) | met (schematic) |
-| ctrl_bench, ctrl_reset, flow_slack_slow, flow_slack_fast, flow_route | 0 / ≥ 0 | — | not built |
-| seq_235, seq_235_mc, seq_grid, sequence: Q lags I as delivered | 1 | 1 at tt, in all 30 samples, at every locked grid input and after both kicks and the band change at every corner | met |
-| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.20° (fast_cold) | met |
-| quad_kick_ip, quad_kick_qp | −4 … +4° | −0.14 … −0.01° | met |
-| quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | locks; 16.1° (tt) … 28.9° (fast_cold) | **missed** (first cut: no lock) |
-| pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | 0.88 | **missed** |
-| planted faults split_tail, tied_select | caught | both caught | met |
+| seq_235, seq_235_mc, seq_grid, sequence: Q lags I as delivered | 1 | 1 at tt, in all 30 samples, at every locked grid input, after both kicks and the band change at every corner | met |
+| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.43° (slow_cold) | met |
+| quad_kick_ip, quad_kick_qp, quad_kick_tt, sequence_tt | −4 … +4°, 1 | −0.14 … +0.03°; 1 | met |
+| quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | 20.2° (tt), 19.0 … 30.7° over the corners (schematic 16.1 … 28.9°) | **missed** |
+| pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | 0.87 (schematic 0.88) | **missed** |
+| planted faults split_tail (schematic and layout), tied_select | caught | split_tail caught; tied_select not caught in that run, aimed since at seq_235_mc (doc/failures.md, 18) | see section 4 |
 
 Band used at each grid input 22.0 … 25.0 GHz (lockgrid): tt and fast_cold 0, 1, 1, 1, 2,
-2, 3; slow_hot 1, 1, 1, 2, 2, 3, 3; slow_cold 1, 1, 1, 2, 2, 2, 3. Free-running centres at
-tt (whole divider, LO at zero, development runs): 21.72, 22.97, 24.23, 25.39 GHz against
-the plan's 21.7, 22.95, 24.2, 25.5.
+2, 3; slow_hot none, 1, 1, 2, 2, 2, 3; slow_cold 0, 1, 1, 2, 2, 2, 3. Free-running
+centres at tt on the extraction (whole divider, LO at zero, development runs): 21.70,
+23.00, 24.26, 25.57 GHz against the plan's 21.7, 22.95, 24.2, 25.5.
 
 ## 3. Status
 
 The state of each part, with its source:
 
-- Works on the schematic with estimated wire loads: every grid input 22.0 … 25.0 GHz locks
-  with Q lagging I at all four corners; quadrature over 30 mismatch samples at tt is
-  within the specification's ±4° (−3.99 … +3.66°); the core starts in every band at every
-  corner; the injection amplifier does not ring; the bias lines overshoot at most 8.1 %.
-- Open (signoff/pending, each with its figure and reason): the plan's tighter 3°
-  quadrature budget (the pairs' threshold offsets lead, doc/failures.md, 11); the 1 %
-  skew run (16.1–28.9°; analysis bounds it near 4°); 23.5 GHz at 0.88 of band 1's range
-  (project row pos_235, doc/failures.md, 16); the bias overshoot at the ss/bcs crossing
-  (doc/corners.md); the drawn core and its extraction; the Verilog-A model and its rows;
-  the control RTL and flow; the datasheet; the divide-by-four variant.
+- Drawn: the core, clean in DRC and matched in LVS, its extraction in every transistor row
+  (doc/floorplan.md, 5). The extraction moved the bands 6–9 % down; the fixed tank MIM and
+  the bank units were retuned on it, and the Q tank's fixed MIM carries a 0.25 fF trim
+  for the drawn core's I/Q capacitance (doc/failures.md, 18).
+- Works on the extracted core: every grid input locks with Q lagging I at tt, fast_cold
+  and slow_cold; the core starts in every band at every corner; the injection amplifier
+  does not ring; the bias lines overshoot at most 6.5 %.
+- Missed on the extracted core (signoff/pending, each with its figure and attempts):
+  lock_grid at slow_hot (22.0 GHz between bands; the ranges there are narrower than the
+  band steps leave room for), quad_phase over mismatch (σ 1.70° where 1.28° passed on
+  the schematic), quad_skew, pos_235, the plan's 3° budget (quad_target).
+- Not built: the Verilog-A model and its rows, the control RTL and flow, the datasheet,
+  the divide-by-four variant.
 - Departure from the specification: the injection pair carries inductive peaking besides
   its rppd loads (doc/failures.md, 4 and 4.1); it stands in signoff/pending for the
   specification's owner.
@@ -129,7 +145,11 @@ doc/layout.png. `.ci/run` runs `make check`, prints `signoff/pending` and fails 
 test fails or either sign-off ends other than PASS or OPEN. While designing, one bench at
 one corner: `signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
 
-CI_TIME_PLACEHOLDER
+One op235 run (whole divider on the extracted core, 16 ns from the supply ramp, 1 ps
+maximum step) takes about 100 s on one core (ngspice 45, tt). The sign-off runs of commit
+fc600a6 took 4 minutes for the drawn core and 43 for the whole divider (39 for its rows,
+4 for the planted faults) on 8 cores, with development runs sharing the machine.
+CI_RUN_PLACEHOLDER
 
 ## 5. Files
 

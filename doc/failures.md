@@ -351,6 +351,13 @@ key (2026-12-21), and capacitances are Magic's extraction summed a net.
 | failed | the first merge wrote each instance as one device with ng fingers. The kit's model gives such a device 17 % less gate capacitance than the same fingers apart (4.74 against 3.94 fF for 4 µm in two fingers, tt, 1 GHz): every band ran 2–3 % high on it against Magic's netlist, band 1's lock range sat 0.5 GHz above its free-running centre, 22.0 and 24.0 GHz fell between bands at slow_hot (lock_grid 5 of 7), and a retune on it (fixed MIM 30 fF) made that 4 of 7 | one device against two, ngspice .ac at tt; free-running runs at tt on both netlists; lockgrid at slow_hot |
 | fix | fingers times m, which reproduces the two fingers' capacitances exactly; the free-running bands at tt on it +0.02, +0.22, +0.23, +0.26 % from the plan with the 16 fF fixed MIM | the same .ac; free-running runs, tt |
 
+| | finding | run |
+|---|---|---|
+| failed | lock_grid 6 of 7 at slow_hot: 22.0 GHz locks in no band; tt, fast_cold and slow_cold 7 of 7 | lockgrid, sign-off run of README.md |
+| cause | the core's wiring, not the MIMs, now holds most of the tanks' fixed capacitance (the fixed MIM is 16 fF, was 87), so the wcs MIM corner lowers the bands less than on the schematic, and band 1's lower edge lies just above 22.0 GHz at slow_hot | the same; free-running runs at slow_hot |
+| attempt | a fixed MIM 1.3 fF larger (3.40 µm) locks 22.0 GHz in band 1 at slow_hot, drift 0.60°; 4 fF larger (3.68 µm) 0.12°; but with 3.68 µm the whole grid at slow_hot is again 6 of 7: 24.5 GHz falls between bands 2 and 3. The ranges at slow_hot are narrower than the band steps leave room for: a shift only moves the gap. Not built | 22.0 GHz in bands 0 and 1 at slow_hot, development runs; lockgrid at slow_hot with 3.68 µm, development run |
+| open | wider ranges or smaller steps at slow_hot (the range_overlap row of the model, not yet built, judges the same) | |
+
 Mismatch on the extraction: each instance draws once, as on the schematic. Quadrature over
 30 samples at tt missed the specification's 4° in both development runs on the first
 merge: mean +0.06°, σ 1.48°, −4.37 … +4.49° (op235), and mean −0.41°, σ 1.76°, −5.67 …
@@ -359,3 +366,15 @@ MIM of section 17); the schematic's run read σ 1.28° (−3.99 … +3.66°). Th
 in their draws, not in the design: one more device in the netlist moves every later
 instance to another random number, and with 30 samples σ is known to about 13 %. The
 sign-off run of README.md gives the figure that stands.
+
+On the extracted core both kicks of quadkick leave the core in the same sequence (core
+delta +89.9° at tt after the kick into ip and after the kick into qp, quadkick, sign-off
+run), where on the schematic they left it in opposite ones; so the planted fault
+tied_select, aimed at quadkick's sequence_tt, was no longer caught (the faults check of
+the sign-off run of commit fc600a6). Which sequence a start picks moves with any change
+to the netlist: op235 at tt starts the core reversed (+89.9°), and with the fault applied
+in the normal one (−89.8°, development run), so seq_235 would not catch it either. Over
+op235's 30 mismatch samples the core starts reversed in 16 (sign-off run): the fault is
+aimed at seq_235_mc. The row sequence still passes, but it no longer sees both starts
+(signoff/pending, seq_starts).
+
