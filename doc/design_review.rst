@@ -7,8 +7,9 @@ after the first cut) and one for each case of the project's second review of the
 R2). Severity is the effect of the failing case on a binding row of the specification:
 *high*, a binding row fails or cannot be judged; *medium*, a binding row passes a faulty
 divider or loses its margin; *low*, no binding row is touched. Unless a row says otherwise,
-results are from the sign-off run of README.md, section 2 (schematic netlists with the
-estimated wire loads); the figures of the failing cases are the reviewers' hand estimates. Corner names are the specification's.
+results are from the sign-off run of README.md, section 2 (the drawn core's extraction,
+the other blocks on their schematics with estimated wire loads); the figures of the
+failing cases are the reviewers' hand estimates. Corner names are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -27,14 +28,16 @@ estimated wire loads); the figures of the failing cases are the reviewers' hand 
        capacitance single-ended (doc/failures.md, 2 and 3)
      - lockgrid.worst_quad_err_deg at every corner (row quad_grid); op235.phase_err_deg;
        the planted fault split_tail
-     - worst over the locked grid tt 0.09°, slow_hot 0.03°, fast_cold 0.20°, slow_cold 0.05°; op235 at tt −0.04°; split_tail caught
+     - worst over the locked grid tt 0.15°, slow_hot 0.10°, fast_cold 0.24°, slow_cold 0.43°; op235 at tt −0.14°; split_tail, now planted in the schematic and the layout and aimed at lock_tt, caught
    * - D1 — band plan gaps at the corners
      - 24.0 GHz locks in no range at slow_hot with 1.2 GHz steps and a 1.1 GHz width floor
      - high: lock_grid, range_width, range_overlap
      - graded bank units, centres 21.7/22.95/24.2/25.5 GHz, width ≥ 1.5 GHz and overlaps
        ≥ 0.2 GHz at every corner
      - model rows range_width, range_overlap; lockgrid.locked_points at every corner
-     - 7 of 7 at every corner, with band 0 starting at slow_hot (doc/failures.md, 10 and 16); the model is not built: pending
+     - 7 of 7 at tt, fast_cold and slow_cold; 6 of 7 at slow_hot, 22.0 GHz between bands
+       (on the schematic 7 of 7 at every corner): pending (lock_grid; doc/failures.md, 18);
+       the model is not built: pending
    * - D2 — the injection pair cannot reach the planned η
      - 3 mA gives a gain near 1 at 25 GHz: η ≈ 0.25, ranges of 0.5–0.6 GHz
      - high: lock_grid, range_width
@@ -50,24 +53,25 @@ estimated wire loads); the figures of the failing cases are the reviewers' hand 
      - addivq_seq samples the core's Q with I and sets the Q buffers' polarity
      - quadkick.sequence_match (rows sequence, sequence_tt); op235.sequence (seq_235,
        seq_235_mc); lockgrid.sequence_ok (seq_grid); the planted fault tied_select
-     - the kicks into ip and qp leave the core in opposite sequences (Δ = ∓90°) and the
-       delivered Q lags I after both and after the band change (sequence_match 1 at every
-       corner); every locked grid input and all 30 op235 samples deliver Q lagging I;
-       tied_select caught
+     - the delivered Q lags I after both kicks and the band change (sequence_match 1 at
+       every corner), at every locked grid input and in all 30 op235 samples, 16 of which
+       start the core reversed; on the extracted core both kicks leave the core in one
+       sequence (pending: seq_starts), so tied_select, not caught by sequence_tt in the
+       sign-off run, is aimed at seq_235_mc (doc/failures.md, 18)
    * - D4 — small-signal model parameters miss the edges
      - an AC run at the DC point misses the edges by 240–480 MHz against a 150 MHz limit
      - high: edge_match, range_width, range_overlap
      - ω0 and I_osc from a free-running transient of the loaded core, H0 and Q from an AC
        run of the loaded tank, η = I_inj/I_osc; nothing fitted to lock edges
      - edges.edge_err_mhz at tt (row edge_match)
-     - the model is not built; edges prints band 1's transistor edges, 22.15 and
-       23.83 GHz at tt, and nan for the model: pending
+     - the model is not built; edges prints band 1's transistor edges, 22.19 and
+       23.69 GHz at tt, and nan for the model: pending
    * - D5 — the benches could measure the wrong range
      - with unequal steps 23.5 GHz lay nearer band 2's centre while the benches fixed band 1
      - medium: op235 and edges figures taken in another range than the specification's
      - band 1's designed centre (22.95 GHz) lies nearest 23.5 GHz; edges prints pos_235
      - edges.pos_235
-     - 0.88 at tt (band 1 22.13–23.69 GHz), over the project row's 0.8: pending (pos_235); at slow_hot and slow_cold 23.5 GHz locks in band 2 (lockgrid), and quadkick takes the band that holds it
+     - 0.87 at tt (band 1 22.19–23.69 GHz), over the project row's 0.8: pending (pos_235); at slow_hot and slow_cold 23.5 GHz locks in band 2 (lockgrid), and quadkick takes the band that holds it
    * - D6 — quadrature rests on one term never checked at the corners
      - the 2f restoring force falls with the node's capacitance and with swing; a point may
        lock at 0° or 180° and still count as locked
@@ -76,8 +80,10 @@ estimated wire loads); the figures of the failing cases are the reviewers' hand 
        inductance mismatch and 10 fF of routing asymmetry
      - lockgrid.worst_quad_err_deg at every corner; quadkick.skew_phase_err_deg (row
        quad_skew); op235 mismatch samples (row quad_phase)
-     - grid: at most 0.20° (fast_cold); mismatch: mean ± 3σ −3.99 … +3.66° (σ 1.28°) at tt (first cut −10.1 … +12.7°);
-       the skew run locks at every corner with 16.1–28.9° of error: pending (quad_skew) (doc/failures.md, 8 and 11)
+     - grid: at most 0.43° (slow_cold); mismatch: mean ± 3σ −5.28 … +4.93° (σ 1.70°) at tt
+       on the extracted core, −3.99 … +3.66° (σ 1.28°) on the schematic (first cut −10.1 …
+       +12.7°): pending (quad_phase); the skew run locks at every corner with 19.0–30.7° of
+       error: pending (quad_skew) (doc/failures.md, 8, 11 and 18)
    * - D7 — start-up gain against the common node, tail headroom
      - loop gain 2 at slow_hot in band 0 needs devices whose capacitance cuts the common
        node's impedance; a cascoded tail has no room at slow_cold
@@ -85,7 +91,8 @@ estimated wire loads); the figures of the failing cases are the reviewers' hand 
      - a single-device core tail, the 2f resonator, start-up loop gain ≥ 2 at slow_hot in
        every band
      - lockgrid at slow_hot and slow_cold
-     - lockgrid 7 of 7 at slow_hot and slow_cold; startup: every band starts at every corner, band 0 with 660 mV at slow_hot (doc/failures.md, 10)
+     - lockgrid 6 of 7 at slow_hot (pending, lock_grid) and 7 of 7 at slow_cold; startup:
+       every band starts at every corner, band 0 with 635 mV at slow_hot (doc/failures.md, 10)
    * - D8 — failed runs and samples can read as data
      - a run cut short by 'timestep too small' reads as unlocked; a dropped sample leaves
        the 3σ tail out; min_swing over no lock prints 0
@@ -95,14 +102,14 @@ estimated wire loads); the figures of the failing cases are the reviewers' hand 
      - tests/test_meas.py (truncated raw file, raw file short of its stop time, unlocked
        beat, dead output, failed ngspice runs); tests/test_benches.py (the command benches
        exit non-zero and print nan when ngspice fails; op235's post on a truncated raw file)
-     - 37 passed (pytest), with the stability post failing on an amplifier that does not
+     - 43 passed (pytest), with the stability post failing on an amplifier that does not
        answer the kick
    * - D9 — the buffer swing budget was thin
      - a 15 GHz pole with 65 fF allows about 258 mV at fast_cold against 250
      - medium: swing margin
      - load 200–300 Ω, about 2 mA a buffer, ≥ 280 mV at every corner as the target
      - lockgrid.min_swing_mv at every corner (row swing); buffer block bench
-     - tt 348, slow_hot 326, fast_cold 345, slow_cold 344 mV (limit 250, target 280)
+     - tt 346, slow_hot 329, fast_cold 343, slow_cold 300 mV (limit 250, target 280)
    * - D10 — a resistive injection pair does not fit the power limit
      - a 60 Ω load on the mixer gates takes 5–6.7 mA a side: 29.5–33.5 mW against 26
      - high: power
@@ -129,9 +136,10 @@ estimated wire loads); the figures of the failing cases are the reviewers' hand 
        the plan); a project row bounds edges.pos_235 to 0.2–0.8 at tt; buffers for
        ≥ 280 mV at every corner
      - op235, edges and lockgrid at slow_cold with the wire loads, and on the extracted core
-     - with the wire loads, retuned (doc/failures.md, 14 and 16): centres at tt within
-       0.45 % of the plan; 0.88 at tt (band 1 22.13–23.69 GHz), over the project row's 0.8: pending (pos_235); at slow_hot and slow_cold 23.5 GHz locks in band 2 (lockgrid), and quadkick takes the band that holds it; slow_cold swing 344 mV; the extracted core is not
-       built: pending
+     - retuned with the wire loads (doc/failures.md, 14 and 16) and again on the extracted
+       core (18): centres at tt within 0.26 % of the plan; 0.87 at tt (band 1
+       22.19–23.69 GHz), over the project row's 0.8: pending (pos_235); at slow_hot and
+       slow_cold 23.5 GHz locks in band 2 (lockgrid); slow_cold swing 300 mV
    * - D13 — the logic rows cannot judge a decoder with no clock and no reset
      - addivq_ctrl is combinational: OpenSTA finds no constrained path, and a reset test
        passes by construction
@@ -148,7 +156,7 @@ estimated wire loads); the figures of the failing cases are the reviewers' hand 
      - kick the input gate node; the figure is the peak of gp − gn in the 15–30 GHz band
      - the stability bench at every corner; a development run of the over-neutralised
        version (4.4 µm MIMs), which must fail it
-     - inj_ring_mv at most 8.4e-6 mV, bias_overshoot_pct 3.1 / 6.1 / 4.5 / 8.1 % (tt, slow_hot, fast_cold, slow_cold); the over-neutralised amplifier reads 362 and 401 mV at slow_hot and
+     - inj_ring_mv at most 7.4e-6 mV, bias_overshoot_pct 2.0 / 3.2 / 2.0 / 6.5 % (tt, slow_hot, fast_cold, slow_cold); the over-neutralised amplifier reads 362 and 401 mV at slow_hot and
        slow_cold (fails), 0.45 mV at tt (doc/failures.md, 15)
    * - R1 — an input that locks with I and Q in line still passes
      - lock_grid and swing count a point that locks with I and Q in phase; lockgrid's
@@ -167,4 +175,4 @@ estimated wire loads); the figures of the failing cases are the reviewers' hand 
      - rows seq_235, seq_235_mc, seq_grid, sequence, quad_kick_ip, quad_kick_qp;
        tests/test_meas.py
      - all met: Q lags I at every corner and in all 30 samples; quad_kick_ip and
-       quad_kick_qp −0.19 … +0.04°
+       quad_kick_qp −0.14 … +0.03°

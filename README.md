@@ -117,7 +117,9 @@ The state of each part, with its source:
 - Missed on the extracted core (signoff/pending, each with its figure and attempts):
   lock_grid at slow_hot (22.0 GHz between bands; the ranges there are narrower than the
   band steps leave room for), quad_phase over mismatch (σ 1.70° where 1.28° passed on
-  the schematic), quad_skew, pos_235, the plan's 3° budget (quad_target).
+  the schematic), quad_skew, pos_235, the plan's 3° budget (quad_target); and on the
+  extracted core quadkick's two kicks leave the core in one sequence, so the row sequence
+  no longer sees both starts (seq_starts).
 - Not built: the Verilog-A model and its rows, the control RTL and flow, the datasheet,
   the divide-by-four variant.
 - Departure from the specification: the injection pair carries inductive peaking besides

@@ -70,3 +70,15 @@ design above; the target is 1.5 V peak (architecture, "Budgets"):
 
 Every device stays under 1.5 V. Before the bank's off level was lowered to 0.8 vdd, the off
 switch saw 1.54 V (doc/failures.md, 13).
+
+The same run on the extracted core (the design of README.md, section 2; development run of
+the device voltages, 2026-12-21), for the core's devices:
+
+| device | \|VGS\| | \|VDS\| | \|VGD\| |
+|---|---|---|---|
+| pair device | 1.02 V | 1.02 V | 0.89 V |
+| tail (XNT) | 0.52 V | 0.61 V | 0.10 V |
+| mixer (either terminal as source) | 1.03 V | 0.77 V | 0.87 V |
+| bank switch, off (I and Q alike) | 1.28 V | 0.61 V | 1.28 V |
+
+The core's devices stay under 1.5 V on the extraction too; the buffers were not run again.

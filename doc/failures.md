@@ -1,7 +1,8 @@
 # addivq — design failures
 
 Each failure met while building addivq has a numbered section: what failed, its cause,
-its fix, and the run behind each figure. Dates are 2026-12-20.
+its fix, and the run behind each figure. Dates are 2026-12-20 and, from section 17 on,
+2026-12-21.
 
 The runs named below are the committed benches (op235, lockgrid, quadkick, edges) and
 these development decks, which are not committed (they live in the untracked build/ folder):
@@ -11,6 +12,9 @@ these development decks, which are not committed (they live in the untracked bui
 | core bench | the core alone (ip/addivq_core.sp or its parameterised forerunner) with the four tank inductors, ideal sources on gp/gn (vbm ± A at f_in) and a 100 µA diode for vbt; from the supply ramp with a 20 ps kick into ip, judged over the last 2 ns like the benches |
 | injection, bias, buffer block benches | one block with ideal sources around it |
 | stability, first part | benches/stability.sp without its second part (the amplifier on a bias of its own), every node of xbias saved; it reads the bench's bias figures (11.61 % at ss with bcs passives, 3.07 % at tt) |
+| free-running runs | the whole divider from the supply ramp with the LO source at zero amplitude, one run a band, 8 ns; twice the tank frequency from the zero crossings of ip − in over the last 3 ns |
+| extraction of parts | layout/core.py with some blocks left out, extracted by Magic as signoff does; capacitance summed a net |
+| device voltages | the whole divider locked at 25.0 GHz in band 3 at fast_cold on the extracted core; the largest \|VGS\|, \|VDS\|, \|VGD\| of each core device over the last 10 ns |
 
 ## 1. The core oscillated weakly and its input range stayed under ±0.45 GHz
 
