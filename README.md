@@ -96,7 +96,7 @@ The project's own rows, on the extracted core:
 | quad_kick_ip, quad_kick_qp, quad_kick_tt, sequence_tt | −4 … +4°, 1 | −0.14 … +0.03°; 1 | met |
 | quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | 20.2° (tt), 19.0 … 30.7° over the corners (schematic 16.1 … 28.9°) | **missed** |
 | pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | 0.87 (schematic 0.88) | **missed** |
-| planted faults split_tail (schematic and layout), tied_select | caught | split_tail caught; tied_select not caught in that run, aimed since at seq_235_mc (doc/failures.md, 18) | see section 4 |
+| planted faults split_tail (schematic and layout), tied_select | caught | split_tail caught; tied_select not caught in that run, aimed since at seq_235_mc and caught in CI (section 4; doc/failures.md, 18) | met |
 
 Band used at each grid input 22.0 … 25.0 GHz (lockgrid): tt and fast_cold 0, 1, 1, 1, 2,
 2, 3; slow_hot none, 1, 1, 2, 2, 2, 3; slow_cold 0, 1, 1, 2, 2, 2, 3. Free-running
@@ -151,7 +151,11 @@ One op235 run (whole divider on the extracted core, 16 ns from the supply ramp, 
 maximum step) takes about 100 s on one core (ngspice 45, tt). The sign-off runs of commit
 fc600a6 took 4 minutes for the drawn core and 43 for the whole divider (39 for its rows,
 4 for the planted faults) on 8 cores, with development runs sharing the machine.
-CI_RUN_PLACEHOLDER
+The whole `.ci/run` on a clean clone of commit 28c92cc, with an empty HOME, took 46
+minutes on 8 cores (2026-12-21): pytest 43 passed; the drawn core SIGNOFF PASS (its
+planted fault mixer_drain caught); the whole divider SIGNOFF OPEN with the figures of
+section 2, 30 minutes for its rows and 13 for the planted faults split_tail and
+tied_select, both caught. The first cut's CI took 27 minutes.
 
 ## 5. Files
 
