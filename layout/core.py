@@ -339,7 +339,7 @@ def frame(top):
 
 def bank_unit(top, x0, side, bit, wc, p, n):
     """One graded unit: switch in its ring, two MIMs, the 10 + 40 kohm dividers.
-    side = -1 draws the mirror image (right half)."""
+    side = -1 draws the mirror image."""
     X = (lambda xl: x0 + xl) if side > 0 else (lambda xl: x0 + 18.0 - xl)  # noqa: E731
     def B(layer, a, b, c, d):                 # noqa: E306
         box(top, layer, X(a), b, X(c), d)
@@ -394,6 +394,8 @@ def bank_unit(top, x0, side, bit, wc, p, n):
 
 
 def banks(top):
+    # Right half: Q units mirrored, I1 not, so that facing MIMs give all four of the
+    # ring's links, not two (doc/failures.md, 18).
     for x0, half, bit in UNITS:
         p, n = ("ip", "in") if half == "I" else ("qp", "qn")
         wc = SIZES[f"XB{half}{bit}"]
