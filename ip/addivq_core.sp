@@ -47,6 +47,7 @@ XNQ2h  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.7
 * 6.0 mA (not 5): a larger swing lowers the pairs' offset effect on quadrature.
 XNT    td  vbt vss vss sg13_lv_nmos w=240u l=0.4u ng=60 ad=45.6p as=47.04p pd=262.8u ps=273.1u $ 60 bias units: 6.0 mA
 XCTD   td  vss          cap_cmim     w=36.5u l=36.5u                                        $ 2 pF: td an AC ground at 2f
+* drawn as two 25.8 um MIMs beside the tail (layout/core.py); LVS merges them
 
 * mixer loop ip->qp->in->qn->ip, gates gp gn gp gn
 * 24u each, 6 x 4u: about 2 mS pumped for a 1.5 GHz range; drain on the
@@ -100,6 +101,7 @@ XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=6.15u
 .subckt addivq_core_unit p n t tb vss wc=6u
 XCA    p   a            cap_cmim     w={wc} l={wc}
 XCB    n   b            cap_cmim     w={wc} l={wc}
+* bottom plates' capacitance: from the extraction only
 * switch 24u: 12 ohm against 200-250 ohm of MIM at 12 GHz
 * One instance: behind its MIM it moved quadrature 0.5 deg sigma in the first cut.
 XS     a   t   b   vss sg13_lv_nmos w=24u  l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u

@@ -56,20 +56,22 @@ def test_a_missing_finger_group_stops_the_merge(tmp_path):
         merged(tmp_path, bad)
 
 
-def test_a_narrow_group_stops_the_merge(tmp_path):
+X3 = "X3 b g a vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u"
+
+
+def x3_as(tmp_path, lines):
+    """The extraction with finger X3 written as lines."""
     bad = tmp_path / "bad.spice"
-    bad.write_text((CASES / "extracted.spice").read_text().replace(
-        "X3 b g a vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u",
-        "X3 b g a vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=1u"))
+    bad.write_text((CASES / "extracted.spice").read_text().replace(X3, lines))
+    return bad
+
+
+def test_a_narrow_group_stops_the_merge(tmp_path):
     with pytest.raises(SystemExit, match="width"):
-        merged(tmp_path, bad)
+        merged(tmp_path, x3_as(tmp_path, X3.replace("w=2u", "w=1u")))
 
 
 def test_fingers_that_do_not_share_out_stop_the_merge(tmp_path):
-    bad = tmp_path / "bad.spice"
-    bad.write_text((CASES / "extracted.spice").read_text().replace(
-        "X3 b g a vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u",
-        "X3 b g a vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=1u l=0.13u\n"
-        "X9 b g a vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=1u"))
+    split = X3.replace("w=2u", "w=1u l=0.13u\n") + X3.replace("X3", "X9").replace("w=2u", "w=1u")
     with pytest.raises(SystemExit, match="fingers"):
-        merged(tmp_path, bad)
+        merged(tmp_path, x3_as(tmp_path, split))
