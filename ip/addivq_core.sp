@@ -80,11 +80,11 @@ XPM4f  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.7
 * fixed tank capacitance, single-ended
 * Single-ended on purpose: a differential MIM leaves the tanks' common mode
 * high-impedance at 2f and I, Q lock in phase (doc/failures.md, 2).
-XCFIP  ip  vss          cap_cmim     w=3.27u  l=3.27u                                       $ 16 fF: band centres
-XCFIN  in  vss          cap_cmim     w=3.27u  l=3.27u                                       $ 16 fF: band centres
+XCFIP  ip  vss          cap_cmim     w=3.40u  l=3.40u                                       $ 17 fF: band centres, 22.0 GHz at slow_hot
+XCFIN  in  vss          cap_cmim     w=3.40u  l=3.40u                                       $ 17 fF: band centres, 22.0 GHz at slow_hot
 * Q 0.25 fF larger: the drawn core's I/Q capacitance trim (doc/failures.md, 18)
-XCFQP  qp  vss          cap_cmim     w=3.295u l=3.295u
-XCFQN  qn  vss          cap_cmim     w=3.295u l=3.295u
+XCFQP  qp  vss          cap_cmim     w=3.425u l=3.425u
+XCFQN  qn  vss          cap_cmim     w=3.425u l=3.425u
 
 * band banks: graded thermometer units, same set in I and Q
 XBI2   ip  in  t2  tb2 vss addivq_core_unit wc=6.91u                                        $ 72 fF

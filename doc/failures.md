@@ -359,8 +359,9 @@ key (2026-12-21), and capacitances are Magic's extraction summed a net.
 |---|---|---|
 | failed | lock_grid 6 of 7 at slow_hot: 22.0 GHz locks in no band; tt, fast_cold and slow_cold 7 of 7 | lockgrid, sign-off run of README.md |
 | cause | the core's wiring, not the MIMs, now holds most of the tanks' fixed capacitance (the fixed MIM is 16 fF, was 87), so the wcs MIM corner lowers the bands less than on the schematic, and band 1's lower edge lies just above 22.0 GHz at slow_hot | the same; free-running runs at slow_hot |
-| attempt | a fixed MIM 1.3 fF larger (3.40 µm) locks 22.0 GHz in band 1 at slow_hot, drift 0.60°; 4 fF larger (3.68 µm) 0.12°; but with 3.68 µm the whole grid at slow_hot is again 6 of 7: 24.5 GHz falls between bands 2 and 3. The ranges at slow_hot are narrower than the band steps leave room for: a shift only moves the gap. Not built | 22.0 GHz in bands 0 and 1 at slow_hot, development runs; lockgrid at slow_hot with 3.68 µm, development run |
-| open | wider ranges or smaller steps at slow_hot (the range_overlap row of the model, not yet built, judges the same) | |
+| attempt | a fixed MIM 4 fF larger (3.68 µm) locks 22.0 GHz at slow_hot (drift 0.12°), but 24.5 GHz then falls between bands 2 and 3: again 6 of 7 | lockgrid at slow_hot with 3.68 µm, development run |
+| fix | a fixed MIM 1.3 fF larger, 3.40 µm in I and 3.425 µm in Q (the 0.25 fF trim kept): lock_grid 7 of 7 at every corner; 22.0 GHz locks in band 1 at slow_hot with a drift of 0.61° (the least margin of the grid). Band 1 at tt moves down 30–40 MHz (22.16–23.65 GHz), so pos_235 reads 0.90 (was 0.87); quadrature at tt +0.12° without samples, mean ± 3σ −4.81 … +4.81° (σ 1.60°) over the 30 samples | lockgrid at each corner, op235 at tt with and without samples, edges at tt, development runs of 2026-12-21 on the rebuilt extraction |
+| open | the ranges at slow_hot leave little room between the band steps: the range_overlap row of the model judges it | |
 
 Mismatch on the extraction: each instance draws once, as on the schematic. Quadrature over
 30 samples at tt missed the specification's 4° in both development runs on the first
