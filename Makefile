@@ -28,6 +28,18 @@ $(SIMNET): $(GDS) layout/simnet.py
 	signoff extract layout/extract.toml addivq_core
 	$(PYTHON) layout/simnet.py build/extracted/addivq_core.spice ip/addivq_core.sp $@
 
+# control logic: the Icarus bench, then the ORFS flow and its netlist in build/flow
+.PHONY: ctrl flow ctrl_netlist
+ctrl:
+	$(PYTHON) meas/ctrl.py
+
+flow:
+	flow/run.sh build/flow
+
+# the flow's netlist committed as ip/addivq_ctrl.sp ([[rebuilt]] compares the two)
+ctrl_netlist: flow
+	cp build/flow/addivq_ctrl.sp ip/addivq_ctrl.sp
+
 # committed plot of the layout (doc/layout.png)
 plots: $(GDS)
 	$(KLAYOUT_PY) layout/png.py $(GDS) doc/layout.png
