@@ -11,10 +11,15 @@ cores=${NUM_CORES:-2}
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
-# A netlist of an earlier run is never taken for this one's; only a folder of build/ is emptied.
-case "$out/" in "$root"/build/?*) ;; *) echo "run.sh: $out is not a folder of build/" >&2; exit 1 ;; esac
+# A netlist of an earlier run is never taken for this one's. Only a folder that this
+# script made (it holds .ctrl_flow) or an empty or new one is emptied.
+if [ -n "$(ls -A "$out" 2>/dev/null)" ] && [ ! -e "$out/.ctrl_flow" ]; then
+  echo "run.sh: $out holds files of something else; give a new folder" >&2
+  exit 1
+fi
 rm -rf "$out"
 mkdir -p "$out"
+touch "$out/.ctrl_flow"
 
 # ---- RTL to routed layout
 make -C "$FLOW_HOME" --no-print-directory \

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -16,7 +17,6 @@ if __package__ in (None, ""):
 from meas.spice import nan_figures, print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "flow"          # flow/run.sh's folder; [[rebuilt]] reads its netlist
 RESULTS = "results/ihp-sg13g2/addivq_ctrl/base"
 REPORTS = "reports/ihp-sg13g2/addivq_ctrl/base"
 LOGS = "logs/ihp-sg13g2/addivq_ctrl/base"
@@ -97,24 +97,42 @@ def route_violations(out):
     return listed
 
 
+def out_folder():
+    """The run's own folder under signoff, else make flow's (whose netlist [[rebuilt]] reads).
+    Checks run side by side, so a signoff run must not rewrite build/flow while
+    [[rebuilt]] reads it."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
+    return ROOT / "build" / "flow"
+
+
+def run_flow(out):
+    """flow/run.sh into out; on a time-out its whole process group (make, openroad) is ended."""
+    proc = subprocess.Popen([str(ROOT / "flow" / "run.sh"), str(out)], cwd=ROOT, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True)
+    try:
+        _, err = proc.communicate(timeout=FLOW_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        os.killpg(proc.pid, signal.SIGKILL)
+        proc.communicate()
+        raise FlowError(f"the flow ran past {FLOW_TIMEOUT} s") from None
+    if proc.returncode:
+        raise FlowError(f"flow/run.sh exited {proc.returncode}: {err.strip()[-600:]}")
+
+
 def main():
     start = time.monotonic()
+    out = out_folder()
     try:
-        try:
-            done = subprocess.run([str(ROOT / "flow" / "run.sh"), str(OUT)], cwd=ROOT,
-                                  capture_output=True, text=True, timeout=FLOW_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"the flow ran past {FLOW_TIMEOUT} s") from None
-        if done.returncode:
-            raise FlowError(f"flow/run.sh exited {done.returncode}: {done.stderr.strip()[-600:]}")
-        results = OUT / RESULTS
+        run_flow(out)
+        results = out / RESULTS
         figures = slack_figures(sta_paths(results / "6_final.v", SDC, results / "6_final.spef"))
-        figures["route_violations"] = route_violations(OUT)
+        figures["route_violations"] = route_violations(out)
     except FlowError as exc:
         print(f"flow: {exc}", file=sys.stderr)
         nan_figures(FIGURES)
         return 1
-    print(f"flow: {time.monotonic() - start:.0f} s, outputs in {OUT.relative_to(ROOT)}", file=sys.stderr)
+    print(f"flow: {time.monotonic() - start:.0f} s, outputs in {out}", file=sys.stderr)
     if figures["constrained_outputs"] < OUTPUTS:
         print(f"flow: {figures['constrained_outputs']} of {OUTPUTS} outputs have a max and a min delay "
               "at both corners, so neither slack is judged", file=sys.stderr)
