@@ -11,7 +11,7 @@ CORE       := signoff/addivq_core.toml
 GDS        := build/layout/addivq_core.gds
 SIMNET     := build/layout/addivq_core.sim.spice
 
-.PHONY: deps layout plots test signoff check
+.PHONY: deps layout plots test signoff check ctrl flow ctrl_netlist
 
 # Python packages the project imports
 deps:
@@ -49,7 +49,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # main job: sign-off of the drawn core, then of the whole divider
-signoff: deps layout
+signoff: deps layout flow
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
