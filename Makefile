@@ -11,11 +11,11 @@ CORE       := signoff/addivq_core.toml
 GDS        := build/layout/addivq_core.gds
 SIMNET     := build/layout/addivq_core.sim.spice
 
-.PHONY: deps layout plots test signoff check
+.PHONY: deps layout plots test signoff check datasheet
 
 # Python packages the project imports
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 # drawn core: GDS, then the netlist the sign-off simulates
 layout: $(SIMNET)
@@ -43,3 +43,9 @@ signoff: deps layout
 
 # tests, then the sign-off
 check: test signoff
+
+# datasheet from the last sign-off run: doc/datasheet.md and its plots; name the runs'
+# commits when they are not the tree's, e.g. DATASHEET_ARGS="--commit HASH --core-commit HASH"
+DATASHEET_ARGS ?=
+datasheet: deps
+	$(PYTHON) doc/datasheet.py build/signoff $(DATASHEET_ARGS)

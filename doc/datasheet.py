@@ -1,0 +1,1121 @@
+# ----------------------------------------------------------------
+# datasheet.py: datasheet of addivq from a sign-off run
+# ----------------------------------------------------------------
+# A missing file or figure line fails the run; only the outputs of benches not built yet
+# (no [[bench]] of their name) print as "not measured", with their pending reason.
+
+from __future__ import annotations
+
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import math
+import re
+import struct
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from meas.raw import RawError, read_raw      # noqa: E402
+
+# outputs
+MD        = "datasheet.md"
+PNG_RANGE = "datasheet_ranges.png"
+PNG_MC    = "datasheet_mismatch.png"
+PNG_WAVE  = "datasheet_waveforms.png"
+LAYOUT    = "doc/layout.png"
+
+# benches
+DIVIDER   = "addivq"                       # the top level's subckt
+CORE      = "addivq_core"
+OUTPUTS   = ["rxi", "rxq", "txi", "txq"]
+WINDOW    = 0.3e-9                         # waveform plot: last 0.3 ns
+BANDS     = 4
+NOT_BUILT = {"model": "model", "ctrl": "RTL", "flow": "flow"}
+EXTRACTED = "extracted core, other blocks schematic"
+FIG_LINE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+MACHINE   = re.compile(r"(?<![\w.])/(?:work|tmp|home|root|opt|usr|mnt)/")
+
+
+class DatasheetError(Exception):
+    """A file or a figure the datasheet needs is missing or unreadable."""
+
+
+def fail(msg):
+    raise DatasheetError(msg)
+
+
+# ---- numbers
+
+def num(v, signed=False):
+    """A figure as printed: 4 significant digits, a true minus sign."""
+    if v is None or (isinstance(v, float) and math.isnan(v)):
+        return "nan"
+    if float(v).is_integer() and abs(v) < 1e6:
+        s = f"{int(v):+d}" if signed else f"{int(v)}"
+    elif 0.01 <= abs(v) < 1e5:
+        s = f"{v:+.4g}" if signed else f"{v:.4g}"
+    else:
+        s = f"{v:+.3g}" if signed else f"{v:.3g}"
+    return s.replace("-", "\u2212")
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    if "=" in unit:
+        unit = f"({unit})"
+    lo, hi = spec.get("min"), spec.get("max")
+    if lo is not None and hi is not None:
+        s = f"{num(lo, lo < 0)} \u2026 {num(hi, lo < 0)}"
+    elif lo is not None:
+        s = f"\u2265 {num(lo)}"
+    elif hi is not None:
+        s = f"\u2264 {num(hi)}"
+    else:
+        fail(f"row {spec['name']} has neither min nor max")
+    return f"{s} {unit}".strip()
+
+
+def within(spec, v):
+    lo, hi = spec.get("min"), spec.get("max")
+    return (not math.isnan(v)) and (lo is None or v >= lo) and (hi is None or v <= hi)
+
+
+# ---- project files: the working tree, or one commit's
+
+class Project:
+    def __init__(self, commit=None, date=None, outputs=()):
+        self.explicit = commit is not None
+        rev = commit or "HEAD"
+        self.commit = self.git("rev-parse", "--verify", "--quiet", f"{rev}^{{commit}}").strip()
+        self.short = self.git("rev-parse", "--short", self.commit).strip()
+        self.dirty = False
+        if not self.explicit:
+            changed = [ln[3:] for ln in self.git("status", "--porcelain", "--untracked-files=no")
+                       .splitlines() if ln.strip()]
+            self.dirty = any(p not in outputs for p in changed)
+        if date:
+            self.date = date
+        elif self.dirty:
+            self.date = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
+        else:
+            self.date = self.git("log", "-1", "--format=%cs", self.commit).strip()
+
+    @staticmethod
+    def git(*args):
+        try:
+            res = subprocess.run(["git", "-C", str(ROOT), *args], capture_output=True)
+        except OSError as exc:
+            fail(f"git could not run: {exc}")
+        if res.returncode:
+            fail(f"git {' '.join(args)}: {res.stderr.decode(errors='replace').strip() or 'failed'}")
+        return res.stdout.decode()
+
+    def label(self):
+        s = f"commit {self.short}, {self.date}"
+        return s + " (uncommitted changes)" if self.dirty else s
+
+    def read_bytes(self, path):
+        if self.explicit:
+            return self.git_bytes(path)
+        p = ROOT / path
+        if not p.is_file():
+            fail(f"{path}: no such file")
+        return p.read_bytes()
+
+    def git_bytes(self, path):
+        res = subprocess.run(["git", "-C", str(ROOT), "show", f"{self.commit}:{path}"],
+                             capture_output=True)
+        if res.returncode:
+            fail(f"{path}: not in commit {self.short}")
+        return res.stdout
+
+    def read(self, path):
+        return self.read_bytes(path).decode()
+
+
+def load_config(project, path):
+    """A configuration with its included files: corners, rows, benches, cells."""
+    try:
+        top = tomllib.loads(project.read(path))
+    except tomllib.TOMLDecodeError as exc:
+        fail(f"{path}: {exc}")
+    inc = top.get("include", [])
+    inc = [inc] if isinstance(inc, str) else inc
+    parts = []
+    for p in inc:
+        try:
+            parts.append((p, tomllib.loads(project.read(p))))
+        except tomllib.TOMLDecodeError as exc:
+            fail(f"{p}: {exc}")
+    parts.append((path, top))
+    cfg = {"path": path, "corners": [], "specs": [], "benches": [], "cells": [],
+           "library": {}, "limits": [p for p, _ in parts[:-1]], "notes": {}}
+    for p, d in parts:
+        cfg["corners"] += d.get("corner", [])
+        for s in d.get("spec", []):
+            cfg["specs"].append(dict(s, origin=p))
+        cfg["benches"] += d.get("bench", [])
+        cfg["cells"] += d.get("cell", [])
+        cfg["library"].update(d.get("library", {}))
+        # corner comments: what each corner stresses
+        for m in re.finditer(r'^name\s*=\s*"(\w+)"[ \t]*#[ \t]*(.+)$', project.read(p), re.M):
+            cfg["notes"][m.group(1)] = m.group(2).strip()
+    if not cfg["corners"]:
+        fail(f"{path}: no [[corner]] in it or its includes")
+    return cfg
+
+
+def read_pending(path):
+    p = ROOT / path
+    if not p.is_file():
+        fail(f"{path}: no such file")
+    rows = []
+    for ln in p.read_text().splitlines():
+        if not ln.strip() or ln.lstrip().startswith("#"):
+            continue
+        key, _, reason = ln.strip().partition(" ")
+        if not reason.strip():
+            fail(f"{path}: row '{key}' has no reason")
+        rows.append((key, reason.strip()))
+    return rows
+
+
+# ---- one sign-off run
+
+class Run:
+    def __init__(self, folder, cfg, project, name):
+        self.folder, self.cfg, self.project, self.name = Path(folder), cfg, project, name
+        rep = self.folder / "report.json"
+        if not rep.is_file():
+            fail(f"{self.rel(rep)}: no such file (run `signoff run {cfg['path']}` first)")
+        try:
+            self.report = json.loads(rep.read_text())
+        except json.JSONDecodeError as exc:
+            fail(f"{self.rel(rep)}: {exc}")
+        for k in ("verdict", "checks", "not_run", "inputs"):
+            if k not in self.report:
+                fail(f"{self.rel(rep)}: no '{k}'")
+        self.check_inputs()
+        self.values = self.read_values()
+
+    def rel(self, p):
+        try:
+            return str(Path(p).resolve().relative_to(ROOT))
+        except ValueError:
+            return f"{self.name}/{Path(p).resolve().relative_to(self.folder.resolve())}"
+
+    def label(self):
+        return f"signoff run {self.cfg['path']} of {self.project.label()}"
+
+    def check_inputs(self):
+        """The run's recorded inputs against the project files it is said to come from."""
+        bad = []
+        for path, digest in sorted(self.report["inputs"].items()):
+            if path.startswith("build/"):
+                continue
+            try:
+                data = self.project.read_bytes(path)
+            except DatasheetError:
+                bad.append(f"{path} (absent)")
+                continue
+            if hashlib.sha256(data).hexdigest() != digest:
+                bad.append(path)
+        if bad:
+            where = f"commit {self.project.short}" if self.project.explicit else "the working tree"
+            fail(f"{self.name}: the run's inputs differ from {where}: {', '.join(bad)}; "
+                 f"name the commit the run was made of with --commit / --core-commit")
+
+    def spec_ran(self):
+        return "spec" not in self.report["not_run"]
+
+    def read_values(self):
+        path = self.folder / "spec" / "values.csv"
+        if not self.spec_ran():
+            return None
+        if not path.is_file():
+            fail(f"{self.rel(path)}: no such file")
+        with open(path, newline="") as fh:
+            rows = list(csv.reader(fh))
+        if not rows or rows[0] != ["row", "where", "value", "unit", "netlist"]:
+            fail(f"{self.rel(path)}: header is not row,where,value,unit,netlist")
+        out = {}
+        for i, r in enumerate(rows[1:], start=2):
+            if len(r) != 5:
+                fail(f"{self.rel(path)}, line {i}: {len(r)} fields, not 5")
+            try:
+                v = float(r[2])
+            except ValueError:
+                fail(f"{self.rel(path)}, line {i}: value '{r[2]}' is not a number")
+            out.setdefault(r[0], []).append({"where": r[1], "value": v, "unit": r[3],
+                                             "netlist": r[4]})
+        return out
+
+    def item(self, check, name):
+        for it in self.report["checks"].get(check, {}).get("items", []):
+            if it["name"] == name:
+                return it
+        return None
+
+    def bench_names(self):
+        return {b["name"] for b in self.cfg["benches"]}
+
+    def figures(self, bench, where, required=()):
+        """`name = value` lines a bench printed in one run folder."""
+        d = self.folder / "spec" / bench / where
+        logs = [d / n for n in ("post.log", "command.log") if (d / n).is_file()]
+        if not logs:
+            fail(f"{self.rel(d)}: no post.log or command.log")
+        seen = {}
+        for log in logs:
+            for ln in log.read_text(errors="replace").splitlines():
+                m = FIG_LINE.match(ln)
+                if not m:
+                    continue
+                try:
+                    v = float(m.group(2))
+                except ValueError:
+                    continue
+                if m.group(1) in seen and not (seen[m.group(1)] == v or
+                                               (math.isnan(v) and math.isnan(seen[m.group(1)]))):
+                    fail(f"{self.rel(log)}: {m.group(1)} printed twice with different values")
+                seen[m.group(1)] = v
+        for n in required:
+            if n not in seen:
+                fail(f"{self.rel(logs[0])}: no line '{n} = number'")
+        return seen
+
+
+# ---- rows
+
+def parse_where(where, corners):
+    m = re.fullmatch(r"(\w+)", where)
+    if m and m.group(1) in corners:
+        return ("corner", m.group(1), None)
+    m = re.fullmatch(r"(\w+) sample (\d+)", where)
+    if m and m.group(1) in corners:
+        return ("sample", m.group(1), int(m.group(2)))
+    m = re.fullmatch(r"(\w+), (\w+) of (\d+) samples", where)
+    if m and m.group(1) in corners:
+        return ("stat", m.group(1), (m.group(2), int(m.group(3))))
+    fail(f"values.csv: unreadable 'where' field '{where}'")
+
+
+def simulates_divider(run, bench):
+    if bench.get("command"):
+        cells = bench.get("cell", [])
+        return CORE in ([cells] if isinstance(cells, str) else cells)
+    deck = run.project.read(bench["deck"])
+    return bool(re.search(rf"\b{CORE}\b|ip/{DIVIDER}\.sp", deck))
+
+
+def source(run, spec):
+    bench = spec["figure"].split(".")[0]
+    if bench in NOT_BUILT:
+        return NOT_BUILT[bench]
+    cfgb = [b for b in run.cfg["benches"] if b["name"] == bench]
+    if not cfgb:
+        return "not built"
+    cell = [c for c in run.cfg["cells"] if c["name"] == CORE]
+    drawn = bool(cell and ("layout" in cell[0] or "extracted" in cell[0]))
+    if drawn and simulates_divider(run, cfgb[0]):
+        ext = cell[0].get("extracted")
+        if ext and run.spec_ran() and ext not in run.report["inputs"]:
+            fail(f"{run.name}: the configuration names {ext} for {CORE}, "
+                 "but the run does not list it among its inputs")
+        tran = EXTRACTED
+    else:
+        tran = "schematic"
+    # a row that compares the model with the transistors
+    return f"model against {tran}" if spec["figure"].startswith("edges.edge_") else tran
+
+
+def pending_reason(pending, run, name):
+    keys = [f"{run.cfg['path'].split('/')[-1].removesuffix('.toml')}:spec:{name}", name]
+    for key, reason in pending:
+        if key in keys:
+            return reason
+    hits = [reason for key, reason in pending
+            if ":" not in key and re.search(rf"\b{re.escape(name)}\b", reason)]
+    return "; ".join(hits) or None
+
+
+def judge_rows(run, pending):
+    """Every row of a configuration: its values per corner, status, source and reason."""
+    corners = [c["name"] for c in run.cfg["corners"]]
+    rows = []
+    for spec in run.cfg["specs"]:
+        name = spec["name"]
+        vals = (run.values or {}).get(name, [])
+        seen = [parse_where(v["where"], corners)[1] for v in vals]
+        if "corners" in spec:
+            judged = spec["corners"]
+        elif "samples" in spec:
+            judged = sorted(set(seen), key=corners.index) or ["tt"]
+        else:
+            judged = corners
+        r = {"spec": spec, "judged": judged, "per": {}, "samples": {}, "stat": None,
+             "source": source(run, spec), "stretch": bool(spec.get("stretch")),
+             "netlist": set()}
+        stat_vals = []
+        for v in vals:
+            kind, corner, extra = parse_where(v["where"], corners)
+            r["netlist"].add(v["netlist"])
+            if kind == "corner":
+                r["per"][corner] = v["value"]
+            elif kind == "sample":
+                r["samples"][extra] = v["value"]
+            else:
+                stat_vals.append(v["value"])
+                r["stat"] = (corner, extra[0], extra[1], stat_vals)
+        bench = spec["figure"].split(".")[0]
+        item = run.item("spec", name)
+        missing = []
+        if r["stat"]:
+            values = r["stat"][3]
+        elif "samples" in spec:
+            values = list(r["samples"].values())
+            missing = [f"sample {k}" for k in range(1, spec["samples"] + 1)
+                       if k not in r["samples"]]
+        else:
+            values = list(r["per"].values())
+            missing = [c for c in judged if c not in r["per"]]
+        # status
+        if not vals:
+            r["status"] = "not measured"
+            if not run.spec_ran():
+                r["reason"] = (f"this run of {run.cfg['path']} left its rows out "
+                               f"(verdict {run.report['verdict']}: {', '.join(run.report['not_run'])} not run)")
+            else:
+                r["reason"] = pending_reason(pending, run, name)
+                if not r["reason"]:
+                    fail(f"row {name} has no value in the run and signoff/pending gives no reason")
+                if bench not in run.bench_names():
+                    r["reason"] = f"the {bench} bench has not run: {r['reason']}"
+        elif missing:
+            r["status"] = "not measured at " + ", ".join(missing)
+            r["reason"] = pending_reason(pending, run, name) or (item or {}).get("text")
+        else:
+            bad = [v for v in values if not within(spec, v)]
+            r["status"] = "missed" if bad else "met"
+            if bad:
+                where = [c for c, v in r["per"].items() if not within(spec, v)]
+                if where and not r["stat"] and "samples" not in spec:
+                    r["status"] = "missed at " + (", ".join(where) if len(where) < len(corners)
+                                                  or len(corners) == 1 else "every corner")
+                r["reason"] = pending_reason(pending, run, name)
+                if not r["reason"]:
+                    fail(f"row {name} is missed and signoff/pending gives no reason")
+            else:
+                r["reason"] = None
+            # signoff's own word, where it judged the row
+            if item and not r["stretch"]:
+                if (item["status"] == "pass") != (not bad):
+                    fail(f"row {name}: signoff says {item['status']}, the run's values say "
+                         f"{r['status']}")
+        rows.append(r)
+    return rows
+
+
+# ---- sections
+
+def block_diagram():
+    return """```
+ inp,inn ─► inj ──gp,gn──► ┌──────────────── core (ip/addivq_core.sp, drawn) ───────────┐
+ (AC-coupled,  (rppd loads, │ I pair, Q pair: cross-coupled NMOS on one common node cs │
+  2 x 50 ohm)   peaking L)  │ 4 PMOS mixers ip→qp→in→qn→ip, gates gp gn gp gn         │
+ band1,band0 ─► ctrl ─t,tb─►│ I bank, Q bank: 3 graded thermometer units each         │
+        seq ──► ctrl        │ fixed tank MIMs, single-ended; tail on td               │
+                            └──┬──────┬──────┬──────┬───────────── cs ──┬─────────────┘
+ iref ─► bias ─► all tails     ip     in     qp     qn     each: lumped L (Q = 10) to vdd
+                               │             │            cs ─ lumped L ─ td (2f resonator)
+                               ├─► buf RX-I, buf TX-I (select tied direct)
+                               │             ├─► buf RX-Q, buf TX-Q (select = sel, selb)
+                               └──► seq ◄────┘ (samples Q with I, and I with Q) ─► ctrl ─► sel
+```"""
+
+
+def pins(cfg):
+    vdds = [c["vdd"] for c in cfg["corners"]]
+    supply = f"{num(min(vdds))}–{num(max(vdds))} V"
+    rows = [
+        ("vdd",              "supply", supply,                               "positive supply"),
+        ("vss",              "supply", "0 V",                                "ground"),
+        ("inp, inn",         "in",     "LO, any DC; 200 mV differential peak behind 2 × 50 Ω, AC-coupled inside", "LO input at 2 f_out"),
+        ("iref",             "in",     "100 µA sunk into the pin",           "bias reference"),
+        ("band1, band0",     "in",     "static CMOS, 0 or vdd",              "band select, 0 … 3 (band 0 lowest)"),
+        ("rxi_p, rxi_n",     "out",    "CML, 50 fF each",                    "RX in-phase, f_in / 2"),
+        ("rxq_p, rxq_n",     "out",    "CML, 50 fF each",                    "RX quadrature, lags RX-I by 90°"),
+        ("txi_p, txi_n",     "out",    "CML, 50 fF each",                    "TX in-phase, f_in / 2"),
+        ("txq_p, txq_n",     "out",    "CML, 50 fF each",                    "TX quadrature, lags TX-I by 90°"),
+    ]
+    out = ["| pin | direction | level | function |", "|---|---|---|---|"]
+    out += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in rows]
+    return "\n".join(out)
+
+
+def conditions(cfg):
+    out = ["| corner | process | vdd | temp | res | cap | hbt | stresses |",
+           "|---|---|---|---|---|---|---|---|"]
+    for c in cfg["corners"]:
+        out.append(f"| {c['name']} | {c['process']} | {num(c['vdd'])} V | {num(c['temp'])} °C | "
+                   f"{c.get('res', '—')} | {c.get('cap', '—')} | {c.get('hbt', '—')} | "
+                   f"{cfg['notes'].get(c['name'], '—')} |")
+    return "\n".join(out)
+
+
+def model_ranges(run, corners, pending):
+    """Per corner, the model's band edges, or None when the model bench has not run."""
+    d = run.folder / "spec" / "model"
+    if "model" not in run.bench_names() and not d.is_dir():
+        return None, (pending_reason(pending, run, "range_width") or
+                      fail("the model bench has not run and signoff/pending gives no reason"))
+    need = [f"band{b}_{e}_ghz" for b in range(BANDS) for e in ("lo", "hi")]
+    need += ["min_width_ghz", "min_overlap_mhz", "union_lo_ghz", "union_hi_ghz"]
+    out = {}
+    for c in corners:
+        f = run.figures("model", c, need)
+        bad = [n for n in need if math.isnan(f[n])]
+        if bad:
+            fail(f"model bench at {c}: nan for {', '.join(bad)}")
+        out[c] = f
+    return out, None
+
+
+def save(fig, path):
+    import matplotlib.pyplot as plt
+    fig.savefig(path, metadata={"Software": None}, pil_kwargs={"optimize": True})
+    plt.close(fig)
+
+
+def plot_ranges(path, corners, model, edges, grid, tag):
+    import matplotlib.pyplot as plt
+    colors = ["#1f77b4", "#2ca02c", "#ff7f0e", "#9467bd"]
+    fig, ax = plt.subplots(figsize=(8.0, 4.0), dpi=100)
+    n = len(corners)
+    for i, c in enumerate(corners):
+        y = n - 1 - i
+        if model:
+            for b in range(BANDS):
+                lo, hi = model[c][f"band{b}_lo_ghz"], model[c][f"band{b}_hi_ghz"]
+                yb = y + 0.3 - 0.12 * b
+                ax.plot([lo, hi], [yb, yb], lw=3.5, color=colors[b], solid_capstyle="butt")
+        for f, band in grid[c].items():
+            if band < 0:
+                ax.plot(f, y - 0.3, "x", color="red", ms=7)
+            else:
+                ax.plot(f, y - 0.3, "o", color=colors[band], ms=5)
+    if "tt" in corners:
+        ty = n - 1 - corners.index("tt")
+        ax.plot([edges["tran_lo_ghz"], edges["tran_hi_ghz"]], [ty - 0.17, ty - 0.17], lw=2.5,
+                color="black", solid_capstyle="butt")
+        for x in (edges["tran_lo_ghz"], edges["tran_hi_ghz"]):
+            ax.plot([x, x], [ty - 0.45, ty + 0.45], color="black", lw=0.8, ls="--")
+    if not model:
+        ax.text(0.5, 0.97, "model ranges not measured: the model bench has not run",
+                transform=ax.transAxes, ha="center", va="top", fontsize=9,
+                bbox=dict(fc="white", ec="0.6"))
+    # legend
+    handles = [plt.Line2D([], [], color=colors[b], marker="o", lw=3.5 if model else 0,
+                          label=f"band {b}") for b in range(BANDS)]
+    handles += [plt.Line2D([], [], color="red", marker="x", lw=0, label="no band locks"),
+                plt.Line2D([], [], color="black", lw=2.5, label="band 1, transistor edges, tt")]
+    fig.legend(handles=handles, loc="lower center", ncol=6, fontsize=7, frameon=False)
+    ax.set_yticks(range(n))
+    ax.set_yticklabels(list(reversed(corners)))
+    ax.set_ylim(-0.6, n - 0.1 + (0.4 if not model else 0))
+    ax.set_xlabel("input frequency (GHz); " + ("bars: model ranges; " if model else "") +
+                  "dots: band that locks each grid input (lockgrid)", fontsize=8)
+    ax.set_title(f"Input locking ranges, {tag}", fontsize=8)
+    ax.grid(axis="x", lw=0.3)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    save(fig, path)
+
+
+def plot_mismatch(path, phase, amp, specs, bench, tag):
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.0), dpi=100)
+    for ax, x, spec, label in ((axes[0], phase, specs[0], "quadrature phase error (deg)"),
+                               (axes[1], amp, specs[1], "I/Q amplitude imbalance (dB)")):
+        m, s = x.mean(), x.std(ddof=1)
+        ax.hist(x, bins=10, color="#1f77b4", ec="white")
+        for v in (spec.get("min"), spec.get("max")):
+            if v is not None:
+                ax.axvline(v, color="red", ls="--", lw=1)
+        for v in (m - 3 * s, m + 3 * s):
+            ax.axvline(v, color="black", ls=":", lw=1)
+        ax.set_xlabel(label, fontsize=8)
+        ax.set_ylabel("samples", fontsize=8)
+        ax.tick_params(labelsize=7)
+    axes[0].set_title("dashed: limit; dotted: mean ± 3σ", fontsize=7)
+    fig.suptitle(f"{bench}, {len(phase)} mismatch samples, {tag}", fontsize=8)
+    fig.tight_layout()
+    save(fig, path)
+
+
+def plot_waves(path, raw, bench, corner, tag):
+    import matplotlib.pyplot as plt
+    t = raw.time
+    k = t >= t[-1] - WINDOW
+    fig, axes = plt.subplots(2, 1, figsize=(8.0, 4.4), dpi=100, sharex=True)
+    for ax, pair in zip(axes, ("rx", "tx")):
+        for o, color in ((pair + "i", "#1f77b4"), (pair + "q", "#d62728")):
+            v = (raw.vec(f"v({o}_p)") - raw.vec(f"v({o}_n)")).real
+            ax.plot(t[k] * 1e9, v[k] * 1e3, color=color, lw=1.2, label=f"{o}_p − {o}_n")
+        ax.set_ylabel("mV", fontsize=8)
+        ax.grid(lw=0.3)
+        ax.tick_params(labelsize=7)
+        ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.0, 1.0), frameon=False)
+    axes[1].set_xlabel("time (ns)", fontsize=8)
+    axes[0].set_title(f"{bench} at {corner}, differential outputs, {tag}", fontsize=8)
+    fig.tight_layout()
+    save(fig, path)
+
+
+def png_size(path):
+    data = Path(path).read_bytes()[:24]
+    if data[:8] != b"\x89PNG\r\n\x1a\n":
+        fail(f"{path}: not a PNG file")
+    return struct.unpack(">II", data[16:24])
+
+
+def gds_real(b):
+    """GDSII 8-byte real: sign, excess-64 base-16 exponent, 56-bit mantissa."""
+    sign = -1 if b[0] & 0x80 else 1
+    exp = (b[0] & 0x7F) - 64
+    mant = int.from_bytes(b[1:8], "big") / 2 ** 56
+    return sign * mant * 16 ** exp
+
+
+def gds_bbox(path):
+    """Bounding box in µm of a flat GDS (one structure, boundaries, boxes, paths)."""
+    buf = Path(path).read_bytes()
+    pos, unit, structs, width, kind = 0, None, 0, 0, None
+    xs, ys = [], []
+    while pos + 4 <= len(buf):
+        n, rt, _ = struct.unpack(">HBB", buf[pos:pos + 4])
+        if n < 4:
+            break
+        body = buf[pos + 4:pos + n]
+        if rt == 0x03:                               # UNITS
+            unit = gds_real(body[8:16]) * 1e6
+        elif rt == 0x05:                             # BGNSTR
+            structs += 1
+        elif rt in (0x0A, 0x0B):                     # SREF, AREF
+            fail(f"{path}: holds references; a flat GDS is needed")
+        elif rt in (0x08, 0x09, 0x2D, 0x0C):         # BOUNDARY, PATH, BOX, TEXT
+            kind, width = rt, 0
+        elif rt == 0x0F:                             # WIDTH
+            width = abs(struct.unpack(">i", body[:4])[0])
+        elif rt == 0x10 and kind in (0x08, 0x09, 0x2D):
+            xy = np.frombuffer(body, dtype=">i4").reshape(-1, 2)
+            h = width / 2 if kind == 0x09 else 0
+            xs += [xy[:, 0].min() - h, xy[:, 0].max() + h]
+            ys += [xy[:, 1].min() - h, xy[:, 1].max() + h]
+        elif rt == 0x11:                             # ENDEL
+            kind = None
+        pos += n
+    if unit is None or structs != 1 or not xs:
+        fail(f"{path}: no units, not one structure, or no shapes")
+    return (min(xs) * unit, min(ys) * unit, max(xs) * unit, max(ys) * unit)
+
+
+# ---- the document
+
+def table(head, rows):
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
+    return "\n".join(out)
+
+
+def row_cells(r, corners):
+    spec = r["spec"]
+    cells = []
+    for c in corners:
+        if c not in r["judged"]:
+            cells.append("—")
+        elif r["stat"] and r["stat"][0] == c:
+            _, stat, count, vals = r["stat"]
+            word = {"3sigma": "mean ± 3σ"}.get(stat, stat)
+            cells.append(f"{word} of {count}: " + " … ".join(num(v, signed=True) for v in vals))
+        elif r["samples"] and "samples" in spec and c == r["judged"][0]:
+            v = list(r["samples"].values())
+            cells.append(f"{len(v)} samples: {num(min(v))} … {num(max(v))}")
+        elif c in r["per"]:
+            cells.append(num(r["per"][c]))
+        else:
+            cells.append("not measured")
+    return cells
+
+
+def status_text(r):
+    s = r["status"]
+    if s.startswith("missed"):
+        s = f"**{s}**"
+    if r["stretch"]:
+        s += " (stretch, gates nothing)"
+    return s
+
+
+def rows_table(rows, corners):
+    head = ["row", "what", "limit"] + corners + ["status", "source"]
+    body = []
+    for r in rows:
+        spec = r["spec"]
+        body.append([spec["name"], spec.get("about", ""), limit_text(spec)] +
+                    row_cells(r, corners) + [status_text(r), r["source"]])
+    return table(head, body)
+
+
+def reasons_list(rows):
+    out = []
+    for r in rows:
+        if r["status"] != "met" and r["reason"]:
+            out.append(f"- {r['spec']['name']} ({r['status']}): {r['reason']}")
+    return "\n".join(out)
+
+
+def fewer_corners(rows, corners):
+    out = []
+    for r in rows:
+        if r["judged"] != corners:
+            spec = r["spec"]
+            why = spec.get("reason") or ("its mismatch samples run at the typical corner"
+                                         if "samples" in spec else None)
+            if not why:
+                fail(f"row {spec['name']} is judged at fewer corners and gives no reason")
+            out.append(f"- {spec['name']} at {', '.join(r['judged'])}: {why}")
+    return "\n".join(out) + "\n"
+
+
+def group_pending(pending, rows_by_name):
+    unmet, notbuilt, other = [], [], []
+    for key, reason in pending:
+        line = f"- `{key}`: {reason}"
+        if ":spec:" in key:
+            r = rows_by_name.get(key.split(":")[-1])
+            (notbuilt if r is None or r["status"].startswith("not measured") else unmet).append(line)
+        elif key in rows_by_name or re.search(r"\bmissed\b", reason):
+            unmet.append(line)
+        elif re.search(r"\bnot built\b|\bwaits? for\b", reason):
+            notbuilt.append(line)
+        else:
+            other.append(line)
+    return unmet, notbuilt, other
+
+
+def bench_source(run, bench):
+    return source(run, {"figure": f"{bench}.x"})
+
+
+class Sheet:
+    """What the sections need, read and checked before a line is written."""
+
+    def __init__(self, args):
+        self.args = args
+        out = Path(args.out)
+        self.outdir = out if out.is_absolute() else ROOT / out
+        outputs = {f"{args.out.rstrip('/')}/{n}" for n in (MD, PNG_RANGE, PNG_MC, PNG_WAVE)}
+        self.tree = Project(None, None, outputs)
+        proj = Project(args.commit, args.date, outputs)
+        cproj = Project(args.core_commit, args.core_date, outputs)
+        self.cfg = load_config(proj, args.config)
+        self.ccfg = load_config(cproj, args.core_config)
+        self.pending = read_pending(args.pending)
+        base = Path(args.run)
+        base = base if base.is_absolute() else Path.cwd() / base
+        stem = lambda c: c["path"].split("/")[-1].removesuffix(".toml")   # noqa: E731
+        self.run = Run(base / stem(self.cfg), self.cfg, proj, "divider run")
+        self.crun = Run(base / stem(self.ccfg), self.ccfg, cproj, "core run")
+        self.corners = [c["name"] for c in self.cfg["corners"]]
+        self.rows = judge_rows(self.run, self.pending)
+        self.crows = judge_rows(self.crun, self.pending)
+        self.by = {r["spec"]["name"]: r for r in self.rows + self.crows}
+        self.tag = f"{self.cfg['path']} of {proj.short}"
+        self.ranges()
+        self.mismatch()
+        self.nominal()
+        self.layout()
+
+    def ranges(self):
+        run = self.run
+        self.model, self.model_reason = model_ranges(run, self.corners, self.pending)
+        self.edges = run.figures("edges", "tt", ["tran_lo_ghz", "tran_hi_ghz", "pos_235",
+                                                 "model_lo_ghz", "model_hi_ghz"])
+        self.grid, self.locked = {}, {}
+        for c in self.corners:
+            f = run.figures("lockgrid", c, ["locked_points"])
+            pts = {int(m.group(1)) + int(m.group(2)) / 10 ** len(m.group(2)): int(v)
+                   for n, v in f.items() if (m := re.fullmatch(r"band_(\d+)p(\d+)", n))}
+            if not pts:
+                fail(f"lockgrid at {c}: no band_NNpN lines")
+            self.grid[c] = dict(sorted(pts.items()))
+            self.locked[c] = f["locked_points"]
+        self.inputs = list(self.grid[self.corners[0]])
+        for c in self.corners:
+            if list(self.grid[c]) != self.inputs:
+                fail(f"lockgrid at {c}: grid inputs differ from those at {self.corners[0]}")
+
+    def mismatch(self):
+        qp, ai = self.by.get("quad_phase"), self.by.get("iq_amplitude")
+        if not (qp and ai):
+            fail("the configuration has no rows quad_phase and iq_amplitude")
+        self.qspec, self.aspec = qp["spec"], ai["spec"]
+        self.nsamp = self.qspec.get("samples")
+        if not self.nsamp:
+            fail("row quad_phase has no samples")
+        self.mc = qp["judged"][0]
+        self.bench, self.fig_p = self.qspec["figure"].split(".")
+        self.fig_a = self.aspec["figure"].split(".")[1]
+        self.samples = [self.run.figures(self.bench, f"{self.mc}_sample_{k}",
+                                         [self.fig_p, self.fig_a, "power_mw", "sequence"])
+                        for k in range(1, self.nsamp + 1)]
+        self.phase = np.array([s[self.fig_p] for s in self.samples])
+        self.amp = np.array([s[self.fig_a] for s in self.samples])
+        if not (np.all(np.isfinite(self.phase)) and np.all(np.isfinite(self.amp))):
+            fail(f"{self.bench}: a mismatch sample printed nan for {self.fig_p} or {self.fig_a}")
+        for name, x in (("quad_phase", self.phase), ("iq_amplitude", self.amp)):
+            st = self.by[name]["stat"]
+            if st:
+                m, s = x.mean(), x.std(ddof=1)
+                if st[1] != "3sigma" or not np.allclose(st[3], [m - 3 * s, m + 3 * s],
+                                                        rtol=1e-9, atol=1e-12):
+                    fail(f"row {name}: values.csv's {st[1]} {st[3]} disagree with the samples' "
+                         f"mean ± 3σ {m - 3 * s}, {m + 3 * s}")
+
+    def nominal(self):
+        self.nom = self.run.figures(self.bench, self.mc,
+                                    ["phase_err_deg", "amp_imb_db", "delta_rx_deg",
+                                     "delta_tx_deg", "swing_mv", "power_mw", "drift_deg",
+                                     "sequence", "locked"])
+        p = self.by.get("power")
+        if p and self.mc in p["per"] and not math.isclose(p["per"][self.mc], self.nom["power_mw"],
+                                                           rel_tol=1e-6):
+            fail(f"power: values.csv {p['per'][self.mc]} against {self.bench}'s post.log "
+                 f"{self.nom['power_mw']}")
+        path = self.run.folder / "spec" / self.bench / self.mc / f"{self.bench}.raw"
+        try:
+            self.raw = read_raw(path, names=[f"v({o}_{s})" for o in OUTPUTS for s in "pn"])
+        except RawError as exc:
+            fail(str(exc).replace(str(path), self.run.rel(path)))
+
+    def layout(self):
+        if not (ROOT / LAYOUT).is_file():
+            fail(f"{LAYOUT}: no such file (make plots)")
+        self.png = png_size(ROOT / LAYOUT)
+        self.area = self.crun.report.get("figures", {}).get(f"{CORE}.area_um2")
+        flat = self.crun.folder / "cells" / CORE / "flat.gds"
+        self.bbox = gds_bbox(flat) if flat.is_file() else None
+        if self.bbox and self.area is not None:
+            a = (self.bbox[2] - self.bbox[0]) * (self.bbox[3] - self.bbox[1])
+            if not math.isclose(a, self.area, rel_tol=1e-6):
+                fail(f"{self.crun.rel(flat)}: bounding box {a:.3f} µm² against the run's "
+                     f"area {self.area}")
+
+    # ---- plots
+
+    def plots(self):
+        try:
+            import matplotlib
+            matplotlib.use("Agg")
+        except ImportError:
+            fail("matplotlib is not installed (make deps)")
+        self.outdir.mkdir(parents=True, exist_ok=True)
+        plot_ranges(self.outdir / PNG_RANGE, self.corners, self.model, self.edges, self.grid,
+                    self.tag)
+        plot_mismatch(self.outdir / PNG_MC, self.phase, self.amp, (self.qspec, self.aspec),
+                      self.bench, self.tag)
+        plot_waves(self.outdir / PNG_WAVE, self.raw, self.bench, self.mc, self.tag)
+        for p in (PNG_RANGE, PNG_MC, PNG_WAVE):
+            size = (self.outdir / p).stat().st_size
+            if size > 150_000:
+                fail(f"{p}: {size} bytes, too large for a datasheet plot")
+
+    # ---- sections
+
+    def head(self):
+        run, crun = self.run, self.crun
+        out = ["# addivq — datasheet", "",
+               f"Generated by `doc/datasheet.py` (`make datasheet`) from the sign-off runs "
+               f"below; not edited by hand. Every figure comes from the runs' files; the reasons "
+               f"for what is not met come from `{self.args.pending}` of {self.tree.label()}.", "",
+               f"- Whole divider: {run.label()}; verdict {run.report['verdict']}.",
+               f"- Drawn core: {crun.label()}; verdict {crun.report['verdict']}" +
+               (f" ({', '.join(crun.report['not_run'])} not run)." if crun.report["not_run"]
+                else ".")]
+        for rn in (run, crun):
+            for k, v in rn.report["checks"].items():
+                if v["status"] != "fail":
+                    continue
+                items = [i for i in v["items"] if i["status"] == "fail"]
+                open_ = [i["name"] for i in items if "pending" not in i]
+                out.append(f"- {rn.cfg['path']}, check {k}: {len(items)} item(s) failed" +
+                           (f"; without a pending row when the run was made: {', '.join(open_)}"
+                            if open_ else ", each with a pending row") + ".")
+        return out
+
+    def s1(self):
+        return ["## 1. Description", "",
+                "addivq divides a differential LO of 22–25 GHz by two and delivers four "
+                "differential outputs at f_in / 2 in quadrature: I and Q for the receive mixers "
+                "(RX) and I and Q for the transmit mixers (TX), Q lagging I by 90°. Four switched "
+                "ranges (pins band1, band0) cover the input band. It is a mixer-loop quadrature "
+                "injection-locked divider on IHP SG13G2 sg13_lv devices: two NMOS cross-coupled "
+                "LC oscillators on one common source node, coupled by a loop of four PMOS mixers "
+                "whose gates carry the injection. The core is drawn (layout/core.py); the other "
+                "blocks are schematics with estimated wire loads, and the tank inductors are "
+                "lumped models outside the core.", "",
+                "The blocks and their connections:", "", block_diagram()]
+
+    def s2(self):
+        return ["## 2. Pins", "", "The pins of the top level (ip/addivq.sp), in its port order:",
+                "", pins(self.cfg)]
+
+    def s3(self):
+        cfg = self.cfg
+        vdds = [c["vdd"] for c in cfg["corners"]]
+        temps = [c["temp"] for c in cfg["corners"]]
+        return ["## 3. Operating conditions", "",
+                f"Supply {num(min(vdds))} to {num(max(vdds))} V, temperature {num(min(temps))} "
+                f"to {num(max(temps))} °C. The corners of {', '.join(cfg['limits'])}, at which "
+                "every row holds unless section 5 says otherwise (res, cap, hbt: the kit's "
+                "passive corners; — where the corner leaves them typical):", "",
+                conditions(cfg)]
+
+    def s4(self):
+        out = ["## 4. Input locking ranges", "", "### 4.1 The four ranges (model)", ""]
+        if self.model is None:
+            out += [f"Not measured: the model bench has not run. signoff/pending: "
+                    f"{self.model_reason}. No range, width, overlap or union is stated."]
+        else:
+            out += ["The four ranges at each corner from the model bench; an overlap is a band's "
+                    "upper edge less the next band's lower edge:", ""]
+            body = []
+            for c in self.corners:
+                f = self.model[c]
+                body.append([c] + [f"{num(f[f'band{b}_lo_ghz'])}–{num(f[f'band{b}_hi_ghz'])}"
+                                   for b in range(BANDS)] +
+                            [num((f[f"band{b}_hi_ghz"] - f[f"band{b + 1}_lo_ghz"]) * 1e3)
+                             for b in range(BANDS - 1)] +
+                            [num(f["min_width_ghz"]), num(f["min_overlap_mhz"]),
+                             f"{num(f['union_lo_ghz'])}–{num(f['union_hi_ghz'])}"])
+            out += [table(["corner"] + [f"band {b} (GHz)" for b in range(BANDS)] +
+                          [f"overlap {b}/{b + 1} (MHz)" for b in range(BANDS - 1)] +
+                          ["narrowest (GHz)", "smallest overlap (MHz)", "union (GHz)"], body),
+                    "", "Source: model."]
+        out += ["", f"![input locking ranges]({PNG_RANGE})", "",
+                "### 4.2 Band 1 on transistors, typical corner", "",
+                "The edges bench bisects the lock edges of band 1, the range that holds 23.5 GHz, "
+                f"at tt (source: {bench_source(self.run, 'edges')}):", ""]
+        e = self.edges
+        body = [["lower edge, transistors", f"{num(e['tran_lo_ghz'])} GHz"],
+                ["upper edge, transistors", f"{num(e['tran_hi_ghz'])} GHz"],
+                ["width, transistors", f"{num(e['tran_hi_ghz'] - e['tran_lo_ghz'])} GHz"],
+                ["where 23.5 GHz falls (0: lower edge, 1: upper)", num(e["pos_235"])]]
+        if math.isnan(e["model_lo_ghz"]) or math.isnan(e["model_hi_ghz"]):
+            reason = pending_reason(self.pending, self.run, "edge_match")
+            if not reason:
+                fail("edges prints nan for the model and signoff/pending gives no reason")
+            body.append(["model edges", f"not measured (nan): {reason}"])
+        else:
+            body.append(["model edges", f"{num(e['model_lo_ghz'])} and "
+                                        f"{num(e['model_hi_ghz'])} GHz"])
+        out += [table(["figure", "value"], body), "",
+                "### 4.3 Band chosen at each grid input", "",
+                "The lockgrid bench tries the bands nearest in designed centre first at each grid "
+                "input; the band that locks first, at each corner (none: no band locks; source: "
+                f"{bench_source(self.run, 'lockgrid')}):", ""]
+        body = [[c] + [("none" if b < 0 else str(b)) for b in self.grid[c].values()] +
+                [num(self.locked[c])] for c in self.corners]
+        out.append(table(["corner"] + [f"{f:.1f} GHz" for f in self.inputs] + ["inputs locked"],
+                         body))
+        return out
+
+    def s5(self):
+        cfg, ccfg = self.cfg, self.ccfg
+        locked = [r for r in self.rows if r["spec"]["origin"] != cfg["path"] and not r["stretch"]]
+        stretch = [r for r in self.rows if r["stretch"]]
+        own = [r for r in self.rows if r["spec"]["origin"] == cfg["path"] and not r["stretch"]]
+        ccorners = [c["name"] for c in ccfg["corners"]]
+        out = ["## 5. Specification", "",
+               f"Every row of `{cfg['path']}` (the locked rows of {', '.join(cfg['limits'])}, "
+               f"then the project's) and of `{ccfg['path']}`: its limit, its value at each corner, "
+               "its status and its source. — marks a corner at which the row is not judged; a row "
+               "over mismatch gives the statistic of its samples.", "",
+               "### 5.1 Binding rows", "",
+               f"The specification's binding rows, from {self.run.label()}:", "",
+               rows_table(locked, self.corners), "",
+               "### 5.2 Stretch rows", "",
+               "The stretch rows, printed and gating nothing, from the same run:", "",
+               rows_table(stretch, self.corners), "",
+               "### 5.3 The project's rows", "",
+               f"The project's own rows of `{cfg['path']}`, from the same run:", "",
+               rows_table(own, self.corners), "",
+               "### 5.4 The drawn core", "",
+               f"The row of `{ccfg['path']}`, from {self.crun.label()}:", "",
+               rows_table(self.crows, ccorners), "",
+               "### 5.5 Planted faults", "",
+               f"The planted faults of `{cfg['path']}` (deliberate test bugs, each aimed at a row), "
+               "from the same run:", ""]
+        faults = self.run.report["checks"].get("faults")
+        if faults is None:
+            out.append("- not run" if "faults" in self.run.report["not_run"] else
+                       "- the run's report has no faults check")
+        else:
+            out.append(table(["fault", "status", "signoff's word"],
+                             [[i["name"], "caught" if i["status"] == "pass" else "**not caught**",
+                               i["text"]] for i in faults["items"]]))
+        out += ["", "### 5.6 Notes to the rows", ""]
+        words = sorted({w for r in self.rows + self.crows for w in r["netlist"]})
+        ext = [c.get("extracted") for c in cfg["cells"] if c["name"] == CORE and c.get("extracted")]
+        if words and ext:
+            out += [f"Netlists: signoff's spec/values.csv words the netlist of every row "
+                    f"\"{', '.join(words)}\" (and spec/table.md \"on the schematic\"), as not every "
+                    f"block is drawn. The rows whose source reads \"{EXTRACTED}\" ran on the "
+                    f"core's extraction `{ext[0]}` (a [[cell]] of `{cfg['path']}`, among the run's "
+                    "inputs), with the other blocks on their schematics.", ""]
+        out += ["Rows judged at fewer corners, with the configuration's reason:", "",
+                (fewer_corners(self.rows, self.corners) + fewer_corners(
+                    self.crows, [c["name"] for c in ccfg["corners"]])).strip() or "- none", "",
+                "Rows not met or not measured, with their reason:", "",
+                reasons_list(self.rows + self.crows) or "- none"]
+        return out
+
+    def s6(self):
+        out = ["## 6. Quadrature and I/Q imbalance over mismatch", "",
+               f"The {self.nsamp} mismatch samples of {self.bench} at {self.mc} (23.5 GHz in band "
+               "1, fixed seeds); each sample's figure is that of the pair, RX or TX, of larger "
+               "magnitude, and σ the sample standard deviation (n − 1), as in signoff's 3sigma "
+               f"statistic (source: {self.by['quad_phase']['source']}):", ""]
+        body = []
+        for name, x in (("quad_phase", self.phase), ("iq_amplitude", self.amp)):
+            spec = self.by[name]["spec"]
+            m, s = x.mean(), x.std(ddof=1)
+            body.append([f"{name} ({spec['figure']})", limit_text(spec), num(m, True), num(s),
+                         num(m - 3 * s, True), num(m + 3 * s, True), num(x.min(), True),
+                         num(x.max(), True), status_text(self.by[name])])
+        out.append(table(["figure", "limit", "mean", "σ", "mean − 3σ", "mean + 3σ", "least",
+                          "greatest", "status"], body))
+        seq = sum(1 for s in self.samples if s["sequence"] == 1)
+        out += ["", f"Q lags I on both pairs in {seq} of {self.nsamp} samples.", "",
+                f"![mismatch histograms]({PNG_MC})"]
+        return out
+
+    def s7(self):
+        n = self.nom
+        return ["## 7. Output waveforms", "",
+                f"The four differential outputs over the last {num(WINDOW * 1e9)} ns of "
+                f"{self.bench} at {self.mc} (no mismatch), from its raw file, and that run's "
+                "figures:", "",
+                table(["figure", "value"], [
+                    ["locked (1: drift under the lock criterion)", num(n["locked"])],
+                    ["phase drift against f_in / 2, last 2 ns", f"{num(n['drift_deg'])} deg"],
+                    ["RX-Q against RX-I", f"{num(n['delta_rx_deg'], True)} deg"],
+                    ["TX-Q against TX-I", f"{num(n['delta_tx_deg'], True)} deg"],
+                    ["quadrature phase error", f"{num(n['phase_err_deg'], True)} deg"],
+                    ["I/Q amplitude imbalance", f"{num(n['amp_imb_db'], True)} dB"],
+                    ["smallest differential peak swing", f"{num(n['swing_mv'])} mV"],
+                    ["sequence (1: Q lags I on both pairs)", num(n["sequence"])]]),
+                "", f"![output waveforms]({PNG_WAVE})"]
+
+    def s8(self):
+        pw = [s["power_mw"] for s in self.samples]
+        body = []
+        for name in ("power", "power_stretch"):
+            r = self.by.get(name)
+            if r:
+                body.append([f"{name} ({r['spec']['figure']})", limit_text(r["spec"]),
+                             f"{num(self.nom['power_mw'])} mW", status_text(r)])
+        body.append([f"over the {self.nsamp} mismatch samples", "—",
+                     f"{num(min(pw))} … {num(max(pw))} mW", "—"])
+        return ["## 8. Power", "",
+                f"Supply power of {self.bench} at {self.mc}: vdd times the mean supply current "
+                "over the last 2 ns, plus vdd times the reference current (source: "
+                f"{self.by['quad_phase']['source']}):", "",
+                table(["figure", "limit", "value", "status"], body), "",
+                f"The run gives no split by block: {self.bench} writes the total supply current "
+                "alone. The design's budget by block (targets, not measurements) stands in the "
+                "architecture's \"Budgets\"."]
+
+    def s9(self):
+        crun = self.crun
+        body = []
+        if self.bbox:
+            b = self.bbox
+            body.append(["bounding box", f"{num(b[2] - b[0])} × {num(b[3] - b[1])} µm (the run's "
+                                         f"flattened GDS, cells/{CORE}/flat.gds)"])
+        else:
+            body.append(["bounding box", "not stated: the run holds no flattened GDS"])
+        body.append(["area", f"{self.area:,.0f} µm² (signoff's {CORE}.area_um2)"
+                     if self.area is not None else "not in the run's report"])
+        for chk, word in (("drc", "KLayout DRC, kit deck"), ("lvs", "LVS (Magic, netgen)")):
+            c = crun.report["checks"].get(chk)
+            if c is None:
+                body.append([word, "not run" if chk in crun.report["not_run"]
+                             else "not in the run's report"])
+                continue
+            text = "; ".join(f"{i['name']}: {i['text']}" for i in c["items"])
+            notes = "; ".join(c.get("notes", []))
+            body.append([word, f"{c['status']} ({text})" + (f"; notes: {notes}" if notes else "")])
+        return ["## 9. Layout of the core", "",
+                f"The drawn core, `{LAYOUT}` ({self.png[0]} × {self.png[1]} px), drawn by "
+                "layout/png.py from the GDS of layout/core.py with `make plots`, not by this "
+                "script:", "", "![drawn core](layout.png)", "",
+                f"Its size and checks, from {crun.label()}:", "",
+                table(["item", "result"], body)]
+
+    def s10(self):
+        unmet, notbuilt, other = group_pending(self.pending, self.by)
+        return ["## 10. Not met and not built", "",
+                f"Every row of `{self.args.pending}`, grouped. Figures measured and missed:", "",
+                "\n".join(unmet) or "- none", "",
+                "Parts not built, whose rows are not measured:", "",
+                "\n".join(notbuilt) or "- none", "",
+                "Other open items:", "",
+                "\n".join(other) or "- none"]
+
+    def text(self):
+        parts = [self.head(), self.s1(), self.s2(), self.s3(), self.s4(), self.s5(), self.s6(),
+                 self.s7(), self.s8(), self.s9(), self.s10()]
+        text = "\n\n".join("\n".join(p) for p in parts) + "\n"
+        m = MACHINE.search(text)
+        if m:
+            fail(f"the datasheet would name a machine path: '{text[m.start():m.start() + 40]}'")
+        return text
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="datasheet of addivq from a sign-off run")
+    ap.add_argument("run", help="signoff's output folder, e.g. build/signoff")
+    ap.add_argument("--out",         default="doc")
+    ap.add_argument("--config",      default="signoff/addivq.toml")
+    ap.add_argument("--core-config", default="signoff/addivq_core.toml")
+    ap.add_argument("--pending",     default="signoff/pending")
+    ap.add_argument("--commit",      help="commit the divider's run was made of (default: the tree)")
+    ap.add_argument("--date",        help="date of that run (default: the commit's)")
+    ap.add_argument("--core-commit", help="commit the core's run was made of (default: the tree)")
+    ap.add_argument("--core-date",   help="date of that run (default: the commit's)")
+    args = ap.parse_args(argv)
+    try:
+        sheet = Sheet(args)
+        text = sheet.text()
+        sheet.plots()
+        (sheet.outdir / MD).write_text(text)
+    except DatasheetError as exc:
+        print(f"datasheet: {exc}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {MD} and {PNG_RANGE}, {PNG_MC}, {PNG_WAVE} in {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
