@@ -689,7 +689,7 @@ def fewer_corners(rows, corners):
     for r in rows:
         if r["judged"] != corners:
             spec = r["spec"]
-            why = spec.get("reason") or ("its mismatch samples run at the typical corner"
+            why = spec.get("reason") or ("signoff runs mismatch samples at the typical corner"
                                          if "samples" in spec else None)
             if not why:
                 fail(f"row {spec['name']} is judged at fewer corners and gives no reason")
@@ -983,7 +983,7 @@ class Sheet:
                     f"block is drawn. The rows whose source reads \"{EXTRACTED}\" ran on the "
                     f"core's extraction `{ext[0]}` (a [[cell]] of `{cfg['path']}`, among the run's "
                     "inputs), with the other blocks on their schematics.", ""]
-        out += ["Rows judged at fewer corners, with the configuration's reason:", "",
+        out += ["Rows judged at fewer corners, with the configuration's reason (or signoff's rule):", "",
                 (fewer_corners(self.rows, self.corners) + fewer_corners(
                     self.crows, [c["name"] for c in ccfg["corners"]])).strip() or "- none", "",
                 "Rows not met or not measured, with their reason:", "",
