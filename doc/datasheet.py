@@ -394,7 +394,8 @@ def judge_rows(run, pending):
             r["status"] = "not measured"
             if not run.spec_ran():
                 r["reason"] = (f"this run of {run.cfg['path']} left its rows out "
-                               f"(verdict {run.report['verdict']}: {', '.join(run.report['not_run'])} not run)")
+                               f"(verdict {run.report['verdict']}: "
+                               f"{', '.join(run.report['not_run'])} not run)")
             else:
                 r["reason"] = pending_reason(pending, run, name)
                 if not r["reason"]:
@@ -447,16 +448,18 @@ def block_diagram():
 def pins(cfg):
     vdds = [c["vdd"] for c in cfg["corners"]]
     supply = f"{num(min(vdds))}–{num(max(vdds))} V"
+    lo = "LO, any DC; 200 mV differential peak behind 2 × 50 Ω, AC-coupled inside"
+    cml = "CML, 50 fF each"
     rows = [
-        ("vdd",              "supply", supply,                               "positive supply"),
-        ("vss",              "supply", "0 V",                                "ground"),
-        ("inp, inn",         "in",     "LO, any DC; 200 mV differential peak behind 2 × 50 Ω, AC-coupled inside", "LO input at 2 f_out"),
-        ("iref",             "in",     "100 µA sunk into the pin",           "bias reference"),
-        ("band1, band0",     "in",     "static CMOS, 0 or vdd",              "band select, 0 … 3 (band 0 lowest)"),
-        ("rxi_p, rxi_n",     "out",    "CML, 50 fF each",                    "RX in-phase, f_in / 2"),
-        ("rxq_p, rxq_n",     "out",    "CML, 50 fF each",                    "RX quadrature, lags RX-I by 90°"),
-        ("txi_p, txi_n",     "out",    "CML, 50 fF each",                    "TX in-phase, f_in / 2"),
-        ("txq_p, txq_n",     "out",    "CML, 50 fF each",                    "TX quadrature, lags TX-I by 90°"),
+        ("vdd",          "supply", supply,                     "positive supply"),
+        ("vss",          "supply", "0 V",                      "ground"),
+        ("inp, inn",     "in",     lo,                         "LO input at 2 f_out"),
+        ("iref",         "in",     "100 µA sunk into the pin", "bias reference"),
+        ("band1, band0", "in",     "static CMOS, 0 or vdd",    "band select, 0 … 3 (0 lowest)"),
+        ("rxi_p, rxi_n", "out",    cml,                        "RX in-phase, f_in / 2"),
+        ("rxq_p, rxq_n", "out",    cml,                        "RX quadrature, lags RX-I by 90°"),
+        ("txi_p, txi_n", "out",    cml,                        "TX in-phase, f_in / 2"),
+        ("txq_p, txq_n", "out",    cml,                        "TX quadrature, lags TX-I by 90°"),
     ]
     out = ["| pin | direction | level | function |", "|---|---|---|---|"]
     out += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in rows]
@@ -703,7 +706,8 @@ def group_pending(pending, rows_by_name):
         line = f"- `{key}`: {reason}"
         if ":spec:" in key:
             r = rows_by_name.get(key.split(":")[-1])
-            (notbuilt if r is None or r["status"].startswith("not measured") else unmet).append(line)
+            measured = r is not None and not r["status"].startswith("not measured")
+            (unmet if measured else notbuilt).append(line)
         elif key in rows_by_name or re.search(r"\bmissed\b", reason):
             unmet.append(line)
         elif re.search(r"\bnot built\b|\bwaits? for\b", reason):
@@ -949,8 +953,8 @@ class Sheet:
         out = ["## 5. Specification", "",
                f"Every row of `{cfg['path']}` (the locked rows of {', '.join(cfg['limits'])}, "
                f"then the project's) and of `{ccfg['path']}`: its limit, its value at each corner, "
-               "its status and its source. — marks a corner at which the row is not judged; a row "
-               "over mismatch gives the statistic of its samples.", "",
+               "its status and its source. — marks a corner at which the row is not judged; a "
+               "row over mismatch gives the statistic of its samples.", "",
                "### 5.1 Binding rows", "",
                f"The specification's binding rows, from {self.run.label()}:", "",
                rows_table(locked, self.corners), "",
@@ -964,8 +968,8 @@ class Sheet:
                f"The row of `{ccfg['path']}`, from {self.crun.label()}:", "",
                rows_table(self.crows, ccorners), "",
                "### 5.5 Planted faults", "",
-               f"The planted faults of `{cfg['path']}` (deliberate test bugs, each aimed at a row), "
-               "from the same run:", ""]
+               f"The planted faults of `{cfg['path']}` (deliberate test bugs, each aimed at a "
+               "row), from the same run:", ""]
         faults = self.run.report["checks"].get("faults")
         if faults is None:
             out.append("- not run" if "faults" in self.run.report["not_run"] else
@@ -979,11 +983,12 @@ class Sheet:
         ext = [c.get("extracted") for c in cfg["cells"] if c["name"] == CORE and c.get("extracted")]
         if words and ext:
             out += [f"Netlists: signoff's spec/values.csv words the netlist of every row "
-                    f"\"{', '.join(words)}\" (and spec/table.md \"on the schematic\"), as not every "
-                    f"block is drawn. The rows whose source reads \"{EXTRACTED}\" ran on the "
+                    f"\"{', '.join(words)}\" (and spec/table.md \"on the schematic\"), as not "
+                    f"every block is drawn. The rows whose source reads \"{EXTRACTED}\" ran on the "
                     f"core's extraction `{ext[0]}` (a [[cell]] of `{cfg['path']}`, among the run's "
                     "inputs), with the other blocks on their schematics.", ""]
-        out += ["Rows judged at fewer corners, with the configuration's reason (or signoff's rule):", "",
+        out += ["Rows judged at fewer corners, with the configuration's reason (or signoff's "
+                "rule):", "",
                 (fewer_corners(self.rows, self.corners) + fewer_corners(
                     self.crows, [c["name"] for c in ccfg["corners"]])).strip() or "- none", "",
                 "Rows not met or not measured, with their reason:", "",
@@ -1100,9 +1105,9 @@ def main(argv=None):
     ap.add_argument("--config",      default="signoff/addivq.toml")
     ap.add_argument("--core-config", default="signoff/addivq_core.toml")
     ap.add_argument("--pending",     default="signoff/pending")
-    ap.add_argument("--commit",      help="commit the divider's run was made of (default: the tree)")
+    ap.add_argument("--commit",      help="commit of the divider's run (default: the tree)")
     ap.add_argument("--date",        help="date of that run (default: the commit's)")
-    ap.add_argument("--core-commit", help="commit the core's run was made of (default: the tree)")
+    ap.add_argument("--core-commit", help="commit of the core's run (default: the tree)")
     ap.add_argument("--core-date",   help="date of that run (default: the commit's)")
     args = ap.parse_args(argv)
     try:

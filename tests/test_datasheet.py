@@ -170,7 +170,8 @@ def test_model_output_gives_the_ranges(run, tmp_path, capsys):
     rc, err = generate(run, out, capsys)
     assert rc == 0, err
     md = (out / "datasheet.md").read_text()
-    assert "| tt | 21–22.4 | 22.1–23.8 | 23.4–25 | 24.8–26.2 | 300 | 400 | 200 | 1.4 | 200 | 21–26.2 |" in md
+    assert ("| tt | 21–22.4 | 22.1–23.8 | 23.4–25 | 24.8–26.2 | 300 | 400 | 200 | 1.4 | "
+            "200 | 21–26.2 |") in md
     # a corner whose model output is missing fails
     shutil.rmtree(run / "addivq" / "spec" / "model" / "slow_hot")
     rc, err = generate(run, out, capsys)
