@@ -10,8 +10,9 @@ CONFIG     := signoff/addivq.toml
 CORE       := signoff/addivq_core.toml
 GDS        := build/layout/addivq_core.gds
 SIMNET     := build/layout/addivq_core.sim.spice
+OSDI       := build/model/addivq_pd.osdi
 
-.PHONY: deps layout plots test signoff check
+.PHONY: deps layout model plots test signoff check
 
 # Python packages the project imports
 deps:
@@ -27,6 +28,13 @@ $(GDS): layout/core.py ip/addivq_core.sp
 $(SIMNET): $(GDS) layout/simnet.py
 	signoff extract layout/extract.toml addivq_core
 	$(PYTHON) layout/simnet.py build/extracted/addivq_core.spice ip/addivq_core.sp $@
+
+# phase-domain model for hand runs; the model bench compiles its own copy
+model: $(OSDI)
+
+$(OSDI): model/addivq_pd.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # committed plot of the layout (doc/layout.png)
 plots: $(GDS)

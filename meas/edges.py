@@ -1,17 +1,19 @@
 # ----------------------------------------------------------------
 # edges.py: band 1's lock edges, transistors against model (command bench)
 # ----------------------------------------------------------------
-# The Verilog-A model is not built yet: its figures print nan, and edge_match stays
-# pending. A failed ngspice run ends the search and prints nan (design review D8).
+# The model's edges come from its own block benches (meas/model.py), never from the
+# transistor edges. A failed ngspice run ends the search and prints nan (design review D8).
 
-import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas.lockrun import env, lock_run, parallel
+from meas.model import band_parameters, compile_model, model_edges
+from meas.raw import RawError
 from meas.spice import SimError, nan_figures, print_figures
 
 BAND = 1                    # holds 23.5 GHz (D5)
@@ -54,15 +56,20 @@ def main():
                            f"25.5 GHz must not ({[r['status'] for r in ends]})")
         lo, hi = parallel(lambda a: search(e, INNER, a[0], a[1], count),
                           [(OUTER_LO, "lo"), (OUTER_HI, "hi")], 2)
-    except SimError as exc:
+        # the model's edges of the same band at the same corner
+        osdi = compile_model(e["dir"] / "model")
+        with ThreadPoolExecutor(8) as pool:
+            p = band_parameters(e, BAND, pool)
+            m_lo, m_hi = model_edges(osdi, e["dir"] / "model" / "runs", [p], [0], pool)[BAND]
+    except (SimError, RawError) as exc:
         print(f"edges: {exc}", file=sys.stderr)
         nan_figures(FIGURES)
         return 1
     print_figures({"tran_lo_ghz": lo / 1e9, "tran_hi_ghz": hi / 1e9,
                    "pos_235": (INNER - lo) / (hi - lo),
-                   "model_lo_ghz": math.nan, "model_hi_ghz": math.nan, "edge_err_mhz": math.nan,
+                   "model_lo_ghz": m_lo / 1e9, "model_hi_ghz": m_hi / 1e9,
+                   "edge_err_mhz": max(abs(m_lo - lo), abs(m_hi - hi)) / 1e6,
                    "runs": count[0]})
-    print("edges: the Verilog-A model is not built yet; model figures are nan", file=sys.stderr)
     return 0
 
 
