@@ -35,7 +35,8 @@ FREE_STOP = 5e-9           # s: from the operating point with a kick, f0 settles
 FREE_WINDOW = 1e-9         # s: f0 and the waveforms over the last ns
 HARMONICS = 4              # of each tank node's waveform, replayed in the mixer bench
 START_FLOOR = 0.1          # V differential: a core that has not started
-KICK = "pwl(0 0 100p 0 101p 1m 121p 1m 122p 0)"   # the fixture's 20 ps of 1 mA into ip
+QUAD_TOL = 10              # deg: Q - I further from +-90 deg is no quadrature
+KICK = "pwl(0 0 100p 0 101p 1m 121p 1m 122p 0)"   # as the fixture's: 20 ps of 1 mA into ip
 
 # loaded tank, pairs off
 TANK_AC = (8e9, 16e9, 1601)                         # Hz: 5 MHz steps over every band
@@ -45,12 +46,12 @@ AINJ = 0.1                 # V EMF a side: the fixture's 200 mV differential pea
 INJ_AC = (14e9, 34e9, 201)                          # Hz: every input a bisection may try
 
 # mixers' pumped current
-FORCED_STOP = 3e-9         # s
-FORCED_FROM = 1.5e-9       # s: gate bias settled within 0.1 % by then
+FORCED_STOP = 2.5e-9       # s
+FORCED_FROM = 1e-9         # s: I_inj within 0.02 % of a window from 2 ns (tt, slow_hot)
 PHASES = (0, 90, 180, 270) # deg of the LO against the replayed waveforms
 
 # Verilog-A model runs
-MODEL_STEP = 5e-12         # s: 100 points a beat period at the widest bracket
+MODEL_STEP = 5e-12         # s: about 100 points a beat at the first bracket
 LOCK_WINDOW = 2e-9         # s: the transistors' criterion (meas/divider.py)
 LOCK_DEG = 5.0
 RESOLUTION = 5e6           # Hz: bisection on the input frequency
@@ -114,7 +115,7 @@ def harmonics(t, x, f, t1, periods, count):
 
 
 def rising_frequency(t, x, t0):
-    """Frequency from the rising zero crossings of x after t0; ValueError under two."""
+    """Frequency from the rising zero crossings of x after t0; ValueError under three."""
     w = t >= t0
     tt, xx = t[w], x[w]
     k = np.nonzero((xx[:-1] < 0) & (xx[1:] >= 0))[0]
@@ -166,6 +167,9 @@ def free_running(e, band):
     c1 = c["ip"][1] - c["in"][1]
     if abs(c1) < START_FLOOR:
         raise SimError(f"free_band{band}: {abs(c1):.3g} V differential, the core did not start")
+    q_i = math.degrees(np.angle((c["qp"][1] - c["qn"][1]) / c1))
+    if abs(abs(q_i) - 90) > QUAD_TOL:
+        raise SimError(f"free_band{band}: Q - I = {q_i:.1f} deg, not in quadrature")
     # time origin: ip - in at its crest
     turn = np.exp(-1j * np.angle(c1) * np.arange(HARMONICS + 1))
     return {"f0": f0, "vosc": abs(c1), "wave": {n: c[n] * turn for n in TANKS}}
