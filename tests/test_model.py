@@ -96,8 +96,10 @@ def test_harmonics_and_frequency_of_a_known_wave():
     x = 1.2 + 0.4 * np.cos(2 * np.pi * f * t + 0.3) + 0.05 * np.cos(4 * np.pi * f * t - 1.0)
     c = model.harmonics(t, x, f, t[-1], 20, 3)
     assert c[0].real == pytest.approx(1.2, abs=1e-4)
-    assert abs(c[1]) == pytest.approx(0.4, rel=1e-3) and np.angle(c[1]) == pytest.approx(0.3, abs=1e-3)
-    assert abs(c[2]) == pytest.approx(0.05, rel=1e-2) and np.angle(c[2]) == pytest.approx(-1.0, abs=1e-2)
+    assert abs(c[1]) == pytest.approx(0.4, rel=1e-3)
+    assert np.angle(c[1]) == pytest.approx(0.3, abs=1e-3)
+    assert abs(c[2]) == pytest.approx(0.05, rel=1e-2)
+    assert np.angle(c[2]) == pytest.approx(-1.0, abs=1e-2)
     assert abs(c[3]) < 1e-4
     assert model.rising_frequency(t, x - 1.2, 1e-9) == pytest.approx(f, rel=1e-4)
 
