@@ -10,8 +10,9 @@ CONFIG     := signoff/addivq.toml
 CORE       := signoff/addivq_core.toml
 GDS        := build/layout/addivq_core.gds
 SIMNET     := build/layout/addivq_core.sim.spice
+OSDI       := build/model/addivq_pd.osdi
 
-.PHONY: deps layout plots test signoff check ctrl flow ctrl_netlist datasheet
+.PHONY: deps layout model plots test signoff check ctrl flow ctrl_netlist datasheet
 
 # Python packages the project imports
 deps:
@@ -28,17 +29,7 @@ $(SIMNET): $(GDS) layout/simnet.py
 	signoff extract layout/extract.toml addivq_core
 	$(PYTHON) layout/simnet.py build/extracted/addivq_core.spice ip/addivq_core.sp $@
 
-# control logic: the Icarus bench, then the ORFS flow and its netlist in build/flow
-.PHONY: ctrl flow ctrl_netlist
-ctrl:
-	$(PYTHON) meas/ctrl.py
-
-flow:
-	flow/run.sh build/flow
-
-# the flow's netlist committed as ip/addivq_ctrl.sp ([[rebuilt]] compares the two)
-ctrl_netlist: flow
-	cp build/flow/addivq_ctrl.sp ip/addivq_ctrl.sp
+.PHONY: deps layout model plots test signoff check ctrl flow ctrl_netlist datasheet
 
 # committed plot of the layout (doc/layout.png)
 plots: $(GDS)
