@@ -80,19 +80,21 @@ XPM4f  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.7
 * fixed tank capacitance, single-ended
 * Single-ended on purpose: a differential MIM leaves the tanks' common mode
 * high-impedance at 2f and I, Q lock in phase (doc/failures.md, 2).
-XCFIP  ip  vss          cap_cmim     w=3.40u  l=3.40u                                       $ 17 fF: band centres, 22.0 GHz at slow_hot
-XCFIN  in  vss          cap_cmim     w=3.40u  l=3.40u                                       $ 17 fF: band centres, 22.0 GHz at slow_hot
-* Q 0.25 fF larger: the drawn core's I/Q capacitance trim (doc/failures.md, 18)
-XCFQP  qp  vss          cap_cmim     w=3.425u l=3.425u
-XCFQN  qn  vss          cap_cmim     w=3.425u l=3.425u
+XCFIP  ip  vss          cap_cmim     w=4.89u  l=4.89u                                       $ 36 fF: band plan's position
+XCFIN  in  vss          cap_cmim     w=4.89u  l=4.89u                                       $ 36 fF: band plan's position
+* Q 0.22 fF larger: the drawn core's I/Q capacitance trim (doc/failures.md, 18)
+XCFQP  qp  vss          cap_cmim     w=4.905u l=4.905u
+XCFQN  qn  vss          cap_cmim     w=4.905u l=4.905u
 
-* band banks: graded thermometer units, same set in I and Q
-XBI2   ip  in  t2  tb2 vss addivq_core_unit wc=6.91u                                        $ 72 fF
-XBI1   ip  in  t1  tb1 vss addivq_core_unit wc=6.43u                                        $ 62 fF
-XBI0   ip  in  t0  tb0 vss addivq_core_unit wc=6.15u                                        $ 57 fF
-XBQ2   qp  qn  t2  tb2 vss addivq_core_unit wc=6.91u
-XBQ1   qp  qn  t1  tb1 vss addivq_core_unit wc=6.43u
-XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=6.15u
+* band banks: thermometer units, same set in I and Q
+* Sized for equal overlaps at slow_hot, not equal steps: the ranges narrow where the
+* injection's gain falls, at high bands and hot (doc/failures.md, 19).
+XBI2   ip  in  t2  tb2 vss addivq_core_unit wc=5.53u                                        $ 46 fF: band 0 to 1
+XBI1   ip  in  t1  tb1 vss addivq_core_unit wc=5.71u                                        $ 49 fF: band 1 to 2
+XBI0   ip  in  t0  tb0 vss addivq_core_unit wc=5.22u                                        $ 41 fF: band 2 to 3
+XBQ2   qp  qn  t2  tb2 vss addivq_core_unit wc=5.53u
+XBQ1   qp  qn  t1  tb1 vss addivq_core_unit wc=5.71u
+XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=5.22u
 .ends addivq_core
 
 * one bank unit: MIM, NMOS switch, MIM

@@ -383,3 +383,43 @@ op235's 30 mismatch samples the core starts reversed in 16 (sign-off run): the f
 aimed at seq_235_mc. The row sequence still passes, but it no longer sees both starts
 (signoff/pending, seq_starts).
 
+
+## 19. The model showed gaps between the ranges at slow_hot
+
+| | finding | run |
+|---|---|---|
+| failed | with the units of section 18 (6.91, 6.43, 6.15 µm) and the 3.27 µm fixed MIM, the model's ranges at slow_hot left gaps of 197 MHz between bands 0 and 1 and 165 MHz between bands 2 and 3, and overlapped 9 MHz between bands 1 and 2: range_overlap (at least 100 MHz) missed there; tt 298 MHz, fast_cold 1190, slow_cold 669 | model at each corner, development runs of the model's first cut (2026-12-21) |
+| cause | the ranges narrow where the injection weakens, while the units gave equal steps. η at slow_hot 0.27–0.38 against 0.41–0.47 at tt: the mixers' pumped current falls 20–33 % (slow and hot PMOS) and the gate swing 535 against 621 mV in band 0; and toward the high bands, the injection amplifier's gain falls with frequency (gate swing 410 mV in band 3 against 621 mV in band 0, tt) | the model bench's block figures (gate_band*_mv, iinj_band*_ua, eta_band*) at tt and slow_hot |
+| fix | the units sized for equal overlaps at slow_hot: the steps' capacitances scaled 0.60, 0.76 and 0.68 (bands 0→1, 1→2, 2→3), chosen from the model's ranges at the four corners for the largest worst margin (overlaps and 100 MHz beyond 22.0 and 25.0 GHz), the tank capacitance of band 3 5 % larger. Built as units of 5.53, 5.71 and 5.22 µm (t2, t1, t0), with the switch's junction taken as 10 fF in series with the off unit, and the fixed MIM 4.89 µm (Q 4.905 µm, the I/Q trim 0.22 fF) | a scan over the model's ranges of the four corners (a development script, not committed) |
+| result | the model's smallest overlap 386 MHz (slow_hot; tt 880, fast_cold 2082, slow_cold 1422), the narrowest range 1.24 GHz (slow_hot), the covered span 21.76–25.83 GHz at tt and 21.59–25.52 at slow_hot; on transistors lock_grid 7 of 7 at every corner, 22.0 GHz at slow_hot now in band 0 with a drift of 0.006° (was 0.61° in band 1), swing at least 333 mV | model and lockgrid at each corner, development runs on the rebuilt extraction |
+| cost | the covered span is narrower than with equal steps: the stretch rows union_lo (21.5 GHz) and union_hi (26.0 GHz) are missed at every corner (signoff/pending, union_stretch) | model |
+
+## 20. The model's ranges are 7–11 % wider than the transistors'
+
+The model follows the specification's form of Adler's relation, ω_L = (ω0/2Q)·η/√(1−η²),
+with every parameter from block benches on the sign-off's netlists (meas/model.py). The
+block benches themselves needed three corrections before their figures meant what the
+model takes them for:
+
+| | finding | run |
+|---|---|---|
+| failed | forcing the tail's gate vbt to 0 V, to take the tank's Q without the pairs' negative conductance, also pulled vbn to 0.2 V (vbt hangs from vbn through 150 Ω in the bias block) and turned off the injection amplifier, the buffers and the detector, whose inputs load the tank | model's tank AC run, development |
+| fix | the common node cs held at vdd: the pairs are off and every bias stays in place | the same |
+| failed | with the tank nodes forced by pure sines, the mixers' current with the LO on less that with it off read 0.45 to 1.22 mA as the LO's phase moved: it holds a part that does not turn with the LO, extra loss rather than injection; pure sines also overstated the pumped current 13 % (853 against 744 µA), as the tanks carry about 70 mV of 2f common mode | model's mixer runs at four LO phases, tt, band 1 |
+| fix | the tank nodes replay their free-running waveforms (DC and four harmonics); four LO phases, and I_inj is the largest part of the turning current in quadrature with the tank voltage, the part that moves the frequency | the same |
+| failed | the large-signal gate swing is 11 % under the AC transfer (616 against 690 mV at tt, band 1) | model's injection runs, tt |
+| fix | the large-signal swing at 2·f0, the AC transfer only for how η moves with the input frequency | the same |
+
+With those, band 1's edges at tt on the model were 22.120 and 23.785 GHz against the
+transistors' 22.191 and 23.688 GHz: edge_err_mhz 97 (limit 150; the plan's target 75),
+on the design of section 18 (model's first cut; edges at tt, development run). The error
+is mostly width: the mixers inject a pumped conductance times the other tank's voltage, so
+their current scales with the amplitude (within 1 % for tank amplitudes of 0.69 and 0.73
+V, mixer runs), and a phasor balance then gives ω_L = (ω0/2Q)·η without the square root.
+With the same block figures that form gives 1.487 GHz at tt and 1.188 GHz at slow_hot
+against the transistors' 1.496 and 1.188 GHz; the specification's form gives 1.665 and
+1.274, 7–11 % too wide, so range_width and range_overlap read optimistic, most at
+fast_cold (η near 0.6). The rest is a shift: the transistors' ranges are centred 66 MHz
+(tt) and 36 MHz (slow_hot) below 2·f0, not yet explained. The model keeps the
+specification's form; the band plan of section 19 keeps overlaps of 386 MHz or more on
+it, room for ranges 11 % narrower.
