@@ -434,7 +434,7 @@ def block_diagram():
  inp,inn ─► inj ──gp,gn──► ┌──────────────── core (ip/addivq_core.sp, drawn) ───────────┐
  (AC-coupled,  (rppd loads, │ I pair, Q pair: cross-coupled NMOS on one common node cs │
   2 x 50 ohm)   peaking L)  │ 4 PMOS mixers ip→qp→in→qn→ip, gates gp gn gp gn         │
- band1,band0 ─► ctrl ─t,tb─►│ I bank, Q bank: 3 graded thermometer units each         │
+ band1,band0 ─► ctrl ─t,tb─►│ I bank, Q bank: 3 thermometer units each                │
         seq ──► ctrl        │ fixed tank MIMs, single-ended; tail on td               │
                             └──┬──────┬──────┬──────┬───────────── cs ──┬─────────────┘
  iref ─► bias ─► all tails     ip     in     qp     qn     each: lumped L (Q = 10) to vdd
@@ -484,6 +484,7 @@ def model_ranges(run, corners, pending):
                       fail("the model bench has not run and signoff/pending gives no reason"))
     need = [f"band{b}_{e}_ghz" for b in range(BANDS) for e in ("lo", "hi")]
     need += ["min_width_ghz", "min_overlap_mhz", "union_lo_ghz", "union_hi_ghz"]
+    need += [f"{n}_band{b}{u}" for b in range(BANDS) for n, u in MODEL_PARAMS]
     out = {}
     for c in corners:
         f = run.figures("model", c, need)
@@ -492,6 +493,9 @@ def model_ranges(run, corners, pending):
             fail(f"model bench at {c}: nan for {', '.join(bad)}")
         out[c] = f
     return out, None
+
+
+MODEL_PARAMS = [("f0", "_ghz"), ("q", ""), ("h0", "_ohm"), ("eta", "")]
 
 
 def save(fig, path):
@@ -915,7 +919,18 @@ class Sheet:
             out += [table(["corner"] + [f"band {b} (GHz)" for b in range(BANDS)] +
                           [f"overlap {b}/{b + 1} (MHz)" for b in range(BANDS - 1)] +
                           ["narrowest (GHz)", "smallest overlap (MHz)", "union (GHz)"], body),
-                    "", "Source: model."]
+                    "", "Source: model.", "",
+                    "The model's parameters, each from a block bench at that corner (f0 and the "
+                    "amplitude from a free-running run of the loaded core, Q and H0 from an AC run "
+                    "of the loaded tank with the pairs off, η the mixers' pumped current over the "
+                    "tank current, both at 2·f0; doc/failures.md, 20):", ""]
+            body = []
+            for c in self.corners:
+                f = self.model[c]
+                for b in range(BANDS):
+                    body.append([c if b == 0 else "", str(b)] +
+                                [num(f[f"{n}_band{b}{u}"]) for n, u in MODEL_PARAMS])
+            out += [table(["corner", "band", "f0 (GHz)", "Q", "H0 (Ω)", "η"], body)]
         out += ["", f"![input locking ranges]({PNG_RANGE})", "",
                 "### 4.2 Band 1 on transistors, typical corner", "",
                 "The edges bench bisects the lock edges of band 1, the range that holds 23.5 GHz, "

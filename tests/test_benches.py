@@ -12,26 +12,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from helpers import bench_env, figures
+
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def bench_env(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* header of a failing run\n.param vdd=1.2\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no blocks: every run stops on the unknown subcircuits\n")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
-               SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
-    return env
-
-
-def figures(text):
-    out = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            out[name.strip()] = value.strip()
-    return out
 
 
 @pytest.mark.parametrize("bench", ["lockgrid", "edges", "quadkick", "startup"])

@@ -14,21 +14,14 @@ import pytest
 
 from meas import flow
 
+from helpers import figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
 NETLIST = ROOT / "ip" / "addivq_ctrl.sp"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUBCKT = ".subckt addivq_ctrl band1 band0 seq t2 t1 t0 tb2 tb1 tb0 sel selb vdd vss"
 SUPPLIES = {"VDD", "VSS"}
-
-
-def figures(text):
-    out = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            out[name.strip()] = value.strip()
-    return out
 
 
 def kit_pins():

@@ -165,6 +165,9 @@ def test_model_output_gives_the_ranges(run, tmp_path, capsys):
                  for k, s in enumerate(("lo", "hi"))]
         lines += ["min_width_ghz = 1.4", "min_overlap_mhz = 200", f"union_lo_ghz = {e[0]}",
                   f"union_hi_ghz = {e[-1]}"]
+        lines += [f"{n}_band{b}{u} = {v}" for b in range(4)
+                  for n, u, v in (("f0", "_ghz", 11.0 + 0.6 * b), ("q", "", 7.0),
+                                  ("h0", "_ohm", 450), ("eta", "", 0.45))]
         (d / "command.log").write_text("\n".join(lines) + "\n")
     out = tmp_path / "doc"
     rc, err = generate(run, out, capsys)
@@ -172,6 +175,7 @@ def test_model_output_gives_the_ranges(run, tmp_path, capsys):
     md = (out / "datasheet.md").read_text()
     assert ("| tt | 21–22.4 | 22.1–23.8 | 23.4–25 | 24.8–26.2 | 300 | 400 | 200 | 1.4 | "
             "200 | 21–26.2 |") in md
+    assert "| tt | 0 | 11 | 7 | 450 | 0.45 |" in md
     # a corner whose model output is missing fails
     shutil.rmtree(run / "addivq" / "spec" / "model" / "slow_hot")
     rc, err = generate(run, out, capsys)

@@ -19,6 +19,8 @@ from meas import model
 from meas.raw import read_raw
 from meas.spice import SimError
 
+from helpers import bench_env
+
 ROOT = Path(__file__).resolve().parent.parent
 F0, Q, ETA = 11.5e9, 7.0, 0.45                 # a band-1-like oscillator
 FL = F0 / (2 * Q) * ETA / math.sqrt(1 - ETA ** 2)   # Adler's half-range, output
@@ -130,12 +132,7 @@ def test_range_figures_count_a_gap():
 
 
 def test_failed_ngspice_run_makes_model_bench_fail_with_nan(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* header of a failing run\n.param vdd=1.2\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no blocks: every run stops on the unknown subcircuits\n")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
-               SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
+    env = bench_env(tmp_path)
     proc = subprocess.run([sys.executable, str(ROOT / "meas" / "model.py")], cwd=ROOT, env=env,
                           capture_output=True, text=True)
     assert proc.returncode != 0

@@ -16,7 +16,7 @@ models (Q = 10) outside the core.
  inp,inn ─► inj ──gp,gn──► ┌─────────── core (ip/addivq_core.sp, drawn) ──────────────┐
  (AC-coupled,  (rppd loads, │ I pair, Q pair: cross-coupled NMOS on one common node cs │
   2 x 50 ohm)   peaking L)  │ 4 PMOS mixers ip→qp→in→qn→ip, gates gp gn gp gn         │
- band1,band0 ─► ctrl ─t,tb─►│ I bank, Q bank: 3 graded thermometer units each         │
+ band1,band0 ─► ctrl ─t,tb─►│ I bank, Q bank: 3 thermometer units each                │
         seq ──► ctrl        │ fixed tank MIMs, single-ended; tail on td (2 pF to vss) │
                             └──┬──────┬──────┬──────┬───────────── cs ──┬─────────────┘
  iref ─► bias ─► all tails     ip     in     qp     qn     each: 450 pH (Q=10) to vdd
