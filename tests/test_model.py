@@ -5,7 +5,6 @@
 # (tests/cases/model/rlc_tank.sp) and made-up waveforms.
 
 import math
-import os
 import shutil
 import subprocess
 import sys
