@@ -29,7 +29,23 @@ $(SIMNET): $(GDS) layout/simnet.py
 	signoff extract layout/extract.toml addivq_core
 	$(PYTHON) layout/simnet.py build/extracted/addivq_core.spice ip/addivq_core.sp $@
 
-.PHONY: deps layout model plots test signoff check ctrl flow ctrl_netlist datasheet
+# control logic: the Icarus bench, then the ORFS flow and its netlist in build/flow
+ctrl:
+	$(PYTHON) meas/ctrl.py
+
+flow:
+	flow/run.sh build/flow
+
+# the flow's netlist committed as ip/addivq_ctrl.sp ([[rebuilt]] compares the two)
+ctrl_netlist: flow
+	cp build/flow/addivq_ctrl.sp ip/addivq_ctrl.sp
+
+# phase-domain model for hand runs; the model bench compiles its own copy
+model: $(OSDI)
+
+$(OSDI): model/addivq_pd.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # committed plot of the layout (doc/layout.png)
 plots: $(GDS)
