@@ -28,24 +28,28 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        capacitance single-ended (doc/failures.md, 2 and 3)
      - lockgrid.worst_quad_err_deg at every corner (row quad_grid); op235.phase_err_deg;
        the planted fault split_tail
-     - worst over the locked grid tt 0.15°, slow_hot 0.10°, fast_cold 0.24°, slow_cold 0.43°; op235 at tt −0.14°; split_tail, now planted in the schematic and the layout and aimed at lock_tt, caught
+     - worst over the locked grid tt 0.23°, slow_hot 0.16°, fast_cold 0.22°, slow_cold 0.12°; op235 at tt +0.04°; split_tail, planted in the schematic and the layout and aimed at lock_tt, caught
    * - D1 — band plan gaps at the corners
      - 24.0 GHz locks in no range at slow_hot with 1.2 GHz steps and a 1.1 GHz width floor
      - high: lock_grid, range_width, range_overlap
      - graded bank units, centres 21.7/22.95/24.2/25.5 GHz, width ≥ 1.5 GHz and overlaps
-       ≥ 0.2 GHz at every corner
+       ≥ 0.2 GHz at every corner; on the drawn core the units were sized for equal overlaps
+       of the model's ranges at slow_hot instead (doc/failures.md, 19)
      - model rows range_width, range_overlap; lockgrid.locked_points at every corner
-     - 7 of 7 at tt, fast_cold and slow_cold; 6 of 7 at slow_hot, 22.0 GHz between bands
-       (on the schematic 7 of 7 at every corner): pending (lock_grid; doc/failures.md, 18);
-       the model is not built: pending
+     - lockgrid 7 of 7 at every corner; the model's narrowest range 1.24 GHz and smallest
+       overlap 386 MHz, both at slow_hot (the plan's 1.5 GHz width at every corner is not
+       reached there); 22.0 GHz lies 0.41 GHz inside the covered span at slow_hot
    * - D2 — the injection pair cannot reach the planned η
      - 3 mA gives a gain near 1 at 25 GHz: η ≈ 0.25, ranges of 0.5–0.6 GHz
      - high: lock_grid, range_width
      - injection tail 5.5 mA, gate load ≤ 50 fF a side; inductive peaking
        (doc/failures.md, 4)
      - injection block bench (gp/gn swing); the model's injection-path and mixer benches
-     - gp/gn 0.29–0.41 V peak over 22–25 GHz at every corner (injection block bench); with
-       the resistive load alone 53–66 mV; η waits for the model's benches: pending
+     - gp − gn 0.42–0.72 V peak over the bands and corners, lowest in band 3 (the model's
+       mixer runs); η from the model's
+       benches 0.37–0.40 at slow_hot, 0.46–0.50 at tt, up to 0.66 at fast_cold: the plan's
+       η ≥ 0.55 at slow_hot is not reached, the ranges still 1.24 GHz or wider there; with
+       the resistive load alone 53–66 mV (injection block bench)
    * - D3 — the I/Q sequence is a coin toss
      - power-up, a band change or a gap in the LO re-locks at +90° or −90°; the receiver
        takes the image
@@ -54,24 +58,25 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - quadkick.sequence_match (rows sequence, sequence_tt); op235.sequence (seq_235,
        seq_235_mc); lockgrid.sequence_ok (seq_grid); the planted fault tied_select
      - the delivered Q lags I after both kicks and the band change (sequence_match 1 at
-       every corner), at every locked grid input and in all 30 op235 samples, 16 of which
-       start the core reversed; on the extracted core both kicks leave the core in one
-       sequence (pending: seq_starts), so tied_select, not caught by sequence_tt in the
-       sign-off run, is aimed at seq_235_mc (doc/failures.md, 18)
+       every corner), at every locked grid input and in all 30 op235 samples, all of which
+       start the core reversed; the two kicks leave the core in opposite sequences at tt,
+       fast_cold and slow_cold, in one at slow_hot (pending: seq_starts); tied_select,
+       caught by seq_235_mc in the sign-off run, is now aimed at seq_235 (doc/failures.md, 18)
    * - D4 — small-signal model parameters miss the edges
      - an AC run at the DC point misses the edges by 240–480 MHz against a 150 MHz limit
      - high: edge_match, range_width, range_overlap
      - ω0 and I_osc from a free-running transient of the loaded core, H0 and Q from an AC
        run of the loaded tank, η = I_inj/I_osc; nothing fitted to lock edges
      - edges.edge_err_mhz at tt (row edge_match)
-     - the model is not built; edges prints band 1's transistor edges, 22.19 and
-       23.69 GHz at tt, and nan for the model: pending
+     - edge_err_mhz 146 at tt (transistors 22.533–24.063 GHz, model 22.388–24.152 GHz):
+       met, the plan's 75 MHz missed (pending: edge_target); the specification's form of
+       Adler's relation draws the ranges 7–11 % wide here (doc/failures.md, 20)
    * - D5 — the benches could measure the wrong range
      - with unequal steps 23.5 GHz lay nearer band 2's centre while the benches fixed band 1
      - medium: op235 and edges figures taken in another range than the specification's
      - band 1's designed centre (22.95 GHz) lies nearest 23.5 GHz; edges prints pos_235
      - edges.pos_235
-     - 0.87 at tt (band 1 22.19–23.69 GHz), over the project row's 0.8: pending (pos_235); at slow_hot and slow_cold 23.5 GHz locks in band 2 (lockgrid), and quadkick takes the band that holds it
+     - 0.63 at tt (band 1 22.533–24.063 GHz); 23.5 GHz locks in band 1 at every corner (lockgrid)
    * - D6 — quadrature rests on one term never checked at the corners
      - the 2f restoring force falls with the node's capacitance and with swing; a point may
        lock at 0° or 180° and still count as locked
@@ -80,9 +85,9 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        inductance mismatch and 10 fF of routing asymmetry
      - lockgrid.worst_quad_err_deg at every corner; quadkick.skew_phase_err_deg (row
        quad_skew); op235 mismatch samples (row quad_phase)
-     - grid: at most 0.43° (slow_cold); mismatch: mean ± 3σ −5.28 … +4.93° (σ 1.70°) at tt
+     - grid: at most 0.23° (tt); mismatch: mean ± 3σ −5.16 … +5.07° (σ 1.71°) at tt
        on the extracted core, −3.99 … +3.66° (σ 1.28°) on the schematic (first cut −10.1 …
-       +12.7°): pending (quad_phase); the skew run locks at every corner with 19.0–30.7° of
+       +12.7°): pending (quad_phase); the skew run locks at every corner with 18.6–34.6° of
        error: pending (quad_skew) (doc/failures.md, 8, 11 and 18)
    * - D7 — start-up gain against the common node, tail headroom
      - loop gain 2 at slow_hot in band 0 needs devices whose capacitance cuts the common
@@ -91,8 +96,8 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - a single-device core tail, the 2f resonator, start-up loop gain ≥ 2 at slow_hot in
        every band
      - lockgrid at slow_hot and slow_cold
-     - lockgrid 6 of 7 at slow_hot (pending, lock_grid) and 7 of 7 at slow_cold; startup:
-       every band starts at every corner, band 0 with 635 mV at slow_hot (doc/failures.md, 10)
+     - lockgrid 7 of 7 at slow_hot and slow_cold; startup: every band starts at every
+       corner, at least 698 mV (band 0, slow_cold; 721 mV at slow_hot) (doc/failures.md, 10)
    * - D8 — failed runs and samples can read as data
      - a run cut short by 'timestep too small' reads as unlocked; a dropped sample leaves
        the 3σ tail out; min_swing over no lock prints 0
@@ -102,21 +107,21 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - tests/test_meas.py (truncated raw file, raw file short of its stop time, unlocked
        beat, dead output, failed ngspice runs); tests/test_benches.py (the command benches
        exit non-zero and print nan when ngspice fails; op235's post on a truncated raw file)
-     - 43 passed (pytest), with the stability post failing on an amplifier that does not
-       answer the kick
+     - 77 passed (pytest), with the stability post failing on an amplifier that does not
+       answer the kick, and the model, ctrl and flow benches printing nan on a failed run
    * - D9 — the buffer swing budget was thin
      - a 15 GHz pole with 65 fF allows about 258 mV at fast_cold against 250
      - medium: swing margin
      - load 200–300 Ω, about 2 mA a buffer, ≥ 280 mV at every corner as the target
      - lockgrid.min_swing_mv at every corner (row swing); buffer block bench
-     - tt 346, slow_hot 329, fast_cold 343, slow_cold 300 mV (limit 250, target 280)
+     - tt 353, slow_hot 333, fast_cold 346, slow_cold 350 mV (limit 250, target 280)
    * - D10 — a resistive injection pair does not fit the power limit
      - a 60 Ω load on the mixer gates takes 5–6.7 mA a side: 29.5–33.5 mW against 26
      - high: power
      - none needed: the peaked amplifier stays, listed as inj_topology; a resistive attempt
        only if the mixers' gate load halves (doc/failures.md, 4.1)
      - op235.power_mw; the injection block bench at slow_cold for any resistive attempt
-     - 25.0 mW at tt with the peaked amplifier (op235); no resistive attempt: the
+     - 25.1 mW at tt with the peaked amplifier (op235); no resistive attempt: the
        mixers' gate load did not halve
    * - D11 — stiffness alone cannot bring quadrature within the limit
      - device mismatch acts as an I/Q skew of σx = 0.13–0.19 %; even at 1.0° per 0.1 % the
@@ -127,7 +132,8 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - S at 0.1 % skew; the ranking by mismatch group with mm_ok = 0; op235 with 30 samples
      - S 1.6° for 0.1 % in the first cut, 0.5° with 32 µm pairs; ranking: pairs 2.79°,
        mixers 2.08°, buffers 0.91°, the rest under 0.6° (doc/failures.md, 11); op235 with
-       30 samples: −3.99 … +3.66° (σ 1.28°)
+       30 samples: −3.99 … +3.66° (σ 1.28°) on the schematic, −5.16 … +5.07° (σ 1.71°) on
+       the extracted core: pending (quad_phase)
    * - D12 — wire loads move 23.5 GHz out of band 1
      - 20 fF a node lowers the bands by 2.3–2.9 %: op235 loses lock and edges its bracket;
        5 fF on each output cuts slow_cold's swing to about 252 mV
@@ -137,9 +143,9 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        ≥ 280 mV at every corner
      - op235, edges and lockgrid at slow_cold with the wire loads, and on the extracted core
      - retuned with the wire loads (doc/failures.md, 14 and 16) and again on the extracted
-       core (18): centres at tt within 0.26 % of the plan; 0.87 at tt (band 1
-       22.19–23.69 GHz), over the project row's 0.8: pending (pos_235); at slow_hot and
-       slow_cold 23.5 GHz locks in band 2 (lockgrid); slow_cold swing 300 mV
+       core (18), then set for the model's overlaps at slow_hot (19): pos_235 0.63 at tt
+       (band 1 22.533–24.063 GHz); 23.5 GHz in band 1 at every corner (lockgrid); slow_cold
+       swing 350 mV
    * - D13 — the logic rows cannot judge a decoder with no clock and no reset
      - addivq_ctrl is combinational: OpenSTA finds no constrained path, and a reset test
        passes by construction
@@ -147,8 +153,10 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - set_max_delay and set_min_delay from a stated need and the real loads; nan when
        fewer endpoints are constrained than outputs; a planted logic fault
      - the ctrl and flow benches; with the constraints removed they must print nan
-     - open: shown by the ctrl and flow benches (not yet run; the control RTL and its flow
-       are not built: the ctrl and flow rows are pending)
+     - ctrl: 0 failures, 0 unknown outputs; flow: slack 0.365 ns (slow), 0.234 ns (fast),
+       0 routing violations, 8 of 8 outputs constrained; with the budgets removed the
+       flow's timing prints nan (tests/test_ctrl.py); the planted fault swapped_therm
+       (t1 and t0 swapped in the RTL) caught by ctrl_bench
    * - D14 — inj_stability as first written measures bias settling, not ringing
      - gp and gn settle through 2.7 kΩ into about 280 fF (τ ≈ 0.76 ns): a 20 fC kick
        leaves 5.1 mV (tt) and 6.2 mV (wcs) after 2 ns with no oscillation at all
@@ -156,7 +164,7 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - kick the input gate node; the figure is the peak of gp − gn in the 15–30 GHz band
      - the stability bench at every corner; a development run of the over-neutralised
        version (4.4 µm MIMs), which must fail it
-     - inj_ring_mv at most 7.4e-6 mV, bias_overshoot_pct 2.0 / 3.2 / 2.0 / 6.5 % (tt, slow_hot, fast_cold, slow_cold); the over-neutralised amplifier reads 362 and 401 mV at slow_hot and
+     - inj_ring_mv at most 7.4e-6 mV, bias_overshoot_pct 2.1 / 3.1 / 2.0 / 6.5 % (tt, slow_hot, fast_cold, slow_cold); the over-neutralised amplifier reads 362 and 401 mV at slow_hot and
        slow_cold (fails), 0.45 mV at tt (doc/failures.md, 15)
    * - R1 — an input that locks with I and Q in line still passes
      - lock_grid and swing count a point that locks with I and Q in phase; lockgrid's
@@ -175,4 +183,4 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - rows seq_235, seq_235_mc, seq_grid, sequence, quad_kick_ip, quad_kick_qp;
        tests/test_meas.py
      - all met: Q lags I at every corner and in all 30 samples; quad_kick_ip and
-       quad_kick_qp −0.14 … +0.03°
+       quad_kick_qp −0.05 … +0.24°

@@ -6,9 +6,12 @@ the transmit mixers (TX), with RX-Q (and TX-Q) lagging I by 90°. Four switched 
 the input band. It is a mixer-loop quadrature ILFD: two NMOS cross-coupled LC oscillators
 on one common source node, coupled by a loop of four PMOS mixers whose gates carry the 2f
 injection, on sg13_lv devices, hand-written SPICE for ngspice. The core is drawn
-(layout/core.py, 130 × 98 µm) and every transistor row runs on its extraction; the other
+(layout/core.py, 132.6 × 96.0 µm) and every transistor row runs on its extraction; the other
 blocks run on their schematics with estimated wire loads. The tank inductors are lumped
-models (Q = 10) outside the core.
+models (Q = 10) outside the core. A Verilog-A phase-domain model (model/addivq_pd.va),
+whose parameters come from block benches on the same netlists, carries the locking-range
+rows; the control logic is RTL (rtl/addivq_ctrl.sv) through the kit's OpenROAD flow. The
+datasheet is doc/datasheet.md.
 
 ## 1. Block diagram
 
@@ -31,13 +34,13 @@ The blocks, one a file:
 | block | file | what it is |
 |---|---|---|
 | addivq | ip/addivq.sp | top level: the blocks and the estimated wire loads outside the core |
-| addivq_core | ip/addivq_core.sp, layout/core.py | 32 µm pairs on a 6 mA shared tail, mixer loop, band banks; drawn (doc/floorplan.md, 5) |
+| addivq_core | ip/addivq_core.sp, layout/core.py | 32 µm pairs on a 6 mA shared tail, mixer loop, band banks sized for equal overlaps at slow_hot; drawn (doc/floorplan.md, 5) |
 | addivq_ind | ip/addivq_ind.sp | lumped inductor, series r for Q = 10 at 12 GHz |
 | addivq_inj | ip/addivq_inj.sp | injection amplifier: MIM input, NMOS pair on a 5 mA cascode tail, rppd loads with inductive peaking, MIM output to gp/gn |
 | addivq_buf | ip/addivq_buf.sp | CML output buffer, two input pairs on shared rppd loads, polarity select |
 | addivq_seq | ip/addivq_seq.sp | sequence detector: two CML latches (I samples Q, Q samples I), low-pass, CMOS bit |
 | addivq_bias | ip/addivq_bias.sp | cascode NMOS mirror from iref, fast start-up, vbm (vdd − \|Vtp\|) and vcmi |
-| addivq_ctrl | ip/addivq_ctrl.sp | kit standard cells: band code to thermometer, sequence to the Q buffers' select |
+| addivq_ctrl | rtl/addivq_ctrl.sv → ip/addivq_ctrl.sp | band code to thermometer with complements, sequence to the Q buffers' select; the netlist is the OpenROAD flow's (flow/run.sh), written to SPICE by Yosys in kit standard cells |
 
 The pins of the top level:
 
@@ -46,18 +49,19 @@ The pins of the top level:
 | vdd, vss | 1.14–1.26 V |
 | inp, inn | LO, any DC, 200 mV differential peak behind 2 × 50 Ω, AC-coupled inside |
 | iref | 100 µA sunk into the pin |
-| band1, band0 | static CMOS: band 0 … 3, centres 21.7, 22.95, 24.2, 25.5 GHz in |
+| band1, band0 | static CMOS: band 0 … 3, 0 the lowest (section 2 gives the ranges) |
 | rxi_p/n, rxq_p/n, txi_p/n, txq_p/n | f_in/2, 50 fF each; RX-Q lags RX-I by 90°, TX alike |
 
 ## 2. Results
 
-From the sign-off runs of commit fc600a6 (2026-12-21): `signoff run
-signoff/addivq_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/addivq.toml`,
-whose rows all ran on the drawn core's extraction (the other blocks on their schematics
-with estimated wire loads; signoff's own table words each status "on the schematic", as
-not every block is drawn). The later commits aim the planted fault tied_select at another
-row and change documents; `.ci/run` (section 4) repeats both runs. The schematic column
-is the sign-off run of commit 7a8dbb5, before the core was drawn.
+From `.ci/run` on a clean clone of commit 6bce3ba with an empty HOME (2026-12-21), which
+runs `signoff run signoff/addivq_core.toml` (verdict SIGNOFF PASS) and `signoff run
+signoff/addivq.toml` (verdict SIGNOFF OPEN: what failed is in signoff/pending). The
+transistor rows ran on the drawn core's extraction, the other blocks on their schematics
+with estimated wire loads; signoff's own table words each such status "on the schematic",
+as not every block is drawn. The model rows ran the Verilog-A model on block benches of
+the same netlists. The schematic column is the sign-off run of commit 7a8dbb5, before the
+core was drawn. The datasheet (doc/datasheet.md) gives every figure at every corner.
 
 The drawn core (signoff/addivq_core.toml):
 
@@ -65,63 +69,72 @@ The drawn core (signoff/addivq_core.toml):
 |---|---|---|
 | KLayout DRC, kit deck | clean | clean |
 | LVS (Magic, netgen) | match | match; the planted fault mixer_drain is caught |
-| core_start: smallest tank swing, free-running from the supply ramp, four bands | ≥ 500 mV | 703 mV (fast_cold; tt 712, slow_hot 714, slow_cold 853) |
+| core_start: smallest tank swing, free-running from the supply ramp, four bands | ≥ 500 mV | 746 mV (fast_cold; tt 777, slow_hot 812, slow_cold 941) |
 | area | — | 12,727 µm² |
 
-The rows of the specification, extracted against schematic:
+The rows of the specification:
 
-| row (specification) | limit | extracted core | schematic | status (extracted) |
+| row (specification) | limit | result | source | status |
 |---|---|---|---|---|
-| lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at tt, fast_cold, slow_cold; **6 at slow_hot** (22.0 GHz) | 7 at every corner | **missed** |
-| range_width, range_overlap (model) | ≥ 0.9 GHz, ≥ 100 MHz | — | — | not built |
-| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | **−5.28 … +4.93°** (mean −0.18°, σ 1.70°) | −3.99 … +3.66° (σ 1.28°) | **missed** |
-| iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.26 … +0.20 dB | −0.26 … +0.14 dB | met |
-| swing: smallest buffer output peak | ≥ 250 mV | 300 mV (slow_cold; tt 346, slow_hot 329, fast_cold 343) | 326 mV (slow_hot) | met |
-| power, tt | ≤ 26 mW | 25.0 mW | 25.0 mW | met |
-| edge_match (model against transistors) | ≤ 150 MHz | transistor edges of band 1: 22.19 and 23.69 GHz; model not built | 22.13 and 23.69 GHz | not built |
-| lock_tt: op235 drift, tt | ≤ 5° | 0.04° | 0.03° | met |
-| startup: bands started, LO at zero | 4 of 4 | 4 at every corner (band 0 at slow_hot 635 mV) | 4 at every corner | met |
-| inj_stability: gate ringing 2 ns after a kick | ≤ 5 mV | at most 7.4e-6 mV | at most 8.4e-6 mV | met |
-| bias_stability: bias-line overshoot | ≤ 10 % | 6.5 % (slow_cold; tt 2.0) | 8.1 % (slow_cold) | met |
-| ctrl_bench, ctrl_reset, flow_slack_slow, flow_slack_fast, flow_route | 0 / ≥ 0 | — | — | not built |
-| union_lo, union_hi (stretch, model) | ≤ 21.5, ≥ 26.0 GHz | — | — | not built |
-| power_stretch (stretch) | ≤ 14 mW | 25.0 mW | 25.0 mW | missed |
+| lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner | extracted | met |
+| range_width: narrowest range | ≥ 0.9 GHz | 1.24 GHz (slow_hot; tt 1.66, fast_cold 2.42, slow_cold 2.01) | model | met |
+| range_overlap: smallest overlap | ≥ 100 MHz | 386 MHz (slow_hot; tt 880, fast_cold 2082, slow_cold 1422) | model | met |
+| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | **−5.16 … +5.07°** (mean −0.04°, σ 1.71°); schematic −3.99 … +3.66° (σ 1.28°) | extracted | **missed** |
+| iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.25 … +0.19 dB; schematic −0.26 … +0.14 dB | extracted | met |
+| swing: smallest buffer output peak | ≥ 250 mV | 333 mV (slow_hot; tt 353, fast_cold 346, slow_cold 350); schematic 326 mV | extracted | met |
+| power, tt | ≤ 26 mW | 25.1 mW; schematic 25.0 mW | extracted | met |
+| edge_match: band 1's edges, model against transistors, tt | ≤ 150 MHz | 146 MHz (transistors 22.533–24.063 GHz, model 22.388–24.152 GHz) | model, extracted | met |
+| lock_tt: op235 drift, tt | ≤ 5° | 0.015° | extracted | met |
+| startup: bands started, LO at zero | 4 of 4 | 4 at every corner (smallest 698 mV, band 0 at slow_cold) | extracted | met |
+| inj_stability: gate ringing 2 ns after a kick | ≤ 5 mV | at most 7.4e-6 mV | schematic block | met |
+| bias_stability: bias-line overshoot | ≤ 10 % | 6.5 % (slow_cold; tt 2.1) | schematic block | met |
+| ctrl_bench, ctrl_reset: every input code, outputs unknown after power-up | 0, 0 | 0, 0 | RTL (Icarus) | met |
+| flow_slack_slow, flow_slack_fast, flow_route | ≥ 0, ≥ 0 ns, 0 | 0.365 ns, 0.234 ns, 0 | OpenROAD flow | met |
+| union_lo, union_hi (stretch) | ≤ 21.5, ≥ 26.0 GHz | 21.76 (tt) and 25.52 GHz (slow_hot) at worst | model | missed |
+| power_stretch (stretch) | ≤ 14 mW | 25.1 mW | extracted | missed |
 
 The project's own rows, on the extracted core:
 
 | row | limit | result | status |
 |---|---|---|---|
 | seq_235, seq_235_mc, seq_grid, sequence: Q lags I as delivered | 1 | 1 at tt, in all 30 samples, at every locked grid input, after both kicks and the band change at every corner | met |
-| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.43° (slow_cold) | met |
-| quad_kick_ip, quad_kick_qp, quad_kick_tt, sequence_tt | −4 … +4°, 1 | −0.14 … +0.03°; 1 | met |
-| quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | 20.2° (tt), 19.0 … 30.7° over the corners (schematic 16.1 … 28.9°) | **missed** |
-| pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | 0.87 (schematic 0.88) | **missed** |
-| planted faults split_tail (schematic and layout), tied_select | caught | split_tail caught; tied_select not caught in that run, aimed since at seq_235_mc and caught in CI (section 4; doc/failures.md, 18) | met |
+| pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | 0.63 | met |
+| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.23° (tt) | met |
+| quad_kick_ip, quad_kick_qp, quad_kick_tt, sequence_tt | −4 … +4°, 1 | −0.05 … +0.24°; 1 | met |
+| quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | 29.8° (tt), 18.6 … 34.6° over the corners | **missed** |
+| planted faults split_tail (schematic and layout), tied_select, swapped_therm (RTL), inj_coupling (injection MIMs) | caught | split_tail by lock_tt (172°), tied_select by seq_235_mc (0 in all 30 samples; since aimed at seq_235, section 4), swapped_therm by ctrl_bench (8 mismatches), inj_coupling by range_width (0.47 GHz at slow_hot) | met |
 
-Band used at each grid input 22.0 … 25.0 GHz (lockgrid): tt and fast_cold 0, 1, 1, 1, 2,
-2, 3; slow_hot none, 1, 1, 2, 2, 2, 3; slow_cold 0, 1, 1, 2, 2, 2, 3. Free-running
-centres at tt on the extraction (whole divider, LO at zero, development runs): 21.70,
-23.00, 24.26, 25.57 GHz against the plan's 21.7, 22.95, 24.2, 25.5.
+The model's ranges (input GHz) and the band that locks each grid input 22.0 … 25.0 GHz on
+transistors (lockgrid), from the same run:
+
+| corner | band 0 | band 1 | band 2 | band 3 | grid inputs' bands |
+|---|---|---|---|---|---|
+| tt | 21.76–23.41 | 22.39–24.15 | 23.26–25.05 | 24.17–25.83 | 0, 0, 1, 1, 2, 2, 3 |
+| slow_hot | 21.59–22.83 | 22.32–23.67 | 23.28–24.65 | 24.23–25.52 | 0, 1, 1, 1, 2, 2, 3 |
+| fast_cold | 21.56–23.97 | 21.89–24.63 | 22.21–25.42 | 22.23–26.11 | 0, 0, 1, 1, 2, 2, 3 |
+| slow_cold | 21.27–23.28 | 21.86–24.05 | 22.57–24.98 | 23.41–25.83 | 0, 1, 1, 1, 2, 2, 3 |
 
 ## 3. Status
 
 The state of each part, with its source:
 
 - Drawn: the core, clean in DRC and matched in LVS, its extraction in every transistor row
-  (doc/floorplan.md, 5). The extraction moved the bands 6–9 % down; the fixed tank MIM and
-  the bank units were retuned on it, and the Q tank's fixed MIM carries a 0.25 fF trim
-  for the drawn core's I/Q capacitance (doc/failures.md, 18).
-- Works on the extracted core: every grid input locks with Q lagging I at tt, fast_cold
-  and slow_cold; the core starts in every band at every corner; the injection amplifier
-  does not ring; the bias lines overshoot at most 6.5 %.
-- Missed on the extracted core (signoff/pending, each with its figure and attempts):
-  lock_grid at slow_hot (22.0 GHz between bands; the ranges there are narrower than the
-  band steps leave room for), quad_phase over mismatch (σ 1.70° where 1.28° passed on
-  the schematic), quad_skew, pos_235, the plan's 3° budget (quad_target); and on the
-  extracted core quadkick's two kicks leave the core in one sequence, so the row sequence
-  no longer sees both starts (seq_starts).
-- Not built: the Verilog-A model and its rows, the control RTL and flow, the datasheet,
-  the divide-by-four variant.
+  (doc/floorplan.md, 5). The bank units and the fixed tank MIM were set on the extraction
+  for equal overlaps of the model's ranges at slow_hot (doc/failures.md, 19); the Q tank's
+  fixed MIM carries a 0.22 fF trim for the drawn core's I/Q capacitance (18).
+- The model: Adler's relation in the specification's form, its parameters (f0, Q, H0, η)
+  from block benches on the sign-off's netlists at each corner, nothing fitted to lock
+  edges. Its ranges are 7–11 % wider than the transistors' (doc/failures.md, 20); edge_match
+  holds with 4 MHz to spare, and the plan's 75 MHz target is missed (edge_target).
+- The control logic: RTL, an exhaustive Icarus bench with a power-up test, and the stock
+  OpenROAD flow for ihp-sg13g2 with port-to-port budgets; its routed netlist, written to
+  SPICE by Yosys, is the circuit's addivq_ctrl (signoff's rebuilt check compares it).
+- Missed (signoff/pending, each with its figure and attempts): quad_phase over mismatch
+  (σ 1.71° where 1.28° passed on the schematic), quad_skew, the plan's quadrature budget
+  (quad_target) and model budget (edge_target), the stretch rows; at slow_hot both kicks
+  of quadkick leave the core in one sequence, so the row sequence sees only one start
+  there (seq_starts).
+- Not built: the divide-by-four variant (the specification's later work).
 - Departure from the specification: the injection pair carries inductive peaking besides
   its rppd loads (doc/failures.md, 4 and 4.1); it stands in signoff/pending for the
   specification's owner.
@@ -129,40 +142,51 @@ The state of each part, with its source:
 ## 4. How to run
 
 The project needs these tools of the machine: **signoff** (the project's sign-off
-command), ngspice, Magic, KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under
+command), ngspice, OpenVAF, Magic, KLayout's Python module (`$PYTHON_EXE`), Icarus Verilog,
+Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3 with pip, and make. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`
 with its reason.
 
 - Main job, the drawn core (DRC, LVS, extraction, core_start) and then the whole divider:
   `make signoff`
-- Tests (pytest of the measurement library, the benches and the netlist merge, then the
-  sign-off): `make check`
+- Tests (pytest of the measurement library, the benches, the model, the control logic,
+  the netlist merge and the datasheet generator, then the sign-off): `make check`
 
-Both install the Python packages the project imports (numpy, pytest) first, and build the
-layout: `make layout` draws the core into build/layout/ (never committed), extracts it
-with `signoff extract` (Magic) and merges its fingers into the netlist that every
-transistor row simulates (layout/simnet.py; doc/failures.md, 18). `make plots` redraws
+Both install the Python packages the project imports (numpy, pytest, matplotlib) first,
+and build from source what the sign-off reads: `make layout` draws the core into
+build/layout/ (never committed), extracts it with `signoff extract` (Magic) and merges its
+fingers into the netlist that every transistor row simulates (layout/simnet.py;
+doc/failures.md, 18); `make flow` runs the control logic through the OpenROAD flow into
+build/flow/, whose netlist signoff compares with the committed ip/addivq_ctrl.sp
+(`make ctrl_netlist` copies it in). The model bench compiles model/addivq_pd.va with
+OpenVAF into its own run folder (`make model` builds a copy in build/model/); the ctrl
+bench runs the RTL bench in Icarus (`make ctrl`). After a sign-off, `make datasheet`
+writes doc/datasheet.md and its plots from build/signoff/; `make plots` redraws
 doc/layout.png. `.ci/run` runs `make check`, prints `signoff/pending` and fails when a
 test fails or either sign-off ends other than PASS or OPEN. While designing, one bench at
 one corner: `signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
 
 One op235 run (whole divider on the extracted core, 16 ns from the supply ramp, 1 ps
-maximum step) takes about 100 s on one core (ngspice 45, tt). The sign-off runs of commit
-fc600a6 took 4 minutes for the drawn core and 43 for the whole divider (39 for its rows,
-4 for the planted faults) on 8 cores, with development runs sharing the machine.
-The whole `.ci/run` on a clean clone of commit 28c92cc, with an empty HOME, took 46
-minutes on 8 cores (2026-12-21): pytest 43 passed; the drawn core SIGNOFF PASS (its
-planted fault mixer_drain caught); the whole divider SIGNOFF OPEN with the figures of
-section 2, 30 minutes for its rows and 13 for the planted faults split_tail and
-tied_select, both caught. The first cut's CI took 27 minutes.
+maximum step) takes about 100 s on one core (ngspice 45, tt); the model bench takes 2–3
+minutes a corner on three runs at a time. The whole `.ci/run` on a clean clone of commit
+6bce3ba, with an empty HOME, took 64 minutes on 8 cores (2026-12-21): pytest 77 passed,
+1 minute for the flow, 2 for the drawn core's sign-off (SIGNOFF PASS, its planted fault
+mixer_drain caught), 37 for the whole divider's rows and 22 for its four planted faults,
+all caught (SIGNOFF OPEN). The fault tied_select took those 22 minutes with its 31 runs
+of seq_235_mc; it is now aimed at seq_235, one run (doc/failures.md, 18), to bring CI
+under 60 minutes. The first cut's CI took 27 minutes.
 
 ## 5. Files
 
-- `ip/` the blocks; `benches/` the plain decks op235, stability and coreosc and the shared
-  fixture `addivq_tb.inc`; `meas/` the measurement library and the bench scripts (the
-  posts of op235 and stability, and the command benches lockgrid, quadkick, edges and
-  startup, which write their own decks around the same fixture).
+- `ip/` the blocks; `benches/` the plain decks op235, stability and coreosc, the shared
+  fixture `addivq_tb.inc` and the model's block-bench fixture `addivq_pd.inc`; `meas/` the
+  measurement library and the bench scripts (the posts of op235 and stability, and the
+  command benches lockgrid, quadkick, edges, startup, model, ctrl and flow).
+- `model/addivq_pd.va` the phase-domain model (Verilog-A for OpenVAF).
+- `rtl/addivq_ctrl.sv` the control logic and `rtl/addivq_ctrl_tb.sv` its Icarus bench;
+  `flow/` the flow script (`run.sh`), its ORFS configuration, constraints and the writer
+  of the SPICE netlist (`spice.py`).
 - `layout/core.py` the core's layout (klayout.db, the kit's PCells); `layout/simnet.py`
   the merge of Magic's extraction into the simulated netlist; `layout/extract.toml` the
   configuration `signoff extract` reads for it; `layout/png.py` the picture.
@@ -171,8 +195,10 @@ tied_select, both caught. The first cut's CI took 27 minutes.
   the locked `signoff/addivq_core.limits.toml`); `signoff/pending` what is not met or not
   built.
 - `tests/` pytest; `tests/cases/` inputs the project writes (test decks, the netlist
-  merge's test netlists, the planted faults' patches in `tests/cases/faults/`).
-- `doc/failures.md` each design failure met, with cause and fix; `doc/design_review.rst`
+  merge's test netlists, constraint cases of the flow, a small sign-off run for the
+  datasheet generator, the planted faults' patches in `tests/cases/faults/`).
+- `doc/datasheet.md` the datasheet and its plots, generated by `doc/datasheet.py`;
+  `doc/failures.md` each design failure met, with cause and fix; `doc/design_review.rst`
   the review table (design review D0–D14 and the second review's cases);
   `doc/floorplan.md` the floorplan, the drawn core and the wire loads outside it;
   `doc/corners.md` the crossings of the specification's ranges and the device voltages;

@@ -47,11 +47,12 @@ The loads moved every band down (design review D12). After they went in, the fix
 and the bank units were retuned so that the free-running centres at tt lie within ±0.5 % of
 the band plan; doc/failures.md, 14 gives the run and the centres. The drawn core's own
 wiring moved them again, 5.6–8.8 % down, and they were retuned once more on its
-extraction (doc/failures.md, 18).
+extraction (doc/failures.md, 18). The band plan was then set for equal overlaps of the
+model's ranges at slow_hot rather than for the plan's centres (doc/failures.md, 19).
 
 ## 5. The drawn core
 
-`layout/core.py` draws the core, 130 × 98 µm (12,727 µm², signoff/addivq_core.toml),
+`layout/core.py` draws the core, 132.6 × 96.0 µm (12,727 µm², signoff/addivq_core.toml),
 with the kit's PCells one at a time; `make layout` builds the GDS into build/ and the
 netlist that the sign-off simulates. The picture below is `make plots` (doc/layout.png).
 
