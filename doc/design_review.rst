@@ -61,7 +61,8 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        every corner), at every locked grid input and in all 30 op235 samples, all of which
        start the core reversed; the two kicks leave the core in opposite sequences at tt,
        fast_cold and slow_cold, in one at slow_hot (pending: seq_starts); tied_select,
-       caught by seq_235_mc in the sign-off run, is now aimed at seq_235 (doc/failures.md, 18)
+       caught by seq_235_mc in the CI run of commit 6bce3ba, is aimed at seq_235 and caught
+       there (doc/failures.md, 18)
    * - D4 — small-signal model parameters miss the edges
      - an AC run at the DC point misses the edges by 240–480 MHz against a 150 MHz limit
      - high: edge_match, range_width, range_overlap

@@ -54,7 +54,7 @@ The pins of the top level:
 
 ## 2. Results
 
-From `.ci/run` on a clean clone of commit 6bce3ba with an empty HOME (2026-12-21), which
+From `.ci/run` on a clean clone of commit e4c150c with an empty HOME (2026-12-21), which
 runs `signoff run signoff/addivq_core.toml` (verdict SIGNOFF PASS) and `signoff run
 signoff/addivq.toml` (verdict SIGNOFF OPEN: what failed is in signoff/pending). The
 transistor rows ran on the drawn core's extraction, the other blocks on their schematics
@@ -102,7 +102,7 @@ The project's own rows, on the extracted core:
 | quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.23° (tt) | met |
 | quad_kick_ip, quad_kick_qp, quad_kick_tt, sequence_tt | −4 … +4°, 1 | −0.05 … +0.24°; 1 | met |
 | quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | 29.8° (tt), 18.6 … 34.6° over the corners | **missed** |
-| planted faults split_tail (schematic and layout), tied_select, swapped_therm (RTL), inj_coupling (injection MIMs) | caught | split_tail by lock_tt (172°), tied_select by seq_235_mc (0 in all 30 samples; since aimed at seq_235, section 4), swapped_therm by ctrl_bench (8 mismatches), inj_coupling by range_width (0.47 GHz at slow_hot) | met |
+| planted faults split_tail (schematic and layout), tied_select, swapped_therm (RTL), inj_coupling (injection MIMs) | caught | split_tail by lock_tt (172°), tied_select by seq_235 (0), swapped_therm by ctrl_bench (8 mismatches), inj_coupling by range_width (0.47 GHz at slow_hot) | met |
 
 The model's ranges (input GHz) and the band that locks each grid input 22.0 … 25.0 GHz on
 transistors (lockgrid), from the same run:
@@ -170,12 +170,13 @@ one corner: `signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
 One op235 run (whole divider on the extracted core, 16 ns from the supply ramp, 1 ps
 maximum step) takes about 100 s on one core (ngspice 45, tt); the model bench takes 2–3
 minutes a corner on three runs at a time. The whole `.ci/run` on a clean clone of commit
-6bce3ba, with an empty HOME, took 64 minutes on 8 cores (2026-12-21): pytest 77 passed,
+e4c150c, with an empty HOME, took 48 minutes on 8 cores (2026-12-21): pytest 77 passed,
 1 minute for the flow, 2 for the drawn core's sign-off (SIGNOFF PASS, its planted fault
-mixer_drain caught), 37 for the whole divider's rows and 22 for its four planted faults,
-all caught (SIGNOFF OPEN). The fault tied_select took those 22 minutes with its 31 runs
-of seq_235_mc; it is now aimed at seq_235, one run (doc/failures.md, 18), to bring CI
-under 60 minutes. The first cut's CI took 27 minutes.
+mixer_drain caught), 39 for the whole divider's rows and 7 for its four planted faults,
+all caught (SIGNOFF OPEN). The run before, of commit 6bce3ba, took 64 minutes with the
+same figures: the fault tied_select, then aimed at seq_235_mc, took 22 minutes with its
+31 runs, and is now aimed at seq_235, one run (doc/failures.md, 18). The first cut's CI
+took 27 minutes.
 
 ## 5. Files
 

@@ -385,9 +385,9 @@ aimed at seq_235_mc. The row sequence still passes, but it no longer sees both s
 
 With the band plan of section 19, op235 starts the core reversed at nominal and in all
 30 samples, with the fault applied too (core delta +90.1° at tt: seq_235 reads 0,
-development run; seq_235_mc 0 in all 30 samples, faults check of the sign-off run of
-README.md). Those 31 runs of the fault took CI to 64 minutes, so tied_select is aimed at
-seq_235, one run. The two kicks of quadkick now leave the core in opposite sequences at
+development run; seq_235_mc 0 in all 30 samples, faults check of the CI run of commit
+6bce3ba). Those 31 runs of the fault took CI to 64 minutes, so tied_select is aimed at
+seq_235, one run: caught in the sign-off run of README.md, and CI took 48 minutes. The two kicks of quadkick now leave the core in opposite sequences at
 tt, fast_cold and slow_cold, and in one at slow_hot.
 
 
