@@ -74,6 +74,23 @@ def test_ctrl_bench_without_icarus_fails_with_nan(tmp_path):
     assert "iverilog is not installed" in proc.stderr
 
 
+def test_ctrl_bench_counts_outputs_left_unknown(tmp_path):
+    # a copy whose case has no branch for band 3: the power-up into band 3 leaves t unknown
+    for d in ("meas", "rtl"):
+        subprocess.run(["cp", "-r", str(ROOT / d), str(tmp_path / d)], check=True)
+    rtl = tmp_path / "rtl" / "addivq_ctrl.sv"
+    text = rtl.read_text()
+    assert "      default: t = 3'b000;\n" in text
+    rtl.write_text(text.replace("      default: t = 3'b000;\n", ""))
+    run = tmp_path / "run"
+    run.mkdir()
+    proc = subprocess.run([sys.executable, str(tmp_path / "meas" / "ctrl.py")], cwd=tmp_path,
+                          env=dict(os.environ, SIGNOFF_DIR=str(run)), capture_output=True, text=True)
+    figs = figures(proc.stdout)
+    assert proc.returncode == 0, proc.stderr
+    assert int(figs["unknown_outputs"]) > 0 and int(figs["failures"]) > 0, figs
+
+
 # ---- flow bench's timing
 
 def test_budgets_constrain_every_output(tmp_path):

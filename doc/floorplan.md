@@ -52,7 +52,7 @@ model's ranges at slow_hot rather than for the plan's centres (doc/failures.md, 
 
 ## 5. The drawn core
 
-`layout/core.py` draws the core, 132.6 × 96.0 µm (12,727 µm², signoff/addivq_core.toml),
+`layout/core.py` draws the core, 132.6 × 96.0 µm (12,727 µm²; bounding box and area from the drawn core's sign-off run of README.md),
 with the kit's PCells one at a time; `make layout` builds the GDS into build/ and the
 netlist that the sign-off simulates. The picture below is `make plots` (doc/layout.png).
 
