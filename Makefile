@@ -8,11 +8,12 @@ PYTHON     ?= python3
 KLAYOUT_PY ?= $(PYTHON_EXE)
 CONFIG     := signoff/addivq.toml
 CORE       := signoff/addivq_core.toml
+D4         := signoff/addivq4.toml
 GDS        := build/layout/addivq_core.gds
 SIMNET     := build/layout/addivq_core.sim.spice
 OSDI       := build/model/addivq_pd.osdi
 
-.PHONY: deps layout model plots test signoff check ctrl flow ctrl_netlist datasheet
+.PHONY: deps layout model plots test signoff check ctrl flow ctrl_netlist datasheet d4core
 
 # Python packages the project imports
 deps:
@@ -55,10 +56,16 @@ plots: $(GDS)
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# main job: sign-off of the drawn core, then of the whole divider
+# main job: sign-off of the drawn core, the whole divider, then the divide-by-four variant
 signoff: deps layout flow
 	signoff run $(CORE)
 	signoff run $(CONFIG)
+	signoff run $(D4)
+
+# divide-by-four injection mechanisms, all four at tt and slow_hot (results in
+# doc/failures.md, 21); the sign-off runs two of them at slow_hot
+d4core:
+	signoff sim $(D4) d4core --corner tt,slow_hot -D mechs="cs cs16 sw12 sw24" --out build/d4core
 
 # tests, then the sign-off
 check: test signoff

@@ -3,7 +3,7 @@ addivq — review table
 =======================
 
 One row for each finding of the design review (D0–D9 on the plan, D10–D14 on the revision
-after the first cut) and one for each case of the project's second review of the plan (R1,
+after the first cut, D15–D19 on the revision after the drawn core) and one for each case of the project's second review of the plan (R1,
 R2). Severity is the effect of the failing case on a binding row of the specification:
 *high*, a binding row fails or cannot be judged; *medium*, a binding row passes a faulty
 divider or loses its margin; *low*, no binding row is touched. Unless a row says otherwise,
@@ -167,6 +167,50 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        version (4.4 µm MIMs), which must fail it
      - inj_ring_mv at most 7.4e-6 mV, bias_overshoot_pct 2.1 / 3.1 / 2.0 / 6.5 % (tt, slow_hot, fast_cold, slow_cold); the over-neutralised amplifier reads 362 and 401 mV at slow_hot and
        slow_cold (fails), 0.45 mV at tt (doc/failures.md, 15)
+   * - D15 — a 1.2° target still lets the fixed draw fail by chance
+     - σ from 30 samples is uncertain by about 13 %: with σ = 1.2° and a mean of 0–0.3°,
+       mean ± 3σ of 30 draws exceeds 4° in 29–41 % of tallies
+     - high: quad_phase
+     - the target becomes σ ≤ 1.0° and \|mean\| ≤ 0.3° over 100 samples of another seed,
+       with the 30-sample row's pass probability beside it
+     - op235 at tt, 100 samples of another seed (a make target), then the sign-off's 30
+     - not run yet: the quadrature work stands in signoff/pending (quad_phase, quad_target)
+   * - D16 — a device's equivalent skew read from the coupled core's frequency is halved
+     - I and Q run at one frequency, so a device step shows about half its tank's shift;
+       a sensitivity taken at one step size does not carry over
+     - medium: the ranking that chooses the quadrature fix
+     - equivalent skew by nulling in the locked op235 (±0.05 and ±0.1 % runs), against the
+       device's capacitance change; S at ±0.05, ±0.1 and ±0.2 %
+     - op235 at tt, no samples, over a grid of device steps and skews
+     - not run yet; the review's own development runs give S 0.80–1.32° per 0.1 % over
+       band 1 on the extraction (signoff/pending, quad_phase)
+   * - D17 — a switch across the tank pumped at 4f injects little at f
+     - only the switch's nonlinearity leaves a term at f: ranges of 0.05–0.2 GHz of input
+       against the 0.7 GHz a band that eight bands need at slow_hot
+     - high: the variant's d4_lock_grid
+     - the variant's first figure is its mechanism's: the core bench, direct injection at
+       two switch widths and injection into cs, at tt and slow_hot
+     - meas/d4core.py (`make d4core`); rows d4_inj_direct and d4_inj_cs of
+       signoff/addivq4.toml at slow_hot
+     - the case arose: direct injection 0.075 GHz at tt and 0.05 at slow_hot (12 µm),
+       0.025 (24 µm); into cs 0.05 GHz at slow_hot (16 µm) and no lock in quadrature with
+       48 µm; both rows missed and pending, the variant stopped at its core bench
+       (doc/failures.md, 21)
+   * - D18 — the buffers at 1.0 mA cannot give 250 mV
+     - 261 Ω (238 Ω at bcs) at 1.0 mA gives at most 238 mV at fast_cold
+     - high: the variant's d4_swing
+     - the variant keeps the unchanged buffers at 1.8 mA
+     - the variant's lock grid at fast_cold and slow_hot, min_swing_mv
+     - not run: the variant stops at its core bench (D17; doc/failures.md, 21); the core
+       bench carries the four buffers at 1.8 mA
+   * - D19 — the variant's rows in the divider's configuration take CI past 60 minutes
+     - the divider's rows take 39 of CI's 48 minutes; the variant would add about 106
+       CPU-minutes, so about 68 minutes, and a two-core machine could not finish in 120
+     - medium: CI does not land
+     - the variant's own configuration signoff/addivq4.toml and run in CI; `.ci/run`
+       prints its wall and CPU time; the benches cut to the shortest run that judges them
+     - `.ci/run` on a clean clone with an empty HOME, timed
+     - D19_RESULT
    * - R1 — an input that locks with I and Q in line still passes
      - lock_grid and swing count a point that locks with I and Q in phase; lockgrid's
        quadrature figure had no limit

@@ -17,7 +17,7 @@ from helpers import bench_env, figures
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("bench", ["lockgrid", "edges", "quadkick", "startup"])
+@pytest.mark.parametrize("bench", ["lockgrid", "edges", "quadkick", "startup", "d4core"])
 def test_failed_ngspice_run_makes_command_bench_fail_with_nan(tmp_path, bench):
     proc = subprocess.run([sys.executable, str(ROOT / "meas" / f"{bench}.py")], cwd=ROOT,
                           env=bench_env(tmp_path), capture_output=True, text=True)

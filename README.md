@@ -11,7 +11,9 @@ blocks run on their schematics with estimated wire loads. The tank inductors are
 models (Q = 10) outside the core. A Verilog-A phase-domain model (model/addivq_pd.va),
 whose parameters come from block benches on the same netlists, carries the locking-range
 rows; the control logic is RTL (rtl/addivq_ctrl.sv) through the kit's OpenROAD flow. The
-datasheet is doc/datasheet.md.
+datasheet is doc/datasheet.md. The divide-by-four variant (addivq4, 5.5–6.25 GHz out) stops
+at its core bench: neither the direct injection of the specification nor injection into
+the common node reaches the locking range a band needs (section 2; doc/failures.md, 21).
 
 ## 1. Block diagram
 
@@ -41,6 +43,7 @@ The blocks, one a file:
 | addivq_seq | ip/addivq_seq.sp | sequence detector: two CML latches (I samples Q, Q samples I), low-pass, CMOS bit |
 | addivq_bias | ip/addivq_bias.sp | cascode NMOS mirror from iref, fast start-up, vbm (vdd − \|Vtp\|) and vcmi |
 | addivq_ctrl | rtl/addivq_ctrl.sv → ip/addivq_ctrl.sp | band code to thermometer with complements, sequence to the Q buffers' select; the netlist is the OpenROAD flow's (flow/run.sh), written to SPICE by Yosys in kit standard cells |
+| addivq4_core | ip/addivq4_core.sp | the divide-by-four variant's core, first cut: the same 32 µm pairs on one common node with a 0.8 nH 2f resonator, 1.2 nH tanks, no mixer loop, the LO into cs through a 48 µm NMOS on gp (a dummy on gn); on its core bench only (meas/d4core.py) |
 
 The pins of the top level:
 
@@ -114,6 +117,21 @@ transistors (lockgrid), from the same run:
 | fast_cold | 21.56–23.97 | 21.89–24.63 | 22.21–25.42 | 22.23–26.11 | 0, 0, 1, 1, 2, 2, 3 |
 | slow_cold | 21.27–23.28 | 21.86–24.05 | 22.57–24.98 | 23.41–25.83 | 0, 1, 1, 1, 2, 2, 3 |
 
+The divide-by-four variant (signoff/addivq4.toml, its own configuration, kind models, no
+locked rows): its core bench (meas/d4core.py) runs band 1 of addivq4_core on the real bias
+block and injection amplifier, from the specification's 2 × 50 Ω source at 200 mV, and
+counts a point as locked only with Q − I within 10° of ±90°. Its two rows hold the floor of
+eight bands, about 0.7 GHz of input a band at slow_hot (design review D17). Figures from
+the development runs of doc/failures.md, 21 (`make d4core` runs the same, all four
+mechanisms at tt and slow_hot):
+
+| mechanism (core bench, band 1) | range at tt, input GHz | at slow_hot | row | status |
+|---|---|---|---|---|
+| direct: 12 µm PMOS switches across the tanks | 0.075 | 0.05 | d4_inj_direct (≥ 0.7 at slow_hot) | **missed** |
+| direct: 24 µm switches | 0.025 | 0.025 | — | missed |
+| into cs: 48 µm NMOS on gp (the core as drawn up) | no lock in quadrature (0.175 by drift alone, I and Q −143 … −180°) | none in quadrature | d4_inj_cs (≥ 0.7 at slow_hot) | **missed** |
+| into cs: 16 µm | no lock in quadrature (0.05 by drift alone) | 0.05 | — | missed |
+
 ## 3. Status
 
 The state of each part, with its source:
@@ -134,7 +152,12 @@ The state of each part, with its source:
   (quad_target) and model budget (edge_target), the stretch rows; at slow_hot both kicks
   of quadkick leave the core in one sequence, so the row sequence sees only one start
   there (seq_starts).
-- Not built: the divide-by-four variant (the specification's later work).
+- The divide-by-four variant (the specification's later work): its core and core bench
+  only. A 4f pump reaches f only through the pairs' or the switch's nonlinearity: η is
+  bounded near 0.13 even for an ideal pulsed tail, where the floor needs about 0.20, and a
+  strong 4f current into cs pulls I and Q toward antiphase (doc/failures.md, 21). Its rows
+  d4_lock_tt … d4_startup, its top level and its planted fault are not built; the choice of
+  its injection is listed for the specification's owner (signoff/pending, d4_injection).
 - Departure from the specification: the injection pair carries inductive peaking besides
   its rppd loads (doc/failures.md, 4 and 4.1); it stands in signoff/pending for the
   specification's owner.
@@ -148,8 +171,8 @@ Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, the IHP SG13G2 kit under
 signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`
 with its reason.
 
-- Main job, the drawn core (DRC, LVS, extraction, core_start) and then the whole divider:
-  `make signoff`
+- Main job, the drawn core (DRC, LVS, extraction, core_start), the whole divider, then the
+  divide-by-four variant's core bench: `make signoff`
 - Tests (pytest of the measurement library, the benches, the model, the control logic,
   the netlist merge and the datasheet generator, then the sign-off): `make check`
 
@@ -163,8 +186,10 @@ build/flow/, whose netlist signoff compares with the committed ip/addivq_ctrl.sp
 OpenVAF into its own run folder (`make model` builds a copy in build/model/); the ctrl
 bench runs the RTL bench in Icarus (`make ctrl`). After a sign-off, `make datasheet`
 writes doc/datasheet.md and its plots from build/signoff/; `make plots` redraws
-doc/layout.png. `.ci/run` runs `make check`, prints `signoff/pending` and fails when a
-test fails or either sign-off ends other than PASS or OPEN. While designing, one bench at
+doc/layout.png. `make d4core` runs the variant's core bench with all four injection
+mechanisms at tt and slow_hot into build/d4core/ (the sign-off runs two, at slow_hot).
+`.ci/run` runs `make check`, prints `signoff/pending` and its own wall and CPU time, and
+fails when a test fails or a sign-off ends other than PASS or OPEN. While designing, one bench at
 one corner: `signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
 
 One op235 run (whole divider on the extracted core, 16 ns from the supply ramp, 1 ps
@@ -180,10 +205,11 @@ took 27 minutes.
 
 ## 5. Files
 
-- `ip/` the blocks; `benches/` the plain decks op235, stability and coreosc, the shared
+- `ip/` the blocks (`addivq4_core.sp` the divide-by-four variant's core); `benches/` the plain decks op235, stability and coreosc, the shared
   fixture `addivq_tb.inc` and the model's block-bench fixture `addivq_pd.inc`; `meas/` the
   measurement library and the bench scripts (the posts of op235 and stability, and the
-  command benches lockgrid, quadkick, edges, startup, model, ctrl and flow).
+  command benches lockgrid, quadkick, edges, startup, model, ctrl and flow, and the
+  variant's core bench d4core).
 - `model/addivq_pd.va` the phase-domain model (Verilog-A for OpenVAF).
 - `rtl/addivq_ctrl.sv` the control logic and `rtl/addivq_ctrl_tb.sv` its Icarus bench;
   `flow/` the flow script (`run.sh`), its ORFS configuration, constraints and the writer
@@ -193,7 +219,8 @@ took 27 minutes.
   configuration `signoff extract` reads for it; `layout/png.py` the picture.
 - `signoff/addivq.toml` the whole divider's configuration (it includes the locked
   `signoff/addivq.limits.toml`); `signoff/addivq_core.toml` the drawn core's (it includes
-  the locked `signoff/addivq_core.limits.toml`); `signoff/pending` what is not met or not
+  the locked `signoff/addivq_core.limits.toml`); `signoff/addivq4.toml` the divide-by-four
+  variant's, with its corners written in it; `signoff/pending` what is not met or not
   built.
 - `tests/` pytest; `tests/cases/` inputs the project writes (test decks, the netlist
   merge's test netlists, constraint cases of the flow, a small sign-off run for the
