@@ -52,8 +52,9 @@ XCTD   td  vss          cap_cmim     w=36.5u l=36.5u                            
 * cs injection: LO on gp, dummy on gn
 * Short devices for gm at 4f; both carry tail current, so the
 * gates see equal loads. The dummy's 4f current goes into td's 2 pF.
-* 48u (not 16u): 0.175 against 0.05 GHz of range at tt (doc/failures.md, 21).
-XCGI   gi  gp           cap_cmim     w=8u    l=8u                                           $ 100 fF: gate coupling
+* 48u (not 16u): 0.175 against 0.05 GHz locked at tt, though out of
+* quadrature (doc/failures.md, 21).
+XCGI   gi  gp           cap_cmim     w=8u    l=8u                                           $ 100 fF: the 48u gate about as much, by hand
 XCGD   gd  gn           cap_cmim     w=8u    l=8u
 XRGI   gi  vbt vss      rppd         w=0.5u l=20u                                           $ 10 kohm: DC only
 XRGD   gd  vbt vss      rppd         w=0.5u l=20u
