@@ -736,18 +736,22 @@ class Sheet:
         self.tree = Project(None, None, outputs)
         proj = Project(args.commit, args.date, outputs)
         cproj = Project(args.core_commit, args.core_date, outputs)
+        d4proj = Project(args.d4_commit, args.d4_date, outputs)
         self.cfg = load_config(proj, args.config)
         self.ccfg = load_config(cproj, args.core_config)
+        self.d4cfg = load_config(d4proj, args.d4_config)
         self.pending = read_pending(args.pending)
         base = Path(args.run)
         base = base if base.is_absolute() else Path.cwd() / base
         stem = lambda c: c["path"].split("/")[-1].removesuffix(".toml")   # noqa: E731
         self.run = Run(base / stem(self.cfg), self.cfg, proj, "divider run")
         self.crun = Run(base / stem(self.ccfg), self.ccfg, cproj, "core run")
+        self.d4run = Run(base / stem(self.d4cfg), self.d4cfg, d4proj, "variant run")
         self.corners = [c["name"] for c in self.cfg["corners"]]
         self.rows = judge_rows(self.run, self.pending)
         self.crows = judge_rows(self.crun, self.pending)
-        self.by = {r["spec"]["name"]: r for r in self.rows + self.crows}
+        self.d4rows = judge_rows(self.d4run, self.pending)
+        self.by = {r["spec"]["name"]: r for r in self.rows + self.crows + self.d4rows}
         self.tag = f"{self.cfg['path']} of {proj.short}"
         self.ranges()
         self.mismatch()
@@ -1103,9 +1107,46 @@ class Sheet:
                 "Other open items:", "",
                 "\n".join(other) or "- none"]
 
+    def s11(self):
+        run = self.d4run
+        corners = [c["name"] for c in run.cfg["corners"]]
+        where = sorted({c for r in self.d4rows for c in r["judged"]}, key=corners.index)
+        body = []
+        for r in self.d4rows:
+            spec = r["spec"]
+            vals = "; ".join(f"{num(r['per'][c])} at {c}" for c in where if c in r["per"])
+            body.append([spec["name"], spec.get("about", ""), limit_text(spec),
+                         vals or "—", status_text(r)])
+        figs = []
+        for c in where:
+            f = run.figures("d4core", c)
+            mechs = sorted({k.split("_")[0] for k in f if k.endswith("_range_ghz")})
+            for m in mechs:
+                lock = f.get(f"{m}_locked")
+                rng = (num(f[f"{m}_range_ghz"]) if lock == 1 else "no lock in quadrature")
+                figs.append([c, m, rng, num(f.get(f"{m}_f0_ghz", math.nan)),
+                             num(f.get(f"{m}_amp_mv", math.nan)),
+                             num(f.get(f"{m}_gate_mv", math.nan)),
+                             num(f.get(f"{m}_delta_deg", math.nan), signed=True)])
+        return ["## 11. Divide-by-four variant (addivq4)", "",
+                "The variant divides the same LO by four, 5.5–6.25 GHz out, on the same pins; "
+                "it stops at its core bench (meas/d4core.py: band 1 of ip/addivq4_core.sp with "
+                "the bias block, the injection amplifier and four buffers), as neither injection "
+                "reaches the floor of about 0.7 GHz of input a band at slow_hot "
+                "(doc/failures.md, 21). From " + run.label() + f"; verdict "
+                f"{run.report['verdict']}. Its limits are the project's own; the "
+                "specification gives the variant no figures.", "",
+                table(["row", "what", "limit", "result", "status"], body), "",
+                "Each mechanism the run simulated: its range of input in quadrature lock (GHz), "
+                "the free-running frequency (GHz), the smaller tank amplitude (mV, "
+                "differential peak), the gate swing at the lock (mV) and Q − I at the lock "
+                "(degrees):", "",
+                table(["corner", "mechanism", "range", "f0", "amplitude", "gate", "Q − I"],
+                      figs)]
+
     def text(self):
         parts = [self.head(), self.s1(), self.s2(), self.s3(), self.s4(), self.s5(), self.s6(),
-                 self.s7(), self.s8(), self.s9(), self.s10()]
+                 self.s7(), self.s8(), self.s9(), self.s10(), self.s11()]
         text = "\n\n".join("\n".join(p) for p in parts) + "\n"
         m = MACHINE.search(text)
         if m:
@@ -1124,6 +1165,9 @@ def main(argv=None):
     ap.add_argument("--date",        help="date of that run (default: the commit's)")
     ap.add_argument("--core-commit", help="commit of the core's run (default: the tree)")
     ap.add_argument("--core-date",   help="date of that run (default: the commit's)")
+    ap.add_argument("--d4-config",   default="signoff/addivq4.toml")
+    ap.add_argument("--d4-commit",   help="commit of the variant's run (default: the tree)")
+    ap.add_argument("--d4-date",     help="date of that run (default: the commit's)")
     args = ap.parse_args(argv)
     try:
         sheet = Sheet(args)
