@@ -122,15 +122,15 @@ locked rows): its core bench (meas/d4core.py) runs band 1 of addivq4_core on the
 block and injection amplifier, from the specification's 2 × 50 Ω source at 200 mV, and
 counts a point as locked only with Q − I within 10° of ±90°. Its two rows hold the floor of
 eight bands, about 0.7 GHz of input a band at slow_hot (design review D17). Figures from
-the development runs of doc/failures.md, 21 (`make d4core` runs the same, all four
-mechanisms at tt and slow_hot):
+the development runs of doc/failures.md, 21 (runs A, B and C there; `make d4core` runs all
+four mechanisms at tt and slow_hot):
 
-| mechanism (core bench, band 1) | range at tt, input GHz | at slow_hot | row | status |
+| mechanism (core bench, band 1) | range in quadrature at tt, input GHz | at slow_hot | row | status |
 |---|---|---|---|---|
 | direct: 12 µm PMOS switches across the tanks | 0.075 | 0.05 | d4_inj_direct (≥ 0.7 at slow_hot) | **missed** |
-| direct: 24 µm switches | 0.025 | 0.025 | — | missed |
-| into cs: 48 µm NMOS on gp (the core as drawn up) | no lock in quadrature (0.175 by drift alone, I and Q −143 … −180°) | none in quadrature | d4_inj_cs (≥ 0.7 at slow_hot) | **missed** |
-| into cs: 16 µm | no lock in quadrature (0.05 by drift alone) | 0.05 | — | missed |
+| direct: 24 µm switches | none found (0.025 in an earlier run) | 0.025 | — | missed |
+| into cs: 48 µm NMOS on gp (the core as drawn up) | none: it locks with I and Q at −180° | none: −118° | d4_inj_cs (≥ 0.7 at slow_hot) | **missed** |
+| into cs: 16 µm | none: it locks at −118° | 0.05 | — | missed |
 
 ## 3. Status
 

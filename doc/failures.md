@@ -441,29 +441,30 @@ with a 20 ps kick into ip, 20 ns, judged over the last 2 ns at exactly f_in/4 by
 divider's criterion, and counted as locked only with Q − I within 10° of ±90°. One band's
 range is found from the centre (four times the free-running frequency, then four times the
 pulled frequency of an unlocked run, three tries) by bisection of each edge to 25 MHz.
-Runs: `signoff sim signoff/addivq4.toml d4core` at tt and at slow_hot with mechanisms
-cs cs16 sw12 sw24 (what `make d4core` runs), and csr at tt, development runs of 2026-12-21
-on the schematic.
+Runs, development runs of 2026-12-21 on the schematic: A, `signoff sim signoff/addivq4.toml
+d4core --corner tt` with mechanisms cs cs16 sw12 sw24, on the files of commit edea855;
+B, `signoff run signoff/addivq4.toml` (cs and sw12 at slow_hot), on the files of commit
+db4af77 (the same circuit);
+C, the bench's first runs at tt and slow_hot, before it counted quadrature and with the
+core's first cut (16 µm cs devices, 2 mA of bias tail) under the switch runs; D, csr at tt.
 
-| mechanism | range, input GHz, tt | slow_hot | tank amplitude, tt | Q − I at the lock |
+| mechanism | range in quadrature, input GHz, tt | slow_hot | tank amplitude, tt | Q − I at the lock |
 |---|---|---|---|---|
-| switches across the tanks, 12 µm PMOS, gates on gp (sw12) | 0.075 (23.669–23.744) | 0.05 (22.970–23.020) | 619 mV | −90.0° |
-| the same, 24 µm (sw24) | 0.025 (23.399–23.424) | 0.025 (22.735–22.760) | 490 mV | −83° |
-| cs, 16 µm injection device (cs16) | none in quadrature; 0.05 with drift alone (23.772–23.822) | 0.05 (23.116–23.166) | 932 mV | −103 … −118° (slow_hot −90°) |
-| cs, 48 µm injection device (cs, the core as drawn up) | none in quadrature; 0.175 with drift alone (23.628–23.803) | none in quadrature; 0.025 with drift alone (23.024–23.049) | 922 mV | −143 … −180° (slow_hot −118 … −129°) |
-| cs, 48 µm, the 2f resonator halved to 0.4 nH (csr) | one point in quadrature (23.624, −98.9°); at least 0.1 with drift alone (23.624–23.724) | not run | 927 mV | −99 … −146° |
+| switches across the tanks, 12 µm PMOS, gates on gp (sw12) | 0.075, 23.662–23.737 (A) | 0.05, 22.961–23.011 (B) | 604 mV | −90.1° |
+| the same, 24 µm (sw24) | none found (A); 0.025 in C | 0.025 (C) | 478 mV | −83° (C) |
+| cs, 48 µm injection device (cs, the core as drawn up) | none (A): locks at −180°, 0.175 GHz with drift alone (C) | none (B): −118°; 0.025 with drift alone (C) | 922 mV | −143 … −180° |
+| cs, 16 µm injection device (cs16) | none (A): locks at −118°, 0.05 GHz with drift alone (C) | 0.05, 23.116–23.166 (C) | 932 mV | −103 … −118° (slow_hot −90°) |
+| cs, 48 µm, the 2f resonator halved to 0.4 nH (csr) | one point, 23.624 at −98.9° (D); at least 0.1 with drift alone | not run | 927 mV | −99 … −146° |
 
-The injection amplifier gave 709–767 mV of differential gate swing at tt (gp − gn, peak,
-at the centre run) and 560–664 mV at slow_hot; the core drew 2.9 mA. The tt and slow_hot
-runs were made before the bench counted quadrature: their bisections judged drift alone,
-the ranges "with drift alone" are theirs, and the quadrature of every locked run was read
-from the same raw files; for sw12 and sw24 at both corners and for cs16 at slow_hot every
-locked run was within 10° of ±90°, so the bench as committed gives the same ranges.
+The injection amplifier gave 708–767 mV of differential gate swing at tt (gp − gn, peak,
+at the lock) and 612–664 mV at slow_hot; the core drew 2.8–2.9 mA. In C the ranges "with
+drift alone" come from the bisections, and the quadrature of every locked run was read from
+the same raw files.
 
 | | finding | run |
 |---|---|---|
-| failed | the eight-band floor is about 0.7 GHz of input a band at slow_hot (4.9 GHz of span with the ±4 % centre spread and seven 100 MHz overlaps), four bands need about 1.0 GHz; the direct injection reached 0.075 GHz at tt and 0.05 at slow_hot, the cs injection 0.05 GHz at slow_hot with the 16 µm device and no lock in quadrature with the 48 µm one | make d4core (above) |
-| cause, direct | a conductance pumped at 4f moves the tank voltage to 3f and 5f; only the switch's nonlinearity in its own channel voltage (it conducts near each tank peak, at a 2f rate) leaves a term at f. A wider switch loads the tank more than it injects: the amplitude fell 932 → 619 → 490 mV and the range 0.075 → 0.025 GHz | the same |
+| failed | the eight-band floor is about 0.7 GHz of input a band at slow_hot (4.9 GHz of span with the ±4 % centre spread and seven 100 MHz overlaps), four bands need about 1.0 GHz; the direct injection reached 0.075 GHz at tt and 0.05 at slow_hot, the cs injection no lock in quadrature at tt, 0.05 GHz at slow_hot with the 16 µm device | A, B, C (above) |
+| cause, direct | a conductance pumped at 4f moves the tank voltage to 3f and 5f; only the switch's nonlinearity in its own channel voltage (it conducts near each tank peak, at a 2f rate) leaves a term at f. A wider switch loads the tank more than it injects: the amplitude fell 922 → 604 → 478 mV and the range 0.075 → under 0.025 GHz | A, C |
 | cause, cs | a pair's differential current is its tail current times the sign of its tank voltage, whose harmonics are (4/π)(1, −1/3, 1/5, …); a tail current I0 + I4 cos 4θ puts (2/π)(−1/3 + 1/5)·I4 = −0.085·I4 at f against (4/π)·I0 = 1.27·I0 of the pair's own, so η = 0.067·I4/I0. The divider's band 1 at tt (η about 0.45 for 1.53 GHz at 23.3 GHz, section 19 and 20) gives a range of 0.146·η of the input frequency, so the floor needs η ≈ 0.20, I4 ≈ 3·I0; even a tail current in ideal narrow pulses gives I4 → 2·I0, η ≤ 0.13, about 0.45 GHz | hand analysis; the divider's model figures |
-| cause, cs quadrature | the injected 4f current is common to both pairs; the stronger it is the further it pulls I and Q off quadrature toward antiphase, where both pairs' 2f currents add at cs: −110° with 16 µm, −143 … −180° with 48 µm; halving the 2f resonator's inductance left one point within 10° of quadrature | make d4core, csr at tt; the locked runs' Q − I |
+| cause, cs quadrature | the injected 4f current is common to both pairs; the stronger it is the further it pulls I and Q off quadrature toward antiphase, where both pairs' 2f currents add at cs: −110° with 16 µm, −143 … −180° with 48 µm; halving the 2f resonator's inductance left one point within 10° of quadrature | A, C, D; the locked runs' Q − I |
 | fix | none within this topology and power: the variant stops at its core bench, as its plan says for injection under the floor. Its rows stand in signoff/pending with these figures; the direct injection is listed for the specification's owner as a departure to decide on (d4_injection) | — |
