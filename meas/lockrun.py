@@ -9,6 +9,7 @@
 from __future__ import annotations
 
 import os
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,7 +21,10 @@ STOP = 16e-9               # s: long enough to settle near a range's centre (doc
 CENTRES = [21.7e9, 22.95e9, 24.2e9, 25.5e9]   # designed band centres (input), architecture
 SAVED = ("v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd) "
          "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)")
-JOBS = 4                   # ngspice runs at a time (one thread each) in one command bench
+# ngspice runs at a time (one thread each) in one command bench; ADDIVQ_JOBS lowers it on
+# a smaller machine. Nested searches (edges) share the same slots.
+JOBS = int(os.environ.get("ADDIVQ_JOBS", "4"))
+_SLOTS = threading.BoundedSemaphore(JOBS)
 
 
 def env():
@@ -62,7 +66,9 @@ def run_deck(e, tag, text, stop):
     folder = e["dir"] / tag
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    return run_ngspice("run.sp", folder, "run.raw", stop=stop).check()
+    with _SLOTS:
+        run = run_ngspice("run.sp", folder, "run.raw", stop=stop)
+    return run.check()
 
 
 def lock_run(e, finj, band, tag, stop=STOP, **deck):
