@@ -32,7 +32,7 @@ FIXTURE = ROOT / "benches" / "addivq_pd.inc"
 TANKS = ("ip", "in", "qp", "qn")
 
 # free-running core, LO at zero amplitude
-FREE_STOP = 5e-9           # s: from the operating point with a kick, f0 settles by 3 ns
+FREE_STOP = 4.5e-9         # s: from the operating point and a kick; f0 within 0.3 MHz of 5 ns
 FREE_WINDOW = 1e-9         # s: f0 and the waveforms over the last ns
 HARMONICS = 4              # of each tank node's waveform, replayed in the mixer bench
 START_FLOOR = 0.1          # V differential: a core that has not started
@@ -47,8 +47,10 @@ AINJ = 0.1                 # V EMF a side: the fixture's 200 mV differential pea
 INJ_AC = (14e9, 34e9, 201)                          # Hz: every input a bisection may try
 
 # mixers' pumped current
-FORCED_STOP = 2.5e-9       # s
-FORCED_FROM = 1e-9         # s: I_inj within 0.02 % of a window from 2 ns (tt, slow_hot)
+FORCED_STOP = 1e-9         # s: I_inj within 0.1 % of a 1-2.5 ns window (tt, slow_hot)
+FORCED_FROM = 0.5e-9       # s
+# Four phases: the current holds a part at twice the LO phase (fit residual 2-5 % of I_inj);
+# solved from three of the same runs, I_inj moved 2-9 % (tt).
 PHASES = (0, 90, 180, 270) # deg of the LO against the replayed waveforms
 
 # Verilog-A model runs
