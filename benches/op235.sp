@@ -2,9 +2,9 @@ op235: addivq locked at 23.5 GHz in band 1
 * ----------------------------------------------------------------
 * op235.sp: 23.5 GHz in band 1, the nearest centre
 * ----------------------------------------------------------------
-* 23.5 GHz and 16 ns: meas/op235.py reads the same two numbers.
+* 23.5 GHz and 14 ns (meas/lockrun.py, STOP): meas/op235.py reads the same two numbers.
 .include ip/addivq.sp
-.param finj=23.5e9 tstop=16n b1=0 b0=1 b1s=0 b0s=1 tsw1=1 tsw2=2 kip=1m kqp=0 tkick=0.5n
+.param finj=23.5e9 tstop=14n b1=0 b0=1 b1s=0 b0s=1 tsw1=1 tsw2=2 kip=1m kqp=0 tkick=0.5n
 .include benches/addivq_tb.inc
 .tran 1p {tstop} 0 1p
 .control

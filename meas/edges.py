@@ -11,7 +11,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.lockrun import env, lock_run, parallel
+from meas.lockrun import EDGE_STOP, env, lock_run, parallel
 from meas.model import band_parameters, compile_model, model_edges
 from meas.raw import RawError
 from meas.spice import SimError, nan_figures, print_figures
@@ -30,7 +30,8 @@ def search(e, inner, outer, tag, count):
     step = 0
     while abs(outer - inner) > RESOLUTION:
         points = [inner + (outer - inner) * k / (SPLIT + 1) for k in range(1, SPLIT + 1)]
-        res = parallel(lambda f: lock_run(e, f, BAND, f"{tag}_{step}_{f / 1e6:.0f}"), points, SPLIT)
+        res = parallel(lambda f: lock_run(e, f, BAND, f"{tag}_{step}_{f / 1e6:.0f}", EDGE_STOP),
+                       points, SPLIT)
         count[0] += len(points)
         locked = [r["status"] == "locked" for r in res]
         # new bracket at the first unlocked point
@@ -48,7 +49,7 @@ def main():
     count = [0]
     # bracket: inner locked, both outer ends unlocked, else an error
     try:
-        ends = parallel(lambda fr: lock_run(e, fr[0], BAND, fr[1]),
+        ends = parallel(lambda fr: lock_run(e, fr[0], BAND, fr[1], EDGE_STOP),
                         [(INNER, "inner"), (OUTER_LO, "outer_lo"), (OUTER_HI, "outer_hi")], 3)
         count[0] += 3
         if ends[0]["status"] != "locked" or ends[1]["status"] == "locked" or ends[2]["status"] == "locked":

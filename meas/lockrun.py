@@ -17,7 +17,12 @@ from .divider import measure
 from .spice import SimError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-STOP = 16e-9               # s: long enough to settle near a range's centre (doc/failures.md, 7)
+# Lock runs: 14 ns moved no figure of op235, lockgrid or the kicks (tt, slow_hot) from 16 ns
+# by more than 0.05 deg, 2 mV or 0.05 mW; 8 ns misread a point near a range's centre
+# (doc/failures.md, 7). An edge search keeps 16 ns: near an edge the phase slips slowly,
+# and 14 ns read a slipping input as locked (doc/failures.md, 21).
+STOP = 14e-9               # s: lock runs (op235, lockgrid, quadkick)
+EDGE_STOP = 16e-9          # s: edge searches, transistors and model (edges, model)
 CENTRES = [21.7e9, 22.95e9, 24.2e9, 25.5e9]   # designed band centres (input), architecture
 SAVED = ("v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd) "
          "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)")

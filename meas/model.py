@@ -20,7 +20,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.lockrun import CENTRES, ROOT, STOP, env
+from meas.lockrun import CENTRES, EDGE_STOP, ROOT, env
 from meas.lockrun import JOBS as LOCK_JOBS
 from meas.raw import RawError
 from meas.spice import SimError, nan_figures, print_figures, run_ngspice
@@ -290,7 +290,7 @@ def compile_model(folder):
     return osdi
 
 
-def model_deck(osdi, f0, q, eta, finj, stop=STOP):
+def model_deck(osdi, f0, q, eta, finj, stop=EDGE_STOP):
     return "\n".join([
         f"addivq_pd: {finj / 1e9:.4f} GHz in",
         f".model pd addivq_pd f0={f0:.8e} q={q:.6g} eta={eta:.8g} finj={finj:.8e}",
@@ -300,7 +300,7 @@ def model_deck(osdi, f0, q, eta, finj, stop=STOP):
         ".control", f"pre_osdi {osdi}", "run", "write run.raw v(phi)", ".endc", ".end", ""])
 
 
-def model_locked(osdi, folder, f0, q, eta, finj, stop=STOP):
+def model_locked(osdi, folder, f0, q, eta, finj, stop=EDGE_STOP):
     """One model run in folder: True when phi drifts under LOCK_DEG over the last LOCK_WINDOW."""
     if not 0 <= eta < 1:
         raise SimError(f"eta = {eta:.4g} at {finj / 1e9:.4f} GHz: Adler's relation needs eta < 1")

@@ -15,7 +15,7 @@ from meas.raw import RawError, read_raw
 from meas.spice import nan_figures, print_figures
 
 F_IN = 23.5e9      # as benches/op235.sp
-STOP = 16e-9       # its .tran stop
+STOP = 14e-9       # its .tran stop
 
 
 def main():

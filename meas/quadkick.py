@@ -17,6 +17,11 @@ from meas.lockrun import CENTRES, env, lock_run, parallel
 from meas.spice import SimError, nan_figures, print_figures
 
 F_IN = 23.5e9
+# The band change holds 8-14 ns; 22 ns leaves 6 ns to settle (within 0.01 deg, 0.5 mV and
+# 0.03 mW of 24 ns, tt and slow_hot). The skew run's phase still moves 0.2-0.3 deg from 14
+# to 16 ns: it keeps 16.
+CHANGE_STOP = 22e-9        # s
+SKEW_STOP = 16e-9          # s
 # 45 nH beside 450 pH: 1 % less (D6)
 SKEW = "\n".join(["* skew: 1 % less inductance on the Q tanks, 10 fF of routing on ip",
                   "lskqp vdd xdut.qp 45n", "lskqn vdd xdut.qn 45n", "cskip xdut.ip 0 10f"])
@@ -43,9 +48,9 @@ def main():
         other = home + 1 if home < 3 else home - 1
         kick_qp, change, skew = parallel(lambda job: job(), [
             lambda: lock_run(e, F_IN, home, "kick_qp", kick="qp"),        # kick into qp
-            lambda: lock_run(e, F_IN, home, "change", stop=24e-9,          # neighbour band
+            lambda: lock_run(e, F_IN, home, "change", stop=CHANGE_STOP,    # neighbour band
                              change=(other, 8e-9, 14e-9)),                 # 8-14 ns, then back
-            lambda: lock_run(e, F_IN, home, "skew", extra=SKEW)], 3)       # tank skew
+            lambda: lock_run(e, F_IN, home, "skew", stop=SKEW_STOP, extra=SKEW)], 3)  # tank skew
     except SimError as exc:
         print(f"quadkick: {exc}", file=sys.stderr)
         nan_figures(FIGURES)

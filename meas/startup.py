@@ -15,7 +15,9 @@ from meas.lockrun import CENTRES, JOBS, deck_text, env, parallel, run_deck
 from meas.raw import RawError
 from meas.spice import SimError, nan_figures, print_figures
 
-STOP = 10e-9           # s: the slowest start (band 0, slow_hot) passes 200 mV near 6.5 ns
+# The slowest start (band 0, slow_hot) passes 200 mV near 4.3 ns, but at slow_cold the
+# amplitudes still fall 18 mV from 7 to 10 ns: a shorter run would read them high.
+STOP = 10e-9           # s
 WINDOW = 2e-9          # s: amplitude judged over the last 2 ns
 # A third of the smallest target tank swing (0.3 V a side: 0.6 V differential peak,
 # architecture "Blocks and ports"); a core that has not started keeps under 10 mV

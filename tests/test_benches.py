@@ -5,6 +5,7 @@
 # the unknown subcircuits), and a real raw file of tests/cases/rc_tran.sp cut short.
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -55,3 +56,16 @@ def test_stability_post_fails_when_the_amplifier_does_not_respond(tmp_path):
                           capture_output=True, text=True)
     assert proc.returncode != 0
     assert figures(proc.stdout)["inj_ring_mv"] == "nan"
+
+
+def test_op235_deck_post_and_lock_runs_share_one_stop():
+    from meas import lockrun, op235
+    deck = (ROOT / "benches" / "op235.sp").read_text()
+    tstop = re.search(r"\btstop=([0-9.]+)n\b", deck)
+    assert tstop, "benches/op235.sp sets no tstop in ns"
+    assert float(tstop.group(1)) * 1e-9 == pytest.approx(op235.STOP, rel=1e-9)
+    assert op235.STOP == lockrun.STOP
+    # an edge search keeps its longer runs, and the model's runs follow it
+    from meas import model
+    assert lockrun.EDGE_STOP > lockrun.STOP
+    assert f"{lockrun.EDGE_STOP:.6e}" in model.model_deck("x.osdi", 11.5e9, 7, 0.4, 23e9)

@@ -430,3 +430,22 @@ fast_cold (η near 0.6). The rest is a shift: the transistors' ranges are centre
 (tt) and 36 MHz (slow_hot) below 2·f0, not yet explained. The model keeps the
 specification's form; the band plan of section 19 keeps overlaps of 386 MHz or more on
 it, room for ranges 11 % narrower.
+
+## 21. A 14 ns edge search read a slipping input as locked
+
+The lock runs were cut from 16 to 14 ns where the figures did not move (meas/lockrun.py);
+the edge search was judged the same way:
+
+| | finding | run |
+|---|---|---|
+| failed | over 12–14 ns, 22.523 GHz in band 1 drifted 3.9° and read locked; over 14–16 ns the same run drifted 24°, unlocked. The search's next step would have left 22.533 GHz, band 1's low edge at tt, for 22.523 GHz or lower; 24.070 GHz read locked over 10–12 ns and slipping after | edges at tt, 16 ns, judged at 12, 13, 14 and 16 ns from its own runs (development run) |
+| cause | just outside an edge the phase slips slowly, and a 2 ns window can fall on the slow part of a slip | |
+| fix | lock runs 14 ns (op235, lockgrid, the kicks of quadkick); edge searches and the model's Verilog-A runs keep 16 ns (meas/lockrun.py, EDGE_STOP); at tt and slow_hot no figure of op235, lockgrid or the kicks moved by more than 0.05°, 2 mV or 0.05 mW | op235, lockgrid and quadkick at tt and slow_hot, 16 ns runs judged at 14 ns; op235 at tt run at 14 ns reads the same to four digits |
+
+## 22. A 2 ps maximum step moved the oscillators' frequency
+
+| | finding | run |
+|---|---|---|
+| failed | with a 2 ps maximum step (1 ps before) the free-running f0 fell 57–74 MHz in every band at tt, and the model's edges 87–163 MHz; op235's swing fell 2.9 mV at slow_hot, and its two runs took 250 CPU-s against 176 at 1 ps | model at tt; op235 at tt and slow_hot; development copies with the step changed |
+| cause | the truncation error holds the step near 1.1 ps (median 1.18 ps with a 2 ps limit: 13,177 points against 16,162), so few points are saved, while the longer steps taken shift the free-running frequency. If that shift goes with the step squared, 1 ps keeps about a quarter of it; not measured | |
+| fix | every transient bench keeps its 1 ps maximum step | |
