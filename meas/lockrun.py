@@ -26,10 +26,12 @@ EDGE_STOP = 16e-9          # s: edge searches, transistors and model (edges, mod
 CENTRES = [21.7e9, 22.95e9, 24.2e9, 25.5e9]   # designed band centres (input), architecture
 SAVED = ("v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd) "
          "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)")
-# ngspice runs at a time (one thread each) in one command bench; ADDIVQ_JOBS lowers it on
-# a smaller machine. Nested searches (edges) share the same slots.
-JOBS = int(os.environ.get("ADDIVQ_JOBS", "4"))
-_SLOTS = threading.BoundedSemaphore(JOBS)
+# ngspice runs at a time (one thread each) in one command bench. Unset, as before: edges'
+# two searches of 3, and 4 in lockgrid and startup; ADDIVQ_JOBS caps both on a smaller
+# machine, the nested searches sharing its slots.
+CAP = max(1, int(os.environ.get("ADDIVQ_JOBS", "6")))
+JOBS = min(4, CAP)
+_SLOTS = threading.BoundedSemaphore(CAP)
 
 
 def env():

@@ -21,12 +21,12 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas.lockrun import CENTRES, EDGE_STOP, ROOT, env
-from meas.lockrun import JOBS as LOCK_JOBS
+from meas.lockrun import CAP
 from meas.raw import RawError
 from meas.spice import SimError, nan_figures, print_figures, run_ngspice
 
 BANDS = range(4)
-JOBS = min(3, LOCK_JOBS)   # ngspice runs at a time (one thread each)
+JOBS = min(3, CAP)         # ngspice runs at a time (one thread each)
 VA = ROOT / "model" / "addivq_pd.va"
 FIXTURE = ROOT / "benches" / "addivq_pd.inc"
 TANKS = ("ip", "in", "qp", "qn")
