@@ -9,6 +9,7 @@
 from __future__ import annotations
 
 import os
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,11 +17,21 @@ from .divider import measure
 from .spice import SimError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-STOP = 16e-9               # s: long enough to settle near a range's centre (doc/failures.md, 7)
+# Lock runs: 14 ns moved no figure of op235, lockgrid or the kicks (tt, slow_hot) from 16 ns
+# by more than 0.05 deg, 2 mV or 0.05 mW; 8 ns misread a point near a range's centre
+# (doc/failures.md, 7). An edge search keeps 16 ns: near an edge the phase slips slowly,
+# and 14 ns read a slipping input as locked (doc/failures.md, 22).
+STOP = 14e-9               # s: lock runs (op235, lockgrid, quadkick)
+EDGE_STOP = 16e-9          # s: edge searches, transistors and model (edges, model)
 CENTRES = [21.7e9, 22.95e9, 24.2e9, 25.5e9]   # designed band centres (input), architecture
 SAVED = ("v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd) "
          "v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)")
-JOBS = 4                   # ngspice runs at a time (one thread each) in one command bench
+# ngspice runs at a time (one thread each) in one command bench. Unset, as before: edges'
+# two searches of 3, and 4 in lockgrid and startup; ADDIVQ_JOBS caps both on a smaller
+# machine, the nested searches sharing its slots.
+CAP = max(1, int(os.environ.get("ADDIVQ_JOBS", "6")))
+JOBS = min(4, CAP)
+_SLOTS = threading.BoundedSemaphore(CAP)
 
 
 def env():
@@ -62,7 +73,9 @@ def run_deck(e, tag, text, stop):
     folder = e["dir"] / tag
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    return run_ngspice("run.sp", folder, "run.raw", stop=stop).check()
+    with _SLOTS:
+        run = run_ngspice("run.sp", folder, "run.raw", stop=stop)
+    return run.check()
 
 
 def lock_run(e, finj, band, tag, stop=STOP, **deck):

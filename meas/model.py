@@ -20,18 +20,19 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.lockrun import CENTRES, ROOT, STOP, env
+from meas.lockrun import CENTRES, EDGE_STOP, ROOT, env
+from meas.lockrun import CAP
 from meas.raw import RawError
 from meas.spice import SimError, nan_figures, print_figures, run_ngspice
 
 BANDS = range(4)
-JOBS = 3                   # ngspice runs at a time (one thread each)
+JOBS = min(3, CAP)         # ngspice runs at a time (one thread each)
 VA = ROOT / "model" / "addivq_pd.va"
 FIXTURE = ROOT / "benches" / "addivq_pd.inc"
 TANKS = ("ip", "in", "qp", "qn")
 
 # free-running core, LO at zero amplitude
-FREE_STOP = 5e-9           # s: from the operating point with a kick, f0 settles by 3 ns
+FREE_STOP = 4.5e-9         # s: from the operating point and a kick; f0 within 0.3 MHz of 5 ns
 FREE_WINDOW = 1e-9         # s: f0 and the waveforms over the last ns
 HARMONICS = 4              # of each tank node's waveform, replayed in the mixer bench
 START_FLOOR = 0.1          # V differential: a core that has not started
@@ -46,8 +47,10 @@ AINJ = 0.1                 # V EMF a side: the fixture's 200 mV differential pea
 INJ_AC = (14e9, 34e9, 201)                          # Hz: every input a bisection may try
 
 # mixers' pumped current
-FORCED_STOP = 2.5e-9       # s
-FORCED_FROM = 1e-9         # s: I_inj within 0.02 % of a window from 2 ns (tt, slow_hot)
+FORCED_STOP = 1e-9         # s: I_inj within 0.1 % of a 1-2.5 ns window (tt, slow_hot)
+FORCED_FROM = 0.5e-9       # s
+# Four phases: the current holds a part at twice the LO phase (fit residual 2-5 % of I_inj);
+# solved from three of the same runs, I_inj moved 2-9 % (tt).
 PHASES = (0, 90, 180, 270) # deg of the LO against the replayed waveforms
 
 # Verilog-A model runs
@@ -287,7 +290,7 @@ def compile_model(folder):
     return osdi
 
 
-def model_deck(osdi, f0, q, eta, finj, stop=STOP):
+def model_deck(osdi, f0, q, eta, finj, stop=EDGE_STOP):
     return "\n".join([
         f"addivq_pd: {finj / 1e9:.4f} GHz in",
         f".model pd addivq_pd f0={f0:.8e} q={q:.6g} eta={eta:.8g} finj={finj:.8e}",
@@ -297,7 +300,7 @@ def model_deck(osdi, f0, q, eta, finj, stop=STOP):
         ".control", f"pre_osdi {osdi}", "run", "write run.raw v(phi)", ".endc", ".end", ""])
 
 
-def model_locked(osdi, folder, f0, q, eta, finj, stop=STOP):
+def model_locked(osdi, folder, f0, q, eta, finj, stop=EDGE_STOP):
     """One model run in folder: True when phi drifts under LOCK_DEG over the last LOCK_WINDOW."""
     if not 0 <= eta < 1:
         raise SimError(f"eta = {eta:.4g} at {finj / 1e9:.4f} GHz: Adler's relation needs eta < 1")

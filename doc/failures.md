@@ -468,3 +468,22 @@ the same raw files.
 | cause, cs | a pair's differential current is its tail current times the sign of its tank voltage, whose harmonics are (4/π)(1, −1/3, 1/5, …); a tail current I0 + I4 cos 4θ puts (2/π)(−1/3 + 1/5)·I4 = −0.085·I4 at f against (4/π)·I0 = 1.27·I0 of the pair's own, so η = 0.067·I4/I0. The divider's band 1 at tt (η about 0.45 for 1.53 GHz at 23.3 GHz, section 19 and 20) gives a range of 0.146·η of the input frequency, so the floor needs η ≈ 0.20, I4 ≈ 3·I0; even a tail current in ideal narrow pulses gives I4 → 2·I0, η ≤ 0.13, about 0.45 GHz | hand analysis; the divider's model figures |
 | cause, cs quadrature | the injected 4f current is common to both pairs; the stronger it is the further it pulls I and Q off quadrature toward antiphase, where both pairs' 2f currents add at cs: −110° with 16 µm, −143 … −180° with 48 µm; halving the 2f resonator's inductance left one point within 10° of quadrature | A, C, D; the locked runs' Q − I |
 | fix | none within this topology and power: the variant stops at its core bench, as its plan says for injection under the floor. Its rows stand in signoff/pending with these figures; the direct injection is listed for the specification's owner as a departure to decide on (d4_injection) | — |
+
+## 22. A 14 ns edge search read a slipping input as locked
+
+The lock runs were cut from 16 to 14 ns where the figures did not move (meas/lockrun.py);
+the edge search was judged the same way:
+
+| | finding | run |
+|---|---|---|
+| failed | over 12–14 ns, 22.523 GHz in band 1 drifted 3.9° and read locked; over 14–16 ns the same run drifted 24°, unlocked. The search's next step would have left 22.533 GHz, band 1's low edge at tt, for 22.523 GHz or lower; 24.070 GHz read locked over 10–12 ns and slipping after | edges at tt, 16 ns, judged at 12, 13, 14 and 16 ns from its own runs (development run) |
+| cause | just outside an edge the phase slips slowly, and a 2 ns window can fall on the slow part of a slip | |
+| fix | lock runs 14 ns (op235, lockgrid, the kicks of quadkick); edge searches and the model's Verilog-A runs keep 16 ns (meas/lockrun.py, EDGE_STOP); at tt and slow_hot no figure of op235, lockgrid or the kicks moved by more than 0.05°, 2 mV or 0.05 mW | op235, lockgrid and quadkick at tt and slow_hot, 16 ns runs judged at 14 ns; op235 at tt run at 14 ns reads the same to four digits |
+
+## 23. A 2 ps maximum step moved the oscillators' frequency
+
+| | finding | run |
+|---|---|---|
+| failed | with a 2 ps maximum step (1 ps before) the free-running f0 fell 57–74 MHz in every band at tt, and the model's edges 87–163 MHz; op235's swing fell 2.9 mV at slow_hot, and its two runs took 250 CPU-s against 176 at 1 ps | model at tt; op235 at tt and slow_hot; development copies with the step changed |
+| cause | the truncation error holds the step near 1.1 ps (median 1.18 ps with a 2 ps limit: 13,177 points against 16,162), so few points are saved, while the longer steps taken shift the free-running frequency. If that shift goes with the step squared, 1 ps keeps about a quarter of it; not measured | |
+| fix | every transient bench keeps its 1 ps maximum step | |
