@@ -34,3 +34,5 @@ ikqp 0 xdut.qp pwl(0 0 {tkick} 0 {tkick+1p} {kqp} {tkick+21p} {kqp} {tkick+22p} 
 .option method=gear reltol=1e-4
 .save v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd)
 .save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)
+* supply split: the top level's 0 V sources (op235 writes them)
+.save i(v.xdut.vscore) i(v.xdut.vsinj) i(v.xdut.vsbuf) i(v.xdut.vsseq) i(v.xdut.vsbias) i(v.xdut.vsctrl)

@@ -9,6 +9,6 @@ op235: addivq locked at 23.5 GHz in band 1
 .tran 1p {tstop} 0 1p
 .control
 run
-write op235.raw v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)
+write op235.raw v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq) i(v.xdut.vscore) i(v.xdut.vsinj) i(v.xdut.vsbuf) i(v.xdut.vsseq) i(v.xdut.vsbias) i(v.xdut.vsctrl)
 .endc
 .end

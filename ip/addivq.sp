@@ -4,29 +4,38 @@
 
 .subckt addivq vdd vss inp inn iref band1 band0 rxi_p rxi_n rxq_p rxq_n txi_p txi_n txq_p txq_n
 
+* supply split: 0 V sources
+* One a block group, so that op235 measures each group's supply current.
+vscore vdd vdd_core 0                                      $ core, tank inductors
+vsinj  vdd vdd_inj  0                                      $ injection amplifier
+vsbuf  vdd vdd_buf  0                                      $ the four buffers
+vsseq  vdd vdd_seq  0                                      $ sequence detector
+vsbias vdd vdd_bias 0                                      $ bias
+vsctrl vdd vdd_ctrl 0                                      $ control logic
+
 * bias, injection, control, core
 * vbm_ua = 4: mixer gates 50 mV above vdd - |Vtp| (doc/failures.md, 9).
-xbias  iref vbt vbn vbc vbm vcmi vdd vss                   addivq_bias vbm_ua=4
-xinj   inp inn gp gn vcmi vbm vbn vbc vdd vss              addivq_inj
-xctrl  band1 band0 seq t2 t1 t0 tb2 tb1 tb0 sel selb vdd vss addivq_ctrl
-xcore  ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 vdd vss cs td addivq_core
+xbias  iref vbt vbn vbc vbm vcmi vdd_bias vss              addivq_bias vbm_ua=4
+xinj   inp inn gp gn vcmi vbm vbn vbc vdd_inj vss          addivq_inj
+xctrl  band1 band0 seq t2 t1 t0 tb2 tb1 tb0 sel selb vdd_ctrl vss addivq_ctrl
+xcore  ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 vdd_core vss cs td addivq_core
 
 * tank inductors and 2f resonator
-xlip   vdd ip  addivq_ind l=450p
-xlin   vdd in  addivq_ind l=450p
-xlqp   vdd qp  addivq_ind l=450p
-xlqn   vdd qn  addivq_ind l=450p
+xlip   vdd_core ip  addivq_ind l=450p
+xlin   vdd_core in  addivq_ind l=450p
+xlqp   vdd_core qp  addivq_ind l=450p
+xlqn   vdd_core qn  addivq_ind l=450p
 xlres  cs  td  addivq_ind l=400p
 
 * sequence detector
-xseq   ip in qp qn seq vbn vbc vdd vss                     addivq_seq
+xseq   ip in qp qn seq vbn vbc vdd_seq vss                 addivq_seq
 
 * output buffers, all four identical
 * I buffers tied direct; Q buffers follow the sequence.
-xbri   ip in rxi_p rxi_n vdd vss  vbn vdd vss              addivq_buf
-xbti   ip in txi_p txi_n vdd vss  vbn vdd vss              addivq_buf
-xbrq   qp qn rxq_p rxq_n sel selb vbn vdd vss              addivq_buf
-xbtq   qp qn txq_p txq_n sel selb vbn vdd vss              addivq_buf
+xbri   ip in rxi_p rxi_n vdd_buf vss vbn vdd_buf vss       addivq_buf
+xbti   ip in txi_p txi_n vdd_buf vss vbn vdd_buf vss       addivq_buf
+xbrq   qp qn rxq_p rxq_n sel selb vbn vdd_buf vss          addivq_buf
+xbtq   qp qn txq_p txq_n sel selb vbn vdd_buf vss          addivq_buf
 
 * estimated wire loads (doc/floorplan.md)
 * Stand-ins until the blocks are drawn; none lies inside the core.

@@ -20,6 +20,11 @@ AMP_FLOOR = 0.05       # V: a fifth of the swing limit
 
 FIGURES = ["drift_deg", "phase_err_deg", "amp_imb_db", "sequence", "swing_mv", "power_mw",
            "delta_rx_deg", "delta_tx_deg", "core_delta_deg"]
+# supply split: block group and its 0 V source in ip/addivq.sp
+SPLIT = {"core": "vscore", "inj": "vsinj", "buf": "vsbuf", "seq": "vsseq", "bias": "vsbias",
+         "ctrl": "vsctrl"}
+SPLIT_FIGURES = [f"i_{k}_ma" for k in SPLIT] + ["i_supply_ma"]
+SPLIT_TOL = 1e-6       # A: the groups' sum against the supply's current
 
 
 def nan_result(status="error", reason=""):
@@ -30,6 +35,38 @@ def nan_result(status="error", reason=""):
 
 def _vec(raw, name, prefix=""):
     return raw.vec(f"v({prefix}{name})")
+
+
+def mean_last(t, x, stop, window=WINDOW):
+    """Time average of x over the last window before stop (trapezoids)."""
+    last = t >= stop - window
+    tl, xl = t[last], x[last]
+    return np.sum(0.5 * (xl[1:] + xl[:-1]) * np.diff(tl)) / (tl[-1] - tl[0])
+
+
+def supply_split(raw, stop, prefix="xdut.", supply="vdd"):
+    """Each block group's supply current in mA, over the same window as power_mw.
+
+    (figures, reason): all nan with a reason when a source is missing or the groups
+    do not add up to the supply's current.
+    """
+    out = {k: math.nan for k in SPLIT_FIGURES}
+    names = [f"i(v.{prefix}{src})" for src in SPLIT.values()] + [f"i({supply})"]
+    missing = [n for n in names if not raw.has(n)]
+    if missing:
+        return out, f"supply split: no vector {', '.join(missing)}"
+    t = raw.time
+    # the split sources carry current into their + node (vdd): positive for a load
+    parts = {k: mean_last(t, raw.vec(f"i(v.{prefix}{src})"), stop) for k, src in SPLIT.items()}
+    total = -mean_last(t, raw.vec(f"i({supply})"), stop)
+    if not all(map(math.isfinite, list(parts.values()) + [total])):
+        return out, "supply split: a current is not finite"
+    if abs(sum(parts.values()) - total) > SPLIT_TOL:
+        return out, (f"supply split: the groups add up to {1e3 * sum(parts.values()):.6f} mA, "
+                     f"the supply delivers {1e3 * total:.6f} mA")
+    out.update({f"i_{k}_ma": 1e3 * v for k, v in parts.items()})
+    out["i_supply_ma"] = 1e3 * total
+    return out, ""
 
 
 def measure(raw, f_in, stop, vdd, prefix="", supply="vdd"):
@@ -45,11 +82,9 @@ def measure(raw, f_in, stop, vdd, prefix="", supply="vdd"):
     out = nan_result(res.status, res.reason)
     out["drift_deg"] = res.drift_deg
     # power
-    last = t >= stop - WINDOW
     if raw.has(f"i({supply})"):
         # ngspice's source current flows into the + node: the supply delivers -i(vdd)
-        tl, il = t[last], raw.vec(f"i({supply})")[last]
-        i_supply = -np.sum(0.5 * (il[1:] + il[:-1]) * np.diff(tl)) / (tl[-1] - tl[0])
+        i_supply = -mean_last(t, raw.vec(f"i({supply})"), stop)
         out["power_mw"] = 1e3 * vdd * (i_supply + IREF)
     # core's own quadrature
     if raw.has("v(xdut.ip)") and raw.has("v(xdut.qp)"):

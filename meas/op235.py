@@ -10,7 +10,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.divider import FIGURES, measure
+from meas.divider import FIGURES, SPLIT_FIGURES, measure, supply_split
 from meas.raw import RawError, read_raw
 from meas.spice import nan_figures, print_figures
 
@@ -26,17 +26,19 @@ def main():
         raw = read_raw(folder / "op235.raw", stop=STOP)
     except RawError as exc:
         print(f"op235: {exc}", file=sys.stderr)
-        nan_figures(FIGURES + ["locked"])
+        nan_figures(FIGURES + ["locked"] + SPLIT_FIGURES)
         return 1
     res = measure(raw, F_IN, STOP, vdd)
-    if res["status"] == "error":
-        print(f"op235: {res['reason']}", file=sys.stderr)
-        nan_figures(FIGURES + ["locked"])
+    split, why = supply_split(raw, STOP)
+    if res["status"] == "error" or why:
+        print(f"op235: {res['reason'] or why}", file=sys.stderr)
+        nan_figures(FIGURES + ["locked"] + SPLIT_FIGURES)
         return 1
     if res["reason"]:
         print(f"op235: {res['reason']}", file=sys.stderr)
     print_figures({k: res[k] for k in FIGURES})
     print_figures({"locked": int(res["status"] == "locked")})
+    print_figures(split)
     return 0
 
 
