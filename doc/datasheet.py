@@ -44,6 +44,16 @@ NOT_BUILT = {"model": "model", "ctrl": "RTL", "flow": "flow"}
 EXTRACTED = "extracted core, other blocks schematic"
 FIG_LINE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 MACHINE   = re.compile(r"(?<![\w.])/(?:work|tmp|home|root|opt|usr|mnt)/")
+# supply split: op235's figure, its words (meas/divider.py, SPLIT)
+SPLIT     = [("i_core_ma", "core: pairs, mixers, tail, tank inductors"),
+             ("i_inj_ma", "inj: injection amplifier"),
+             ("i_buf_ma", "buf: the four output buffers"),
+             ("i_seq_ma", "seq: sequence detector"),
+             ("i_bias_ma", "bias: mirrors, start-up, vbm, vcmi"),
+             ("i_ctrl_ma", "ctrl: control logic")]
+SUPPLY    = "i_supply_ma"
+SPLIT_TOL = 1e-3                           # mA: printed figures' rounding
+IREF_MA   = 0.1                            # the fixture's reference current
 
 
 class DatasheetError(Exception):
@@ -784,9 +794,12 @@ class Sheet:
         self.mc = qp["judged"][0]
         self.bench, self.fig_p = self.qspec["figure"].split(".")
         self.fig_a = self.aspec["figure"].split(".")[1]
+        split = [n for n, _ in SPLIT] + [SUPPLY]
         self.samples = [self.run.figures(self.bench, f"{self.mc}_sample_{k}",
-                                         [self.fig_p, self.fig_a, "power_mw", "sequence"])
+                                         [self.fig_p, self.fig_a, "power_mw", "sequence"] + split)
                         for k in range(1, self.nsamp + 1)]
+        for k, smp in enumerate(self.samples, start=1):
+            self.check_split(smp, f"{self.bench} at {self.mc}_sample_{k}")
         self.phase = np.array([s[self.fig_p] for s in self.samples])
         self.amp = np.array([s[self.fig_a] for s in self.samples])
         if not (np.all(np.isfinite(self.phase)) and np.all(np.isfinite(self.amp))):
@@ -804,7 +817,8 @@ class Sheet:
         self.nom = self.run.figures(self.bench, self.mc,
                                     ["phase_err_deg", "amp_imb_db", "delta_rx_deg",
                                      "delta_tx_deg", "swing_mv", "power_mw", "drift_deg",
-                                     "sequence", "locked"])
+                                     "sequence", "locked"] + [n for n, _ in SPLIT] + [SUPPLY])
+        self.check_split(self.nom, f"{self.bench} at {self.mc}")
         p = self.by.get("power")
         if p and self.mc in p["per"] and not math.isclose(p["per"][self.mc], self.nom["power_mw"],
                                                            rel_tol=1e-6):
@@ -815,6 +829,12 @@ class Sheet:
             self.raw = read_raw(path, names=[f"v({o}_{s})" for o in OUTPUTS for s in "pn"])
         except RawError as exc:
             fail(str(exc).replace(str(path), self.run.rel(path)))
+
+    def check_split(self, f, where):
+        total = sum(f[n] for n, _ in SPLIT)
+        if not (math.isfinite(total) and abs(total - f[SUPPLY]) <= SPLIT_TOL):
+            fail(f"{where}: the block groups add up to {total} mA, the supply's current is "
+                 f"{f[SUPPLY]} mA")
 
     def layout(self):
         if not (ROOT / LAYOUT).is_file():
@@ -1048,23 +1068,51 @@ class Sheet:
                 "", f"![output waveforms]({PNG_WAVE})"]
 
     def s8(self):
-        pw = [s["power_mw"] for s in self.samples]
+        pw = np.array([s["power_mw"] for s in self.samples])
+        n, vdd = self.nom, self.vdd_mc()
         body = []
         for name in ("power", "power_stretch"):
             r = self.by.get(name)
             if r:
                 body.append([f"{name} ({r['spec']['figure']})", limit_text(r["spec"]),
-                             f"{num(self.nom['power_mw'])} mW", status_text(r)])
+                             f"{num(n['power_mw'])} mW", status_text(r)])
+        over = [name for name in ("power",) if name in self.by and "max" in self.by[name]["spec"]]
+        above = (f"; {int(np.sum(pw > self.by['power']['spec']['max']))} above "
+                 f"{num(self.by['power']['spec']['max'])} mW" if over else "")
         body.append([f"over the {self.nsamp} mismatch samples", "—",
-                     f"{num(min(pw))} … {num(max(pw))} mW", "—"])
+                     f"{num(pw.min())} … {num(pw.max())} mW; median {num(np.median(pw))}, "
+                     f"σ {num(pw.std(ddof=1))} mW{above}", "—"])
+        split = []
+        for key, words in SPLIT:
+            x = np.array([s[key] for s in self.samples])
+            split.append([words, f"{num(n[key])} mA", f"{num(vdd * n[key])} mW",
+                          f"{100 * n[key] / (n[SUPPLY] + IREF_MA):.1f} %",
+                          f"{num(np.median(x))} mA, σ {num(x.std(ddof=1))} mA"])
+        split.append(["reference current (iref pin, from its own source)", f"{num(IREF_MA)} mA",
+                      f"{num(vdd * IREF_MA)} mW",
+                      f"{100 * IREF_MA / (n[SUPPLY] + IREF_MA):.1f} %", "—"])
+        tot = np.array([s[SUPPLY] for s in self.samples])
+        split.append(["total: vdd's current and iref", f"{num(n[SUPPLY] + IREF_MA)} mA",
+                      f"{num(vdd * (n[SUPPLY] + IREF_MA))} mW", "100 %",
+                      f"{num(np.median(tot) + IREF_MA)} mA, σ {num(tot.std(ddof=1))} mA"])
         return ["## 8. Power", "",
                 f"Supply power of {self.bench} at {self.mc}: vdd times the mean supply current "
                 "over the last 2 ns, plus vdd times the reference current (source: "
                 f"{self.by['quad_phase']['source']}):", "",
                 table(["figure", "limit", "value", "status"], body), "",
-                f"The run gives no split by block: {self.bench} writes the total supply current "
-                "alone. The design's budget by block (targets, not measurements) stands in the "
-                "architecture's \"Budgets\"."]
+                f"The supply current by block group, from the same run: {self.bench} measures "
+                "each group's current in a 0 V source in its supply in ip/addivq.sp, over the "
+                "same last 2 ns, and the groups add up to vdd's current (checked here to "
+                f"{num(SPLIT_TOL * 1e3)} µA). Power is vdd ({num(vdd)} V) times the current; "
+                f"the last column is the median and σ over the {self.nsamp} mismatch samples:",
+                "", table(["block group", "current", "power", "share",
+                           f"{self.nsamp} samples"], split)]
+
+    def vdd_mc(self):
+        for c in self.cfg["corners"]:
+            if c["name"] == self.mc:
+                return c["vdd"]
+        fail(f"corner {self.mc} is not in {self.cfg['path']}")
 
     def s9(self):
         crun = self.crun

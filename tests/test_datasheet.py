@@ -103,8 +103,10 @@ def test_fixture_run_writes_every_section(run, tmp_path, capsys):
     assert "| lower edge, transistors | 22.2 GHz |" in md
     assert "not measured (nan): the model is not built yet" in md
     assert "| quad_phase (op235.phase_err_deg) | −4 … +4 deg | +0.2333 |" in md
-    assert "24.9 … 25.1 mW" in md
-    assert "no split by block" in md
+    assert "24.9 … 25.1 mW; median 25, σ 0.1 mW; 0 above 26 mW" in md
+    assert "| core: pairs, mixers, tail, tank inductors | 6.7 mA | 8.04 mW | 32.2 % |" in md
+    assert "| buf: the four output buffers | 7.5 mA | 9 mW | 36.0 % | 7.5 mA, σ 0.05 mA |" in md
+    assert "| total: vdd's current and iref | 20.83 mA | 25 mW | 100 % |" in md
     # pending, grouped
     unmet = md.split("Figures measured and missed:")[1].split("Parts not built")[0]
     notbuilt = md.split("Parts not built")[1].split("Other open items")[0]
@@ -137,6 +139,20 @@ def test_missing_figure_line_fails(run, tmp_path, capsys):
     log.write_text(log.read_text().replace("locked_points = 6\n", ""))
     rc, err = generate(run, tmp_path / "doc", capsys)
     assert rc == 1 and "no line 'locked_points = number'" in err
+
+
+def test_split_that_does_not_add_up_fails(run, tmp_path, capsys):
+    log = run / "addivq" / "spec" / "op235" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("i_inj_ma = 5.5\n", "i_inj_ma = 5.6\n"))
+    rc, err = generate(run, tmp_path / "doc", capsys)
+    assert rc == 1 and "op235 at tt: the block groups add up to" in err
+
+
+def test_sample_without_the_split_fails(run, tmp_path, capsys):
+    log = run / "addivq" / "spec" / "op235" / "tt_sample_3" / "post.log"
+    log.write_text(log.read_text().replace("i_seq_ma = 0.3\n", ""))
+    rc, err = generate(run, tmp_path / "doc", capsys)
+    assert rc == 1 and "no line 'i_seq_ma = number'" in err
 
 
 def test_statistic_that_disagrees_with_the_samples_fails(run, tmp_path, capsys):
