@@ -340,3 +340,42 @@ def test_multi_plot_file_gives_last_transient(tmp_path):
     assert len(read_plots(path)) == 2
     assert read_raw(path).time[-1] == STOP
     assert read_raw(path, plot=0).time[-1] == 5e-9
+
+
+# Supply split of op235: each group's 0 V source, mean over the last 2 ns.
+def split_raw(path, ripple=True, core_ma=6.7):
+    from meas.divider import SPLIT
+    t = np.linspace(0, STOP, 20001)
+    ma = {"core": core_ma, "inj": 5.5, "buf": 7.5, "seq": 0.3, "bias": 0.68, "ctrl": 0.09}
+    cols, names = [t], ["time"]
+    for k, src in SPLIT.items():
+        i = 1e-3 * ma[k] * (1 + (0.2 * np.sin(2 * np.pi * 23.5e9 * t) if ripple else 0 * t))
+        cols.append(i)
+        names.append(f"i(v.xdut.{src})")
+    cols.append(-1e-3 * (sum(ma.values()) - ma["core"] + 6.7) * np.ones_like(t))
+    names.append("i(vdd)")
+    write_raw(path, names, cols)
+    return read_raw(path)
+
+
+def test_supply_split_reads_each_group_and_checks_the_sum(tmp_path):
+    from meas.divider import supply_split
+    figs, why = supply_split(split_raw(tmp_path / "s.raw"), STOP)
+    assert why == ""
+    assert figs["i_core_ma"] == pytest.approx(6.7, rel=2e-3)
+    assert figs["i_buf_ma"] == pytest.approx(7.5, rel=2e-3)
+    assert figs["i_supply_ma"] == pytest.approx(20.77, rel=1e-6)
+
+
+def test_supply_split_that_misses_the_total_is_nan(tmp_path):
+    from meas.divider import supply_split
+    figs, why = supply_split(split_raw(tmp_path / "s.raw", ripple=False, core_ma=6.6), STOP)
+    assert "add up to" in why and all(math.isnan(v) for v in figs.values())
+
+
+def test_supply_split_without_its_sources_is_nan(tmp_path):
+    from meas.divider import supply_split
+    t = np.linspace(0, STOP, 101)
+    write_raw(tmp_path / "s.raw", ["time", "i(vdd)"], [t, -0.02 * np.ones_like(t)])
+    figs, why = supply_split(read_raw(tmp_path / "s.raw"), STOP)
+    assert "no vector i(v.xdut.vscore)" in why and all(math.isnan(v) for v in figs.values())
