@@ -1106,7 +1106,10 @@ class Sheet:
                 f"{num(SPLIT_TOL * 1e3)} µA). Power is vdd ({num(vdd)} V) times the current; "
                 f"the last column is the median and σ over the {self.nsamp} mismatch samples:",
                 "", table(["block group", "current", "power", "share",
-                           f"{self.nsamp} samples"], split)]
+                           f"{self.nsamp} samples"], split), "",
+                "The core, injection, buffer and detector tails copy one line, vbn, so their "
+                "currents move together over mismatch; what sets the spread, and why the "
+                "samples' median may sit off the nominal figure, is in doc/failures.md, 21."]
 
     def vdd_mc(self):
         for c in self.cfg["corners"]:
