@@ -15,6 +15,9 @@ these development decks, which are not committed (they live in the untracked bui
 | free-running runs | the whole divider from the supply ramp with the LO source at zero amplitude, one run a band, 8 ns; twice the tank frequency from the zero crossings of ip − in over the last 3 ns |
 | extraction of parts | layout/core.py with some blocks left out, extracted by Magic as signoff does; capacitance summed a net |
 | device voltages | the whole divider locked at 25.0 GHz in band 3 at fast_cold on the extracted core; the largest \|VGS\|, \|VDS\|, \|VGD\| of each core device over the last 10 ns |
+| power deck | the whole divider's operating point on the netlist signoff simulates (extracted core), the fixture's sources at their final values with the LO at zero, a 0 V source on each branch of xbias; with the kit's mismatch libraries and `.option seed=k` as signoff's sample k, so the same draws (its power over seeds 1–30 follows op235's samples with correlation 0.9995); `mm_ok=0` on groups of devices to rank them |
+| threshold sensitivities | the power deck without mismatch, a ±1 mV source in series with one device's gate (a threshold shift), power's change per mV; each device's σ from the kit's 3.9 / 2.2 mV·µm over √(W·L·m) |
+| 16 ns runs | op235's deck with the 0 V sources of xbias, no mismatch; block currents and bias lines a nanosecond at a time |
 
 ## 1. The core oscillated weakly and its input range stayed under ±0.45 GHz
 
@@ -430,3 +433,71 @@ fast_cold (η near 0.6). The rest is a shift: the transistors' ranges are centre
 (tt) and 36 MHz (slow_hot) below 2·f0, not yet explained. The model keeps the
 specification's form; the band plan of section 19 keeps overlaps of 386 MHz or more on
 it, room for ranges 11 % narrower.
+
+## 21. Supply power spread 24.6–27.3 mW over mismatch, its median 0.66 mW over nominal
+
+Every tail (core, injection amplifier, buffers, detector) is built of the 4u/0.4u bias unit
+and copies vbn; vbn comes from the pin through xrb (the pin diode), xpb (master 1's bottom),
+the PMOS masters and xnb (three units). op235 measures each block group's supply current
+since commit c9c03cd (section 8 of the datasheet).
+
+| | finding | run |
+|---|---|---|
+| failed | op235 at tt over the 30 samples: 24.59–27.27 mW, median 25.78, σ 0.81 mW, 11 samples over the 26 mW limit, against 25.12 mW at nominal; the groups move together (σ core 0.219, inj 0.195, buf 0.239 mA) | op235, tt, 30 samples, `signoff sim` at commit c9c03cd (the sign-off run's figures to the digit) |
+| cause: spread | the chain's draws: xrb and xpb, single units (σVt 3.08 mV), 138 and 130 µW/mV, so 425 and 402 µW of power σ each; xnb (1.78 mV) 233 µW; the vbn booster's quarter-unit sense and reference 21 µW/mV each, 128 and 131 µW; the sum 0.68 mW. With mismatch in the bias block alone σ 0.79 mW, in every other block alone 0.045 mW | threshold sensitivities, tt; power deck, groups with `mm_ok=0`, 30 seeds |
+| cause: median | two parts. The vbn booster sat at its knee: it sourced 1.5 µA at nominal, and a 15 µA sink on vbn (the line 5 % short) moved the tails only 3.5 %, as the booster gave 4.4 µA more; it lifted every short draw of the line and could not lower a long one. Over 300 draws the power deck's mean sits +0.28 ± 0.045 mW over nominal (median +0.22); with the booster's threshold at × 0.75 (off until the line is 15 % short) +0.08 ± 0.04; the chain's draws alone (the rest `mm_ok=0`) −0.02 ± 0.04. The rest of the 0.66 mW is the sign-off's 30 draws themselves: the power deck's mean over seeds 1–30 is +0.60 mW against +0.28 over 300, two standard errors (0.14 mW) of a 30-sample mean | power deck, 300 seeds, tt; power deck with a sink on vbn |
+| fix | xrb and xpb 12u/1.2u in three fingers: 9 unit areas at a unit's W/L, the same current density. At 1.2u a device sits 70 mV under a unit at equal current, so every copy of the pin is 1.2u long too, its width set for its old current at tt: master 2 (xp2b) 5.35u (6u read 11 % over), xsr 1.4u, the booster's reference xbrb 2.7u (3u read 12 % over); the vbm replica's bottom xmb copies vbn instead. The booster's threshold × 0.75 (xbsp 1.5u): under 1 µA until the line is 14 % short | power deck; commit e5883b7 |
+| result | op235 at tt over the same 30 samples: 24.57–26.32 mW, median 25.18, σ 0.45 mW (0.55 ×), 2 samples over 26 mW; power deck, 300 seeds: σ 0.78 → 0.40 mW (0.51 ×), mean +0.28 → +0.03 mW, 5–95 % −0.88 … +1.69 → −0.61 … +0.72 mW; sensitivities' sum 0.68 → 0.37 mW, xnb now the largest term (268 µW) | op235, tt, 30 samples, `signoff sim` at commit e5883b7; power deck; threshold sensitivities |
+| rejected | xrb, xpb and every copy of the pin at 8u/0.8u: the copies read +0.3 … +11 % over the corners (master 2 +6 … +10 %, vcp +11 … +26 mV); 16u/0.4u (a quarter of the density): iref −147 mV, vcp +45 mV; the copies of the pin moved to vbn: master 2 on vbn did not start at slow_cold (vcp held at 0.59 V for 6 ns, the pin rose to 1.6 V, 45 mW at 11 ns), xsr on vbn let vbc overshoot 21 % (tt) and 25 % (fast_cold) | power deck at the four corners; 16 ns runs; stability, development runs on the changed block |
+| cost | the copies of the pin hold their currents at tt; over the corners master 2 reads 0.98–1.04 and xsr 0.95–1.08 of before, so at nominal vcp moves −5.3 … +6.7 mV and vbc −6.3 … +5.1 mV; vbn and vbm stay within 0.9 mV, the tails within 0.5 % (0.7 % in op235 at slow_hot; tables below). The pin line carries eight times the gate area | power deck at the four corners |
+
+The xnb term is what remains: three units at a unit's density, copied by every tail, so its
+area grows only with the line's 300 µA (or in another geometry, which the tails would no
+longer copy at every corner).
+
+Nominal runs at the four corners, before (commit c9c03cd) and after (commit e5883b7), each
+from `signoff sim` of op235 and stability (no samples):
+
+| figure | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| power_mw, before | 25.123 | 22.530 | 27.457 | 22.648 |
+| power_mw, after | 25.127 | 22.656 | 27.396 | 22.681 |
+| i_core_ma, before / after | 6.696 / 6.708 | 6.404 / 6.450 | 6.986 / 6.970 | 6.370 / 6.385 |
+| i_inj_ma, before / after | 5.544 / 5.547 | 5.342 / 5.362 | 5.662 / 5.666 | 5.351 / 5.367 |
+| i_buf_ma, before / after | 7.528 / 7.542 | 6.920 / 6.967 | 7.928 / 7.918 | 7.052 / 7.061 |
+| i_seq_ma, before / after | 0.305 / 0.284 | 0.272 / 0.273 | 0.315 / 0.293 | 0.286 / 0.268 |
+| i_bias_ma, before / after | 0.676 / 0.671 | 0.652 / 0.649 | 0.697 / 0.692 | 0.632 / 0.639 |
+| bias_overshoot_pct, before | 2.10 (vbt) | 3.06 (vbc) | 2.00 (vbt) | 6.55 (vbc) |
+| bias_overshoot_pct, after | 1.54 (vbt) | 2.55 (vbc) | 0.20 (vbn) | 6.76 (vbm) |
+
+The detector's 20 µA at tt, fast_cold and slow_cold is its second stage: its quarter-unit
+sink conducts from xmp3 only while the bit reads 0, and the bit reads 1 after the change
+where it read 0 before (the core's start, below); at slow_hot it read 1 in both. The bias lines at nominal, power deck (V; the
+tails' currents in % of before):
+
+| corner | vbn | vbc | vbm | vcp | iref | tails |
+|---|---|---|---|---|---|---|
+| tt | 0.5557 → 0.5557 | 0.9597 → 0.9570 | 0.8133 → 0.8132 | 0.9433 → 0.9400 | 0.5551 → 0.4857 | −0.16 … −0.03 % |
+| slow_hot | 0.6071 → 0.6079 | 0.9703 → 0.9640 | 0.7310 → 0.7318 | 0.9577 → 0.9524 | 0.6105 → 0.5376 | +0.06 … +0.45 % |
+| fast_cold | 0.5115 → 0.5111 | 0.9368 → 0.9419 | 0.8845 → 0.8839 | 0.9183 → 0.9210 | 0.5092 → 0.4406 | −0.30 … −0.09 % |
+| slow_cold | 0.6129 → 0.6131 | 0.9981 → 1.0022 | 0.6372 → 0.6378 | 0.9792 → 0.9859 | 0.6159 → 0.5331 | +0.10 … +0.29 % |
+
+Also measured on the changed circuit, at the four corners (`signoff sim`, commit e5883b7):
+startup 4 of 4 bands everywhere (smallest 709.9 mV, band 0 at slow_cold); quadkick's
+quad_kick_ip within 0.24° and sequence_match 1 at every corner, skew_phase_err 30.7° at tt
+(still missed, signoff/pending). At the crossings of doc/corners.md, stability's deck on the
+power deck's netlist: bias_overshoot_pct 3.77 % at ss with bcs passives and 0.51 % at ff
+with wcs passives (6.91 and 2.16 % before).
+
+Which sequence a start picks moves with any change to the netlist (section 18), and this
+one moved it. op235 now starts the core in the normal sequence at nominal at every corner
+(core delta −89.8° at tt; +90.1° before) and reversed in 13 of the 30 samples (30 before);
+the delivered sequence is 1 in all of them. With tied_select applied, op235 at tt still
+starts reversed (+90.1°) and seq_235 reads 0 (development run on a patched copy), so the
+fault stays caught by seq_235. The 17 samples whose start turned moved their quadrature
+error, the 13 that kept it did not (correlation 0.999): quad_phase over the 30 samples reads
+−3.88 … +3.74° (σ 1.27°) against −5.16 … +5.07° (σ 1.71°), a property of which sequence each
+sample starts in, not of the bias. quadkick's two kicks now leave the core in one sequence
+at tt, slow_hot and fast_cold (both −89.8° at tt), in opposite ones at slow_cold only
+(quadkick at the four corners, commit e5883b7; signoff/pending, seq_starts, names slow_hot
+alone).
