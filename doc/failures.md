@@ -447,7 +447,7 @@ since commit c9c03cd (section 8 of the datasheet).
 | cause: spread | the chain's draws: xrb and xpb, single units (σVt 3.08 mV), 138 and 130 µW/mV, so 425 and 402 µW of power σ each; xnb (1.78 mV) 233 µW; the vbn booster's quarter-unit sense and reference 21 µW/mV each, 128 and 131 µW; the sum 0.68 mW. With mismatch in the bias block alone σ 0.79 mW, in every other block alone 0.045 mW | threshold sensitivities, tt; power deck, groups with `mm_ok=0`, 30 seeds |
 | cause: median | two parts. The vbn booster sat at its knee: it sourced 1.5 µA at nominal, and a 15 µA sink on vbn (the line 5 % short) moved the tails only 3.5 %, as the booster gave 4.4 µA more; it lifted every short draw of the line and could not lower a long one. Over 300 draws the power deck's mean sits +0.28 ± 0.045 mW over nominal (median +0.22); with the booster's threshold at × 0.75 (off until the line is 15 % short) +0.08 ± 0.04; the chain's draws alone (the rest `mm_ok=0`) −0.02 ± 0.04. The rest of the 0.66 mW is the sign-off's 30 draws themselves: the power deck's mean over seeds 1–30 is +0.60 mW against +0.28 over 300, two standard errors (0.14 mW) of a 30-sample mean | power deck, 300 seeds, tt; power deck with a sink on vbn |
 | fix | xrb and xpb 12u/1.2u in three fingers: 9 unit areas at a unit's W/L, the same current density. At 1.2u a device sits 70 mV under a unit at equal current, so every copy of the pin is 1.2u long too, its width set for its old current at tt: master 2 (xp2b) 5.35u (6u read 11 % over), xsr 1.4u, the booster's reference xbrb 2.7u (3u read 12 % over); the vbm replica's bottom xmb copies vbn instead. The booster's threshold × 0.75 (xbsp 1.5u): under 1 µA until the line is 14 % short | power deck; commit e5883b7 |
-| result | op235 at tt over the same 30 samples: 24.57–26.32 mW, median 25.18, σ 0.45 mW (0.55 ×), 2 samples over 26 mW; power deck, 300 seeds: σ 0.78 → 0.40 mW (0.51 ×), mean +0.28 → +0.03 mW, 5–95 % −0.88 … +1.69 → −0.61 … +0.72 mW; sensitivities' sum 0.68 → 0.37 mW, xnb now the largest term (268 µW) | op235, tt, 30 samples, `signoff sim` at commit e5883b7; power deck; threshold sensitivities |
+| result | op235 at tt over the same 30 samples: 24.57–26.32 mW, median 25.18, σ 0.45 mW (0.55 ×), 2 samples over 26 mW; power deck, 300 seeds: σ 0.78 → 0.40 mW (0.51 ×), mean +0.28 → +0.03 mW, 5–95 % −0.88 … +1.69 → −0.61 … +0.72 mW; sensitivities' sum 0.68 → 0.37 mW, xnb now the largest term (268 µW) | op235, tt, 30 samples, `signoff sim` of the circuit of commit e5883b7 (run before its booster comment was reworded); power deck; threshold sensitivities |
 | rejected | xrb, xpb and every copy of the pin at 8u/0.8u: the copies read +0.3 … +11 % over the corners (master 2 +6 … +10 %, vcp +11 … +26 mV); 16u/0.4u (a quarter of the density): iref −147 mV, vcp +45 mV; the copies of the pin moved to vbn: master 2 on vbn did not start at slow_cold (vcp held at 0.59 V for 6 ns, the pin rose to 1.6 V, 45 mW at 11 ns), xsr on vbn let vbc overshoot 21 % (tt) and 25 % (fast_cold) | power deck at the four corners; 16 ns runs; stability, development runs on the changed block |
 | cost | the copies of the pin hold their currents at tt; over the corners master 2 reads 0.98–1.04 and xsr 0.95–1.08 of before, so at nominal vcp moves −5.3 … +6.7 mV and vbc −6.3 … +5.1 mV; vbn and vbm stay within 0.9 mV, the tails within 0.5 % (0.7 % in op235 at slow_hot; tables below). The pin line carries eight times the gate area | power deck at the four corners |
 
@@ -455,7 +455,7 @@ The xnb term is what remains: three units at a unit's density, copied by every t
 area grows only with the line's 300 µA (or in another geometry, which the tails would no
 longer copy at every corner).
 
-Nominal runs at the four corners, before (commit c9c03cd) and after (commit e5883b7), each
+Nominal runs at the four corners, before (commit c9c03cd) and after (the circuit of commit e5883b7), each
 from `signoff sim` of op235 and stability (no samples):
 
 | figure | tt | slow_hot | fast_cold | slow_cold |
