@@ -1113,7 +1113,7 @@ class Sheet:
                            f"{self.nsamp} samples"], split), "",
                 "The core, injection, buffer and detector tails copy one line, vbn, so their "
                 "currents move together over mismatch; what sets the spread, and why the "
-                "samples' median may sit off the nominal figure, is in doc/failures.md, 21."]
+                "samples' median may sit off the nominal figure, is in doc/failures.md, 24."]
 
     def vdd_mc(self):
         for c in self.cfg["corners"]:

@@ -13,7 +13,7 @@
 * A diode alone cannot settle the lines in 3 ns (2.5 pF on vbn, tau 0.8-1.1 ns): each line
 * has a driver and a booster that sources only while the line is short.
 * Pin diode and master 1's bottom: 9 unit areas at a unit's W/L. As units their draws moved
-* every tail together: 0.78 mW sigma of power (doc/failures.md, 21). At 1.2u a device sits
+* every tail together: 0.78 mW sigma of power (doc/failures.md, 24). At 1.2u a device sits
 * 70 mV under a unit at equal current: the pin's copies are 1.2u long too, their widths
 * set for the old currents at tt. xmb copies vbn, which three units hold at a unit's density.
 xrc   iref vcp  rx  vss sg13_lv_nmos w=4u   l=0.13u       ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u   $ unit cascode

@@ -192,16 +192,27 @@ mechanisms at tt and slow_hot into build/d4core/ (the sign-off runs two, at slow
 fails when a test fails or a sign-off ends other than PASS or OPEN. While designing, one bench at
 one corner: `signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
 
-One op235 run (whole divider on the extracted core, 16 ns from the supply ramp, 1 ps
-maximum step) takes about 100 s on one core (ngspice 45, tt); the model bench takes 2–3
-minutes a corner on three runs at a time. The whole `.ci/run` on a clean clone of commit
-e4c150c, with an empty HOME, took 48 minutes on 8 cores (2026-12-21): pytest 77 passed,
-1 minute for the flow, 2 for the drawn core's sign-off (SIGNOFF PASS, its planted fault
-mixer_drain caught), 39 for the whole divider's rows and 7 for its four planted faults,
-all caught (SIGNOFF OPEN). The run before, of commit 6bce3ba, took 64 minutes with the
-same figures: the fault tied_select, then aimed at seq_235_mc, took 22 minutes with its
-31 runs, and is now aimed at seq_235, one run (doc/failures.md, 18). The first cut's CI
-took 27 minutes.
+One op235 run (whole divider on the extracted core, 14 ns from the supply ramp, 1 ps
+maximum step) takes about 70 s of CPU (ngspice 45, tt).
+
+The cuts for CI time (design review D19), each checked in development runs of 2026-12-21
+at tt and slow_hot:
+
+- The planted fault inj_coupling is aimed at inj_gate_22, one AC run of
+  benches/injgate.sp at slow_hot, in place of range_width, which reran the model bench at
+  four corners (about 27 CPU-minutes); the rows inj_gate_22 (≥ 445 mV) and inj_gate_25
+  (≥ 355 mV) hold the gate swing the model's range_width needs at slow_hot.
+- The model bench's mixer runs last 1 ns (were 2.5) and its free-running runs 4.5 ns
+  (were 5): 384 → 219 CPU-s at tt, every model edge within 3.3 MHz. Three LO phases in
+  place of four moved I_inj 2–9 % and were not kept.
+- Lock runs (op235, lockgrid, the kicks of quadkick) last 14 ns (were 16): every figure
+  within 0.01°, 0.3 mV and 0.04 mW; edge searches, the model's runs and the skew run keep
+  16 ns, as a 14 ns edge search read a slipping input as locked (doc/failures.md, 22), and
+  startup keeps 10 ns. A 2 ps maximum step was not kept: it moved f0 57–74 MHz and cost
+  more CPU (23).
+- The divide-by-four variant runs in its own configuration after the divider's, two
+  mechanisms at slow_hot (7 minutes, 12 CPU-minutes in a development run).
+- `ADDIVQ_JOBS` caps the ngspice runs at a time of every command bench (unset: up to 6).
 
 ## 5. Files
 
