@@ -25,7 +25,7 @@ from meas.spice import SimError, nan_figures, print_figures
 
 BAND = 1                   # nearest 23.5 GHz of input
 STOP = 20e-9               # s: a narrow range locks slowly
-FREE_STOP = 8e-9           # s
+FREE_STOP = 12e-9          # s: at slow_hot the tails reach their current near 7 ns
 WINDOW = 2e-9              # s: the divider's lock criterion
 AMP_FLOOR = 0.05           # V differential
 QUAD_TOL = 10              # deg: Q - I further from +-90 deg is no quadrature lock
