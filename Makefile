@@ -71,7 +71,8 @@ d4core:
 check: test signoff
 
 # datasheet from the last sign-off run: doc/datasheet.md and its plots; name the runs'
-# commits when they are not the tree's, e.g. DATASHEET_ARGS="--commit HASH --core-commit HASH"
+# commits when they are not the tree's, e.g. DATASHEET_ARGS="--commit HASH --core-commit HASH
+# --d4-commit HASH"
 DATASHEET_ARGS ?=
 datasheet: deps
 	$(PYTHON) doc/datasheet.py build/signoff $(DATASHEET_ARGS)

@@ -883,7 +883,9 @@ class Sheet:
                f"- Whole divider: {run.label()}; verdict {run.report['verdict']}.",
                f"- Drawn core: {crun.label()}; verdict {crun.report['verdict']}" +
                (f" ({', '.join(crun.report['not_run'])} not run)." if crun.report["not_run"]
-                else ".")]
+                else "."),
+               f"- Divide-by-four variant: {self.d4run.label()}; verdict "
+               f"{self.d4run.report['verdict']} (section 11)."]
         for rn in (run, crun):
             for k, v in rn.report["checks"].items():
                 if v["status"] != "fail":

@@ -210,7 +210,10 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - the variant's own configuration signoff/addivq4.toml and run in CI; `.ci/run`
        prints its wall and CPU time; the benches cut to the shortest run that judges them
      - `.ci/run` on a clean clone with an empty HOME, timed
-     - D19_RESULT
+     - `.ci/run` on a clean clone of commit 15ae99d with an empty HOME: green in 42.6
+       minutes on 8 cores, 268 CPU-minutes (the variant's sign-off 7 minutes of it); the
+       200 CPU-minute aim is not reached: the edge search (about 43 CPU-minutes) and
+       op235's 31 runs lead
    * - R1 — an input that locks with I and Q in line still passes
      - lock_grid and swing count a point that locks with I and Q in phase; lockgrid's
        quadrature figure had no limit

@@ -57,22 +57,23 @@ The pins of the top level:
 
 ## 2. Results
 
-From `.ci/run` on a clean clone of commit e4c150c with an empty HOME (2026-12-21), which
-runs `signoff run signoff/addivq_core.toml` (verdict SIGNOFF PASS) and `signoff run
-signoff/addivq.toml` (verdict SIGNOFF OPEN: what failed is in signoff/pending). The
-transistor rows ran on the drawn core's extraction, the other blocks on their schematics
-with estimated wire loads; signoff's own table words each such status "on the schematic",
-as not every block is drawn. The model rows ran the Verilog-A model on block benches of
-the same netlists. The schematic column is the sign-off run of commit 7a8dbb5, before the
-core was drawn. The datasheet (doc/datasheet.md) gives every figure at every corner.
+From `.ci/run` on a clean clone of commit 15ae99d with an empty HOME (2026-12-21), which
+runs `signoff run signoff/addivq_core.toml` (verdict SIGNOFF PASS), `signoff run
+signoff/addivq.toml` and `signoff run signoff/addivq4.toml` (both SIGNOFF OPEN: what failed
+is in signoff/pending). The transistor rows ran on the drawn core's extraction, the other
+blocks on their schematics with estimated wire loads; signoff's own table words each such
+status "on the schematic", as not every block is drawn. The model rows ran the Verilog-A
+model on block benches of the same netlists. The schematic column is the sign-off run of
+commit 7a8dbb5, before the core was drawn. The datasheet (doc/datasheet.md) gives every
+figure at every corner.
 
 The drawn core (signoff/addivq_core.toml):
 
 | item | limit | result |
 |---|---|---|
 | KLayout DRC, kit deck | clean | clean |
-| LVS (Magic, netgen) | match | match; the planted fault mixer_drain is caught |
-| core_start: smallest tank swing, free-running from the supply ramp, four bands | ≥ 500 mV | 746 mV (fast_cold; tt 777, slow_hot 812, slow_cold 941) |
+| LVS (Magic, netgen) | match | match (104 devices, 17 ports); the planted fault mixer_drain is caught |
+| core_start: smallest tank swing, free-running from the supply ramp, four bands | ≥ 500 mV | 745 mV (fast_cold; tt 779, slow_hot 822, slow_cold 955) |
 | area | — | 12,727 µm² |
 
 The rows of the specification:
@@ -80,21 +81,25 @@ The rows of the specification:
 | row (specification) | limit | result | source | status |
 |---|---|---|---|---|
 | lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner | extracted | met |
-| range_width: narrowest range | ≥ 0.9 GHz | 1.24 GHz (slow_hot; tt 1.66, fast_cold 2.42, slow_cold 2.01) | model | met |
-| range_overlap: smallest overlap | ≥ 100 MHz | 386 MHz (slow_hot; tt 880, fast_cold 2082, slow_cold 1422) | model | met |
-| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | **−5.16 … +5.07°** (mean −0.04°, σ 1.71°); schematic −3.99 … +3.66° (σ 1.28°) | extracted | **missed** |
-| iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.25 … +0.19 dB; schematic −0.26 … +0.14 dB | extracted | met |
-| swing: smallest buffer output peak | ≥ 250 mV | 333 mV (slow_hot; tt 353, fast_cold 346, slow_cold 350); schematic 326 mV | extracted | met |
-| power, tt | ≤ 26 mW | 25.1 mW; schematic 25.0 mW | extracted | met |
-| edge_match: band 1's edges, model against transistors, tt | ≤ 150 MHz | 146 MHz (transistors 22.533–24.063 GHz, model 22.388–24.152 GHz) | model, extracted | met |
-| lock_tt: op235 drift, tt | ≤ 5° | 0.015° | extracted | met |
-| startup: bands started, LO at zero | 4 of 4 | 4 at every corner (smallest 698 mV, band 0 at slow_cold) | extracted | met |
-| inj_stability: gate ringing 2 ns after a kick | ≤ 5 mV | at most 7.4e-6 mV | schematic block | met |
-| bias_stability: bias-line overshoot | ≤ 10 % | 6.5 % (slow_cold; tt 2.1) | schematic block | met |
+| range_width: narrowest range | ≥ 0.9 GHz | 1.24 GHz (slow_hot; tt 1.65, fast_cold 2.42, slow_cold 2.01) | model | met |
+| range_overlap: smallest overlap | ≥ 100 MHz | 384 MHz (slow_hot; tt 881, fast_cold 2086, slow_cold 1425) | model | met |
+| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.88 … +3.74° (mean −0.07°, σ 1.27°); before the bias change of doc/failures.md, 24 −5.16 … +5.07° (σ 1.71°), as it flipped the start of 17 samples, not by a better design (signoff/pending, quad_target) | extracted | met |
+| iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.26 … +0.18 dB | extracted | met |
+| swing: smallest buffer output peak | ≥ 250 mV | 336 mV (slow_hot; tt 353, fast_cold 345, slow_cold 351) | extracted | met |
+| power, tt | ≤ 26 mW | 25.15 mW; over the 30 samples 24.61 … 26.35 mW, σ 0.45 mW, 2 above 26 (was σ 0.81 mW, 11 above) | extracted | met |
+| edge_match: band 1's edges, model against transistors, tt | ≤ 150 MHz | 133 MHz (transistors 22.523–24.063 GHz, model 22.390–24.152 GHz) | model, extracted | met |
+| lock_tt: op235 drift, tt | ≤ 5° | 0.025° | extracted | met |
+| startup: bands started, LO at zero | 4 of 4 | 4 at every corner (smallest 710 mV, band 0 at slow_cold) | extracted | met |
+| inj_stability: gate ringing 2 ns after a kick | ≤ 5 mV | at most 3.2e-6 mV | schematic block | met |
+| bias_stability: bias-line overshoot | ≤ 10 % | 6.8 % (slow_cold; tt 1.5) | schematic block | met |
 | ctrl_bench, ctrl_reset: every input code, outputs unknown after power-up | 0, 0 | 0, 0 | RTL (Icarus) | met |
 | flow_slack_slow, flow_slack_fast, flow_route | ≥ 0, ≥ 0 ns, 0 | 0.365 ns, 0.234 ns, 0 | OpenROAD flow | met |
 | union_lo, union_hi (stretch) | ≤ 21.5, ≥ 26.0 GHz | 21.76 (tt) and 25.52 GHz (slow_hot) at worst | model | missed |
-| power_stretch (stretch) | ≤ 14 mW | 25.1 mW | extracted | missed |
+| power_stretch (stretch) | ≤ 14 mW | 25.15 mW | extracted | missed |
+
+The supply split at 23.5 GHz, tt (op235, 0 V sources in the top level): core with its
+inductors 6.71 mA, injection amplifier 5.55, four buffers 7.55, detector 0.28, bias 0.67,
+control 0.09; 20.86 mA with the 100 µA reference, 25.15 mW.
 
 The project's own rows, on the extracted core:
 
@@ -102,10 +107,11 @@ The project's own rows, on the extracted core:
 |---|---|---|---|
 | seq_235, seq_235_mc, seq_grid, sequence: Q lags I as delivered | 1 | 1 at tt, in all 30 samples, at every locked grid input, after both kicks and the band change at every corner | met |
 | pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | 0.63 | met |
-| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.23° (tt) | met |
+| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.24° (fast_cold) | met |
 | quad_kick_ip, quad_kick_qp, quad_kick_tt, sequence_tt | −4 … +4°, 1 | −0.05 … +0.24°; 1 | met |
-| quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | 29.8° (tt), 18.6 … 34.6° over the corners | **missed** |
-| planted faults split_tail (schematic and layout), tied_select, swapped_therm (RTL), inj_coupling (injection MIMs) | caught | split_tail by lock_tt (172°), tied_select by seq_235 (0), swapped_therm by ctrl_bench (8 mismatches), inj_coupling by range_width (0.47 GHz at slow_hot) | met |
+| inj_gate_22, inj_gate_25: mixer gate swing at 22.0 and 25.0 GHz, slow_hot | ≥ 445, ≥ 355 mV | 627, 503 mV | met |
+| quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | 30.7° (tt), 19.2 … 35.0° over the corners | **missed** |
+| planted faults split_tail (schematic and layout), tied_select, swapped_therm (RTL), inj_coupling (injection MIMs) | caught | split_tail by lock_tt (69°), tied_select by seq_235 (0), swapped_therm by ctrl_bench (8 mismatches), inj_coupling by inj_gate_22 (223 mV) | met |
 
 The model's ranges (input GHz) and the band that locks each grid input 22.0 … 25.0 GHz on
 transistors (lockgrid), from the same run:
@@ -113,23 +119,25 @@ transistors (lockgrid), from the same run:
 | corner | band 0 | band 1 | band 2 | band 3 | grid inputs' bands |
 |---|---|---|---|---|---|
 | tt | 21.76–23.41 | 22.39–24.15 | 23.26–25.05 | 24.17–25.83 | 0, 0, 1, 1, 2, 2, 3 |
-| slow_hot | 21.59–22.83 | 22.32–23.67 | 23.28–24.65 | 24.23–25.52 | 0, 1, 1, 1, 2, 2, 3 |
-| fast_cold | 21.56–23.97 | 21.89–24.63 | 22.21–25.42 | 22.23–26.11 | 0, 0, 1, 1, 2, 2, 3 |
-| slow_cold | 21.27–23.28 | 21.86–24.05 | 22.57–24.98 | 23.41–25.83 | 0, 1, 1, 1, 2, 2, 3 |
+| slow_hot | 21.59–22.83 | 22.32–23.67 | 23.28–24.65 | 24.22–25.52 | 0, 1, 1, 1, 2, 2, 3 |
+| fast_cold | 21.55–23.97 | 21.89–24.63 | 22.20–25.43 | 22.22–26.12 | 0, 0, 1, 1, 2, 2, 3 |
+| slow_cold | 21.27–23.28 | 21.86–24.04 | 22.55–24.98 | 23.38–25.83 | 0, 1, 1, 1, 2, 2, 3 |
 
 The divide-by-four variant (signoff/addivq4.toml, its own configuration, kind models, no
 locked rows): its core bench (meas/d4core.py) runs band 1 of addivq4_core on the real bias
 block and injection amplifier, from the specification's 2 × 50 Ω source at 200 mV, and
 counts a point as locked only with Q − I within 10° of ±90°. Its two rows hold the floor of
 eight bands, about 0.7 GHz of input a band at slow_hot (design review D17). Figures from
-the development runs of doc/failures.md, 21 (runs A, B and C there; `make d4core` runs all
-four mechanisms at tt and slow_hot):
+the development runs of doc/failures.md, 21 (runs A, B and C there), and at slow_hot for
+the two rows from the sign-off run of the variant at commit 98a7507 (after the bias change of
+doc/failures.md, 24 and with 12 ns free-running runs; 7 minutes, 20 CPU-minutes); `make
+d4core` runs all four mechanisms at tt and slow_hot:
 
 | mechanism (core bench, band 1) | range in quadrature at tt, input GHz | at slow_hot | row | status |
 |---|---|---|---|---|
-| direct: 12 µm PMOS switches across the tanks | 0.075 | 0.05 | d4_inj_direct (≥ 0.7 at slow_hot) | **missed** |
+| direct: 12 µm PMOS switches across the tanks | 0.075 | 0.025 (0.05 before the bias change) | d4_inj_direct (≥ 0.7 at slow_hot) | **missed** |
 | direct: 24 µm switches | none found (0.025 in an earlier run) | 0.025 | — | missed |
-| into cs: 48 µm NMOS on gp (the core as drawn up) | none: it locks with I and Q at −180° | none: −118° | d4_inj_cs (≥ 0.7 at slow_hot) | **missed** |
+| into cs: 48 µm NMOS on gp (the core as drawn up) | none: it locks with I and Q at −180° | one point at −95° (−118° before the bias change) | d4_inj_cs (≥ 0.7 at slow_hot) | **missed** |
 | into cs: 16 µm | none: it locks at −118° | 0.05 | — | missed |
 
 ## 3. Status
@@ -147,11 +155,17 @@ The state of each part, with its source:
 - The control logic: RTL, an exhaustive Icarus bench with a power-up test, and the stock
   OpenROAD flow for ihp-sg13g2 with port-to-port budgets; its routed netlist, written to
   SPICE by Yosys, is the circuit's addivq_ctrl (signoff's rebuilt check compares it).
-- Missed (signoff/pending, each with its figure and attempts): quad_phase over mismatch
-  (σ 1.71° where 1.28° passed on the schematic), quad_skew, the plan's quadrature budget
-  (quad_target) and model budget (edge_target), the stretch rows; at slow_hot both kicks
-  of quadkick leave the core in one sequence, so the row sequence sees only one start
-  there (seq_starts).
+- Missed (signoff/pending, each with its figure and attempts): quad_skew, the plan's
+  quadrature budget and design review D15's target (quad_target: quad_phase passes its 30
+  draws at σ 1.27°, after a bias change flipped the start of 17 samples; the 100-sample
+  run is not made), the plan's model budget (edge_target), the stretch rows; at tt,
+  slow_hot and fast_cold both kicks of quadkick leave the core in one sequence, so the row
+  sequence sees both starts only at slow_cold (seq_starts).
+- The bias chain: the pin diode and master 1's bottom at nine unit areas, the pin's copies
+  at 1.2 µm, the vbn booster's threshold at 0.75: the power's σ over the 30 samples halved
+  (0.81 → 0.45 mW) and its median moved from 0.66 to 0.06 mW over nominal
+  (doc/failures.md, 24). The tails reach their current about 3 ns later at slow_hot (the
+  variant's core bench: its core starts near 6–7 ns, was 3–4).
 - The divide-by-four variant (the specification's later work): its core and core bench
   only. A 4f pump reaches f only through the pairs' or the switch's nonlinearity: η is
   bounded near 0.13 even for an ideal pulsed tail, where the floor needs about 0.20, and a
@@ -193,7 +207,13 @@ fails when a test fails or a sign-off ends other than PASS or OPEN. While design
 one corner: `signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
 
 One op235 run (whole divider on the extracted core, 14 ns from the supply ramp, 1 ps
-maximum step) takes about 70 s of CPU (ngspice 45, tt).
+maximum step) takes about 70 s of CPU (ngspice 45, tt). The whole `.ci/run` on a clean
+clone of commit 15ae99d, with an empty HOME, took 42.6 minutes on 8 cores and 268
+CPU-minutes (2026-12-21): pytest 85 passed, the drawn core's sign-off (SIGNOFF PASS), the
+whole divider's rows in 32 minutes and its four planted faults in 1.7 (SIGNOFF OPEN), the
+variant's core bench in 7 (SIGNOFF OPEN). The review's run of commit 42f414e had taken 72
+minutes and about 500 CPU-minutes; the aim of 200 CPU-minutes, for a machine of two cores,
+is not reached: the edge search (about 43 CPU-minutes) and op235's 31 runs lead.
 
 The cuts for CI time (design review D19), each checked in development runs of 2026-12-21
 at tt and slow_hot:

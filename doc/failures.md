@@ -450,6 +450,9 @@ B, `signoff run signoff/addivq4.toml` (cs and sw12 at slow_hot), on the files of
 db4af77 (the same circuit);
 C, the bench's first runs at tt and slow_hot, before it counted quadrature and with the
 core's first cut (16 µm cs devices, 2 mA of bias tail) under the switch runs; D, csr at tt.
+After the bias change of section 24, E, `signoff run signoff/addivq4.toml` at commit 98a7507:
+at slow_hot sw12 0.025 GHz (22.969–22.994, 647 mV, −90.0°), cs one point in quadrature
+(23.011 GHz, −95.1°) and no range.
 
 | mechanism | range in quadrature, input GHz, tt | slow_hot | tank amplitude, tt | Q − I at the lock |
 |---|---|---|---|---|
@@ -556,5 +559,14 @@ error, the 13 that kept it did not (correlation 0.999): quad_phase over the 30 s
 −3.88 … +3.74° (σ 1.27°) against −5.16 … +5.07° (σ 1.71°), a property of which sequence each
 sample starts in, not of the bias. quadkick's two kicks now leave the core in one sequence
 at tt, slow_hot and fast_cold (both −89.8° at tt), in opposite ones at slow_cold only
-(quadkick at the four corners, commit e5883b7; signoff/pending, seq_starts, names slow_hot
-alone).
+(quadkick at the four corners, commit e5883b7; signoff/pending, seq_starts). The CI run
+of commit 15ae99d confirms both: quad_phase −3.88 … +3.74° (σ 1.27°), and the kicks as above.
+
+The bias lines now settle later after the supply ramp: in the divide-by-four variant's core
+bench at slow_hot the core current was 0.3 mA at 2 ns and 2.8 mA only near 7 ns, and its
+tank swing 26 mV at 8 ns, where before the change the core had started by 3–4 ns (d4core's
+free-running runs, slow_hot, the CI run of 15ae99d against the development runs of section
+21). The divider's rows did not move with it (startup at least 710 mV at 10 ns; lock_tt
+0.025°); the variant's free-running runs were lengthened from 8 to 12 ns (meas/d4core.py).
+Why the settling slowed (the vbn booster's lower threshold, or the longer copies of the pin)
+was not traced.
