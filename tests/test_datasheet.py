@@ -141,25 +141,23 @@ def test_missing_raw_file_fails(run, tmp_path, capsys):
     assert rc == 1 and "op235.raw: no such file" in err
 
 
-def test_missing_figure_line_fails(run, tmp_path, capsys):
-    log = run / "addivq" / "spec" / "lockgrid" / "slow_hot" / "command.log"
-    log.write_text(log.read_text().replace("locked_points = 6\n", ""))
+@pytest.mark.parametrize("log, old, new, message", [
+    # a figure line missing
+    ("lockgrid/slow_hot/command.log", "locked_points = 6\n", "",
+     "no line 'locked_points = number'"),
+    # a supply split that does not add up
+    ("op235/tt/post.log", "i_inj_ma = 5.5\n", "i_inj_ma = 5.6\n",
+     "op235 at tt: the block groups add up to"),
+    # a sample without the split
+    ("op235/tt_sample_3/post.log", "i_seq_ma = 0.3\n", "", "no line 'i_seq_ma = number'"),
+])
+def test_edited_log_fails(run, tmp_path, capsys, log, old, new, message):
+    path = run / "addivq" / "spec" / log
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
     rc, err = generate(run, tmp_path / "doc", capsys)
-    assert rc == 1 and "no line 'locked_points = number'" in err
-
-
-def test_split_that_does_not_add_up_fails(run, tmp_path, capsys):
-    log = run / "addivq" / "spec" / "op235" / "tt" / "post.log"
-    log.write_text(log.read_text().replace("i_inj_ma = 5.5\n", "i_inj_ma = 5.6\n"))
-    rc, err = generate(run, tmp_path / "doc", capsys)
-    assert rc == 1 and "op235 at tt: the block groups add up to" in err
-
-
-def test_sample_without_the_split_fails(run, tmp_path, capsys):
-    log = run / "addivq" / "spec" / "op235" / "tt_sample_3" / "post.log"
-    log.write_text(log.read_text().replace("i_seq_ma = 0.3\n", ""))
-    rc, err = generate(run, tmp_path / "doc", capsys)
-    assert rc == 1 and "no line 'i_seq_ma = number'" in err
+    assert rc == 1 and message in err
 
 
 def test_statistic_that_disagrees_with_the_samples_fails(run, tmp_path, capsys):
