@@ -152,8 +152,9 @@ def one(e, mech):
             break
         centre = 4 * f_avg
     if not ok:
-        # no lock within the pulled offset, or a lock out of quadrature: no range
-        return {"f0": f0, "amp": amp, "lo": centre, "hi": centre, "gate": gate, "locked": 0,
+        # a lock out of quadrature: no range; no lock at all after the tries: undecided, nan
+        edge_hz = math.nan if math.isnan(delta) else centre
+        return {"f0": f0, "amp": amp, "lo": edge_hz, "hi": edge_hz, "gate": gate, "locked": 0,
                 "icore": icore, "delta": delta}
     lo, hi = parallel(lambda s: edge(e, mech, centre, s), [-1, 1], 2)
     return {"f0": f0, "amp": amp, "lo": centre + lo, "hi": centre + hi, "gate": gate, "locked": 1,

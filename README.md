@@ -136,7 +136,7 @@ d4core` runs all four mechanisms at tt and slow_hot:
 | mechanism (core bench, band 1) | range in quadrature at tt, input GHz | at slow_hot | row | status |
 |---|---|---|---|---|
 | direct: 12 µm PMOS switches across the tanks | 0.075 | 0.025 (0.05 before the bias change) | d4_inj_direct (≥ 0.7 at slow_hot) | **missed** |
-| direct: 24 µm switches | none found (0.025 in an earlier run) | 0.025 | — | missed |
+| direct: 24 µm switches | none found in three tries, which the bench now prints as nan (0.025 in an earlier run) | 0.025 | — | missed |
 | into cs: 48 µm NMOS on gp (the core as drawn up) | none: it locks with I and Q at −180° | one point at −95° (−118° before the bias change) | d4_inj_cs (≥ 0.7 at slow_hot) | **missed** |
 | into cs: 16 µm | none: it locks at −118° | 0.05 | — | missed |
 
