@@ -13,7 +13,7 @@ GDS        := build/layout/addivq_core.gds
 SIMNET     := build/layout/addivq_core.sim.spice
 OSDI       := build/model/addivq_pd.osdi
 
-.PHONY: deps layout model plots test signoff check ctrl flow ctrl_netlist datasheet d4core
+.PHONY: deps layout model plots test signoff check ctrl flow ctrl_netlist datasheet d4core quad100 quadsens
 
 # Python packages the project imports
 deps:
@@ -66,6 +66,21 @@ signoff: deps layout flow
 # doc/failures.md, 21); the sign-off runs two of them at slow_hot
 d4core:
 	signoff sim $(D4) d4core --corner tt,slow_hot -D mechs="cs cs16 sw12 sw24" --out build/d4core
+
+# quadrature over 100 mismatch samples of a seed other than the sign-off's (design review
+# D15; recorded in doc/failures.md, 25): op235 at tt on the extracted core
+QUAD_SEED ?= 7
+quad100: layout
+	signoff sim $(CONFIG) op235 --corner tt --samples 100 --seed $(QUAD_SEED) --out build/quad100
+
+# quadrature sensitivities of the locked op235 (doc/failures.md, 25): the datasheet's set
+# (section 6.1) is recorded in doc/quadsens.txt; QUADSENS_SET=all, rank or null for the note's
+QUADSENS_SET ?= sheet
+QUADSENS_REC  = $(if $(filter sheet,$(QUADSENS_SET)),--record doc/quadsens.txt)
+quadsens: layout
+	signoff sim $(CONFIG) op235 --corner tt --samples 0 --out build/quadsens/op235
+	rm -rf build/quadsens/$(QUADSENS_SET)
+	$(PYTHON) meas/quadsens.py build/quadsens/op235/spec/op235/tt build/quadsens/$(QUADSENS_SET) --set $(QUADSENS_SET) $(QUADSENS_REC)
 
 # tests, then the sign-off
 check: test signoff

@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------
+# test_quadsens.py: deck edits of the sensitivity runs
+# ----------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from meas.quadsens import LEVERS, edit_cells, edit_run
+
+CASE = Path(__file__).resolve().parent / "cases" / "quadsens"
+RUN = (CASE / "run.sp").read_text()
+CELLS = (CASE / "cells.spice").read_text()
+
+
+def line_of(text, first):
+    return next(ln for ln in text.splitlines() if ln.split()[:1] == [first])
+
+
+def test_skew_scales_one_tank():
+    out = edit_run(RUN, {"lskew": {"Q": -0.1}})
+    assert "l={450p*0.99900000}" in line_of(out, "xlqp")
+    assert "l={450p*0.99900000}" in line_of(out, "xlqn")
+    assert line_of(out, "xlip").endswith("l=450p")
+
+
+def test_sample_takes_mismatch_libraries_but_not_the_diodes():
+    out = edit_run(RUN, {"seed": 70001})
+    assert "cornerMOSlv.lib mos_tt_mismatch" in out
+    assert "cornerDIO.lib dio_tt\n" in out
+    assert ".option seed=70001" in out
+
+
+def test_extra_vectors_are_saved_and_written():
+    out = edit_run(RUN, {})
+    assert ".save v(xdut.cs)" in out
+    assert line_of(out, "write").endswith("v(xdut.cs) v(xdut.gp) v(xdut.gn)")
+
+
+def test_threshold_step_is_a_gate_source_of_the_right_sign():
+    out = edit_cells(CELLS, {"dev": [("XNI1a", "dvt", 5), ("XPM1a", "dvt", 5)]})
+    assert "vdvt_XNI1a dvt_XNI1a in -5m" in out          # NMOS: less gate drive
+    assert "vdvt_XPM1a dvt_XPM1a gp 5m" in out           # PMOS: less gate drive
+    assert line_of(out, "XNI1a").split()[2] == "dvt_XNI1a"
+    assert line_of(out, "XNI2a").split()[2] == "ip"
+
+
+def test_length_step():
+    out = edit_cells(CELLS, {"dev": [("XNI1a", "dl", 2)]})
+    assert " l=0.1320u " in line_of(out, "XNI1a")
+    assert " l=0.13u " in line_of(out, "XNI2a")
+
+
+def test_group_keeps_only_its_devices_drawn():
+    out = edit_cells(CELLS, {"group": "pairs"})
+    assert not line_of(out, "XNI1a").endswith("mm_ok=0")
+    for dev in ("XPM1a", "XNT", "XCFIP", "xm1a"):
+        assert line_of(out, dev).endswith("mm_ok=0")
+
+
+def test_unknown_device_or_lever_fails():
+    with pytest.raises(ValueError):
+        edit_cells(CELLS, {"dev": [("XNQ9z", "dvt", 5)]})
+    with pytest.raises(ValueError):
+        edit_cells(CELLS.replace("m=60 ", "m=61 "), {"sub": LEVERS["tail5"]})
