@@ -56,6 +56,26 @@ SPLIT_TOL = 1e-3                           # mA: printed figures' rounding
 IREF_MA   = 0.1                            # the fixture's reference current
 
 
+# quadrature sensitivities (doc/quadsens.txt, make quadsens): name, words, runs (a, b), divisor
+SENS      = [("S, I tanks", "I tanks' inductance ±0.1 %", ("I+0.1", "I-0.1"), 2, "° per 0.1 %"),
+             ("S, Q tanks", "Q tanks' inductance ±0.1 %", ("Q+0.1", "Q-0.1"), 2, "° per 0.1 %"),
+             ("ip", "1 fF more on ip", ("cap_ip1f", "base"), 1, "° per fF"),
+             ("qp", "1 fF more on qp", ("cap_qp1f", "base"), 1, "° per fF"),
+             ("I tank", "1 fF more on ip and on in", ("cap_iboth1f", "base"), 1, "° per fF"),
+             ("Q tank", "1 fF more on qp and on qn", ("cap_qboth1f", "base"), 1, "° per fF"),
+             ("I pair", "every I-pair device's threshold 1 mV higher", ("grad_I1mV", "base"), 1,
+              "° per mV"),
+             ("Q pair", "every Q-pair device's threshold 1 mV higher", ("grad_Q1mV", "base"), 1,
+              "° per mV"),
+             ("pair device", "one pair device (XNI1a, 4 µm) 5 mV higher", ("XNI1a_dvt5", "base"),
+              5, "° per mV"),
+             ("pair device", "the same 2 nm longer", ("XNI1a_dl2", "base"), 2, "° per nm"),
+             ("mixer device", "one mixer device (XPM1a, 4 µm) 5 mV higher", ("XPM1a_dvt5", "base"),
+              5, "° per mV"),
+             ("mixer device", "the same 2 nm longer", ("XPM1a_dl2", "base"), 2, "° per nm")]
+QUADSENS  = "doc/quadsens.txt"
+
+
 class DatasheetError(Exception):
     """A file or a figure the datasheet needs is missing or unreadable."""
 
@@ -731,6 +751,33 @@ def group_pending(pending, rows_by_name):
     return unmet, notbuilt, other
 
 
+def read_quadsens(path):
+    """(run line, {name: core_delta_deg}) of the recorded sensitivities."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        fail(f"{QUADSENS}: {exc}")
+    run = [ln[len("# run: "):] for ln in lines if ln.startswith("# run: ")]
+    if len(run) != 1:
+        fail(f"{QUADSENS}: no single '# run:' line")
+    delta = {}
+    for ln in lines:
+        if not ln.strip() or ln.startswith("#"):
+            continue
+        f = ln.split()
+        m = re.fullmatch(r"core_delta_deg=(\S+)", f[1]) if len(f) > 1 else None
+        if not m:
+            fail(f"{QUADSENS}: unparsed line '{ln[:60]}'")
+        v = float(m.group(1))
+        if not math.isfinite(v):
+            fail(f"{QUADSENS}: {f[0]} printed {m.group(1)}")
+        delta[f[0]] = v
+    need = {n for _, _, pair, _, _ in SENS for n in pair}
+    if need - delta.keys():
+        fail(f"{QUADSENS}: no run {sorted(need - delta.keys())}")
+    return run[0], delta
+
+
 def bench_source(run, bench):
     return source(run, {"figure": f"{bench}.x"})
 
@@ -763,6 +810,7 @@ class Sheet:
         self.d4rows = judge_rows(self.d4run, self.pending)
         self.by = {r["spec"]["name"]: r for r in self.rows + self.crows + self.d4rows}
         self.tag = f"{self.cfg['path']} of {proj.short}"
+        self.sens_run, self.sens = read_quadsens(ROOT / QUADSENS)
         self.ranges()
         self.mismatch()
         self.nominal()
@@ -1053,8 +1101,20 @@ class Sheet:
                           "greatest", "status"], body))
         seq = sum(1 for s in self.samples if s["sequence"] == 1)
         out += ["", f"Q lags I on both pairs in {seq} of {self.nsamp} samples.", "",
-                f"![mismatch histograms]({PNG_MC})"]
-        return out
+                f"![mismatch histograms]({PNG_MC})", ""]
+        return out + self.s6_1()
+
+    def s6_1(self):
+        body = []
+        for what, words, (a, b), div, unit in SENS:
+            d = (self.sens[a] - self.sens[b]) / div
+            body.append([what, words, f"{num(d, True)} {unit}"])
+        return ["### 6.1 Sensitivities the samples do not hold", "",
+                "Inductor, wiring and gradient mismatch are not in the kit's samples. Change of "
+                "the core's Q − I (core_delta_deg, near −90°) at 23.5 GHz in band 1; the "
+                "device steps are those the samples draw, for comparison (source: "
+                f"{QUADSENS}, meas/quadsens.py, {self.sens_run}):", "",
+                table(["", "step", "change of Q − I"], body)]
 
     def s7(self):
         n = self.nom

@@ -174,7 +174,10 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - the target becomes σ ≤ 1.0° and \|mean\| ≤ 0.3° over 100 samples of another seed,
        with the 30-sample row's pass probability beside it
      - op235 at tt, 100 samples of another seed (a make target), then the sign-off's 30
-     - not run yet: the quadrature work stands in signoff/pending (quad_phase, quad_target)
+     - run, missed: `make quad100` (seed 7) reads σ 1.785° and mean +0.276° (mean ± 3σ
+       −5.08 … +5.63°), at which the 30-sample row passes in 0.9 % of draws; the sign-off's
+       30 draws read σ 1.27° and pass. Three attempts moved the stiffness 12–20 %
+       (doc/failures.md, 25); the target stays open in signoff/pending (quad_target)
    * - D16 — a device's equivalent skew read from the coupled core's frequency is halved
      - I and Q run at one frequency, so a device step shows about half its tank's shift;
        a sensitivity taken at one step size does not carry over
@@ -182,8 +185,12 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - equivalent skew by nulling in the locked op235 (±0.05 and ±0.1 % runs), against the
        device's capacitance change; S at ±0.05, ±0.1 and ±0.2 %
      - op235 at tt, no samples, over a grid of device steps and skews
-     - not run yet; the review's own development runs give S 0.80–1.32° per 0.1 % over
-       band 1 on the extraction (signoff/pending, quad_phase)
+     - run (quadsens, doc/failures.md, 25): S 1.20° per 0.1 % at 23.5 GHz, linear from
+       ±0.05 to ±0.2 % on either tank, 0.75–1.43° over band 1; nulling gives a pair
+       device's +5 mV as +0.0092 % of I-tank inductance, the change over S; the pairs'
+       length and the mixers act as the capacitance they move, the pairs' threshold does
+       not (−0.11° measured against −0.014° from its capacitance); eight draws of every
+       core device add linearly (slope 1.01)
    * - D17 — a switch across the tank pumped at 4f injects little at f
      - only the switch's nonlinearity leaves a term at f: ranges of 0.05–0.2 GHz of input
        against the 0.7 GHz a band that eight bands need at slow_hot

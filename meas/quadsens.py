@@ -42,6 +42,7 @@ GROUPS = {
     "switches": [("addivq_core", r"XB.*_XS")],
     "mims": [("addivq_core", r"XC|XB.*_XC")],
 }
+GROUPS["core"] = GROUPS["pairs"] + GROUPS["mixers"]
 RANKED = ("pairs", "mixers", "bufseq", "switches", "mims")
 
 # a common-mode-only load on both tanks: R in series with 1 pF against each tank's mean
@@ -136,7 +137,7 @@ def edit_cells(text, v):
             done.add(inst)
             if kind == "dl":
                 tok = [re.sub(r"^l=([\d.]+)u$",
-                              lambda m: f"l={float(m.group(1)) + val * 1e-3:.4f}u", t)
+                              lambda m: f"l={float(m.group(1)) + val * 1e-3:.5f}u", t)
                        for t in tok]
             elif kind == "dvt":
                 sgn = -1 if model == "sg13_lv_nmos" else 1
@@ -187,9 +188,12 @@ def run_one(base, folder, name, v):
     c2 = harmonic(t, cs, f_in, STOP)
     m2 = harmonic(t, cmi, f_in, STOP)
     ref2 = hi ** 2 / abs(hi)          # the I tank's 2f phase
+    gate = harmonic(t, raw.vec("v(xdut.gp)") - raw.vec("v(xdut.gn)"), f_in, STOP)
+    # the LO's phase against the tanks' sum phase: the mixers' injection angle
+    inj = math.degrees(np.angle(gate / (hi * hq / abs(hi * hq))))
     fig.update({"amp_i_mv": 1e3 * abs(hi) / 2, "amp_q_mv": 1e3 * abs(hq) / 2,
                 "cs2f_mv": 1e3 * abs(c2), "cs2f_deg": math.degrees(np.angle(c2 / ref2)),
-                "cmi2f_mv": 1e3 * abs(m2)})
+                "cmi2f_mv": 1e3 * abs(m2), "gate_mv": 1e3 * abs(gate) / 2, "sum_deg": inj})
     shutil.rmtree(run) if os.environ.get("QUADSENS_KEEP") is None else None
     return name, fig
 
@@ -251,6 +255,12 @@ def variants(which, lever="", seeds=range(1, 31)):
                 for tank in "IQ":
                     out[f"{d}_dvt5_{tank}{s:+g}"] = {"dev": [(d, "dvt", 5)],
                                                      "lskew": {tank: s}}
+    if which == "superpos":
+        for k in seeds:
+            out[f"superpos_{k}"] = {"dev": superpos_draw(k)}
+    if which == "group":
+        for seed in seeds:
+            out[f"{lever}_s{seed}"] = {"group": lever, "seed": seed}
     if which in ("rank",):
         out["all_s1"] = {"group": "all", "seed": 1}     # signoff's sample 1
         for g in RANKED:
@@ -259,13 +269,31 @@ def variants(which, lever="", seeds=range(1, 31)):
     return out
 
 
+# kit's mismatch, one draw an instance of 2 x 2 um (m=2), L = 0.13 um (doc/failures.md, 25)
+SIG_VT = {"N": 3.9 / math.sqrt(2 * 2 * 0.13), "P": 2.2 / math.sqrt(2 * 2 * 0.13)}   # mV
+SIG_L = 2.0                                                                          # nm
+CORE_DEVS = ([f"XN{s}{k}{f}" for s in "IQ" for k in "12" for f in "abcdefgh"] +
+             [f"XPM{k}{f}" for k in "1234" for f in "abcdef"])
+
+
+def superpos_draw(k):
+    """Threshold and length steps of every pair and mixer device, drawn as the kit draws."""
+    rng = np.random.default_rng(k)
+    steps = []
+    for d in CORE_DEVS:
+        sv = SIG_VT["N" if d.startswith("XN") else "P"]
+        steps += [(d, "dvt", round(float(rng.normal(0, sv)), 4)),
+                  (d, "dl", round(float(rng.normal(0, SIG_L)), 4))]
+    return steps
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("base", help="op235 run folder at tt: run.sp and cells.spice")
     ap.add_argument("out", help="work folder")
     ap.add_argument("--set", default="all")
     ap.add_argument("--only", default="", help="regex on variant names")
-    ap.add_argument("--lever", default="", help="mc: a development lever")
+    ap.add_argument("--lever", default="", help="mc: a development lever; group: a group")
     ap.add_argument("--seeds", default="1-30", help="mc, rank: FIRST-LAST")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("ADDIVQ_JOBS", "4")))
     ap.add_argument("--record", help="also write the lines here, under a banner")
@@ -276,7 +304,7 @@ def main():
     todo = {k: v for k, v in variants(args.set, args.lever, range(a, b + 1)).items()
             if re.search(args.only, k)}
     keys = ["core_delta_deg", "phase_err_deg", "drift_deg", "swing_mv", "amp_i_mv",
-            "amp_q_mv", "cs2f_mv", "cs2f_deg", "cmi2f_mv"]
+            "amp_q_mv", "cs2f_mv", "cs2f_deg", "cmi2f_mv", "gate_mv", "sum_deg"]
     bad, lines = 0, []
     with ThreadPoolExecutor(args.jobs) as pool, open(out / "results.txt", "a") as log:
         futs = [pool.submit(run_one, base, out, k, v) for k, v in todo.items()]

@@ -47,7 +47,7 @@ def test_threshold_step_is_a_gate_source_of_the_right_sign():
 
 def test_length_step():
     out = edit_cells(CELLS, {"dev": [("XNI1a", "dl", 2)]})
-    assert " l=0.1320u " in line_of(out, "XNI1a")
+    assert " l=0.13200u " in line_of(out, "XNI1a")
     assert " l=0.13u " in line_of(out, "XNI2a")
 
 

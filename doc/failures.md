@@ -430,9 +430,41 @@ With the same block figures that form gives 1.487 GHz at tt and 1.188 GHz at slo
 against the transistors' 1.496 and 1.188 GHz; the specification's form gives 1.665 and
 1.274, 7–11 % too wide, so range_width and range_overlap read optimistic, most at
 fast_cold (η near 0.6). The rest is a shift: the transistors' ranges are centred 66 MHz
-(tt) and 36 MHz (slow_hot) below 2·f0, not yet explained. The model keeps the
+(tt) and 36 MHz (slow_hot) below 2·f0. The model keeps the
 specification's form; the band plan of section 19 keeps overlaps of 386 MHz or more on
 it, room for ranges 11 % narrower.
+
+### 20.1 The centre: the LO's mean load and the injection path's slope
+
+On the design of commit c4aca43, band 1's transistor ranges are centred 77.8 MHz (tt) and
+38.5 MHz (slow_hot) below 2·f0 (edges 22.523–24.062 and 22.357–23.594 GHz against 2·f0 =
+23.3705 and 23.0140 GHz; each edge is the last locked input, the unlocked one 8–9 MHz
+beyond, so each centre is known to ±4.5 MHz). The model's own centre already sat 99.5 MHz
+(tt) and 18.5 MHz (slow_hot) below 2·f0, from the injection path's transfer falling with
+frequency (η 6 % over its value at 2·f0 at 22.4 GHz, 12 % under at 24.2 GHz, tt): model
+and transistors were 21.5 MHz apart at tt (20.0 at slow_hot, the model above), so most of
+edge_err is width, not centre. Runs:
+edges at tt and slow_hot and the centre probe, development runs of commit c4aca43. The
+centre probe is the model's band-1 block benches plus a mixer run with the LO at zero and a
+free-running run with the LO's mean admittance across each tank (build/, not committed).
+
+| | finding | run |
+|---|---|---|
+| failed | B, the mixers' current that does not turn with the LO, was taken to move no edge | meas/model.py, commit c4aca43 |
+| measured | B's part in quadrature with the tank voltage, the part that moves the centre, is mostly the replay's own current: with the LO at zero the I tank still draws 92 + j42 µA (tt) and 13 + j90 µA (slow_hot); as a susceptance it would move the centre −47 and −95 MHz on the I tank and −12 and −3 MHz on the Q tank | centre probe, tt and slow_hot |
+| measured | the LO's own part (B less the LO-off run) is a conductance: 0.476 + j0.006 mS on the I tank, 0.475 + j0.005 on Q (tt; 0.392 + j0.006 and 0.391 + j0.006, slow_hot), 19–24 % of the loaded tank's 1/H0. The gates' DC moves 0.7 mV, cs none; the pumped mixers add 0.08 fF | the same |
+| cause | the susceptance alone, Δf_in = −f0·H0·Im(Y)/Q, moves the centre −4.8 (I) and −3.8 MHz (Q) at tt, −4.9 and −4.2 at slow_hot; the conductance lowers the swing 11 % (769 → 685 mV, tt), and the core's frequency falls with its swing: the free-running f0 with the LO's mean admittance across each tank is −18.4 MHz of input (tt; the conductance alone −14.1, 7 ns instead of 4.5 −18.7) and −22.9 MHz (slow_hot) | free-running runs with the LO's mean admittance, tt and slow_hot |
+| cause | the injection path's slope moves the centre too, by an amount that depends on the form of Adler's relation: −99.9 MHz at tt and −18.9 at slow_hot in the specification's form, −61.7 and −14.3 in the linear form ω_L = (ω0/2Q)·η of section 20 (closed-form edges from the same block figures; they give the Verilog-A model's edges within 5 MHz) | centre probe and the edges runs' injection AC runs |
+| result | centre less 2·f0 with the mean load's shift: −79.3 MHz (tt) and −36.0 MHz (slow_hot) in the linear form against the transistors' −77.8 and −38.5; its edges 22.525–24.058 and 22.361–23.595 GHz, within 4 MHz of the transistors' last locked inputs. In the specification's form −116.6 and −40.2 MHz | closed-form edges from the centre probe's figures, tt and slow_hot |
+| tried | meas/model.py taking the centre from block benches: an LO-off mixer run, the LO's mean admittance on each tank (B less that run, over V) as a resistor and a capacitor across it, a free-running run with them; a Verilog-A parameter dfc moving the centre and leaving the width at f0 (not kept: below) | development commit b787fb8, not merged |
+| failed | in the specification's form the slope's share is 38 MHz too large at tt, so with the centre term band 1's model range at tt is 22.372–24.136 GHz (centre_band1 −18.4 MHz) and edge_err 151.1 MHz against 133.4 before, over the row's 150: edge_match is missed. At slow_hot 22.302–23.646 GHz, edge_err 55.3 MHz against 73.2 | edges at tt and slow_hot, development runs, commit b787fb8 |
+| measured | the centre term over the bands at tt: −28.6, −18.4, −4.3 and +3.9 MHz (bands 0–3); range_width 1.650 GHz, range_overlap 870 MHz (881 in the sign-off run of README.md), covered 21.734–25.834 GHz | model at tt, development run, commit b787fb8 |
+
+The centre is explained within 3 MHz at both corners once the width follows the linear
+form; the width stays the specification's (the specification's owner's decision, pending
+edge_target), and with it the centre term costs edge_match at tt. So the model keeps its
+centre at 2·f0 less the injection path's slope, as before: the centre term waits for the
+linear form.
 
 ## 21. The divide-by-four variant: neither injection reaches the floor
 
@@ -570,3 +602,123 @@ free-running runs, slow_hot, the CI run of 15ae99d against the development runs 
 0.025°); the variant's free-running runs were lengthened from 8 to 12 ns (meas/d4core.py).
 Why the settling slowed (the vbn booster's lower threshold, or the longer copies of the pin)
 was not traced.
+
+## 25. Quadrature on the drawn core: its stiffness, the devices behind σ, three attempts
+
+The target of design review D15 is σ ≤ 1.0° and |mean| ≤ 0.3° over 100 samples of a seed
+other than the sign-off's. The runs below are `make quad100` (op235 at tt, 100 samples of
+seed 7, `signoff sim`) and meas/quadsens.py (`make quadsens`): edited copies of the op235
+deck that `signoff sim ... op235 --corner tt --samples 0` writes, extracted core included,
+each run's core_delta_deg (Q − I of the core, −89.78° at nominal). A skew scales the
+inductors of one tank (both nodes); a threshold step is a source in series with the gate
+(+ raises |Vt|); a length step lengthens one instance; a sample takes the kit's mismatch
+libraries and `.option seed=k`, as signoff's sample k (seed 1 reproduces the sign-off's
+sample 1, 0.8196°); a group runs with `mm_ok=0` on every other kit device. All on the
+design of commit c4aca43 (quadsens committed at 8b994ec), development runs of 2026-12-21.
+
+**25.1 The stiffness S is linear.** Change of core_delta_deg at 23.5 GHz, band 1:
+
+| skew of the tank's inductance | −0.2 % | −0.1 % | −0.05 % | +0.05 % | +0.1 % | +0.2 % |
+|---|---|---|---|---|---|---|
+| I tanks | −2.42° | −1.20° | −0.60° | +0.60° | +1.19° | +2.37° |
+| Q tanks | +2.43° | +1.21° | +0.60° | −0.60° | −1.19° | −2.37° |
+
+S = 1.20° per 0.1 % at each step (the review's 1.32° was before the bias change of section
+24). 1 fF more on ip moves +1.47°, on qp −1.47°, on both nodes of a tank ±2.90°.
+
+**25.2 S across band 1 follows the injection's angle and the amplitude it sets.** Q tanks
+−0.1 %, band 1's edges at tt 22.523–24.063 GHz (edges, CI run of 15ae99d). The angle is the
+LO's 2f phase (gp − gn) against the tanks' sum phase (φI + φQ); 180° is the injection in
+phase with the oscillation:
+
+| input | place in the range | S | amplitude (I, a side) | LO against φI + φQ | cs at 2f |
+|---|---|---|---|---|---|
+| 22.75 GHz | 0.15 | 0.88° | 418 mV | 143° | 7.9 mV |
+| 23.0 GHz (reversed start) | 0.31 | 1.24° | 442 mV | 168° | 0.5 mV |
+| 23.25 GHz | 0.47 | 1.43° | 446 mV | 189° | 7.3 mV |
+| 23.5 GHz | 0.63 | 1.21° | 436 mV | 209° | 0.4 mV |
+| 23.75 GHz (reversed start) | 0.80 | 0.94° | 416 mV | 230° | 7.6 mV |
+| 24.0 GHz | 0.96 | 0.75° | 373 mV | 260° | 0.3 mV |
+
+The core is least stiff where the LO is in phase with the oscillation (near 0.45 of the
+range), where the injection adds most to the amplitude, and stiffest near the edges. The
+mixers hold φI + φQ to the LO and exert no pull on φQ − φI (section 8); the difference is
+held by the pairs' hand-over of the tail current, a current set by the tail, while the
+current a detuned tank needs grows with its amplitude. At 23.5 GHz, levers that set the
+amplitude moved S with it (quadsens, set lever):
+
+| lever at 23.5 GHz (deck edits, not the design) | amplitude | S |
+|---|---|---|
+| none | 436 mV | 1.21° |
+| core tail 7 mA (70 units) | 472 mV | 1.46° |
+| tail 5.5 mA; 5 mA | 415; 391 mV | 1.11°; 1.07° |
+| 3, 2, 1.5 kΩ across each tank | 401, 383, 365 mV | 1.03°, 0.99°, 0.97° |
+| tail 5 mA and 3 kΩ | 352 mV | 1.00° |
+| 2f resonator 150, 200, 250, 300, 550, 1600 pH (400 pH drawn up) | 436 mV | lost, 1.83°, 1.21°, 1.12°, 1.38°, 1.86°; 100 pH: I and Q in phase |
+| a common-mode-only load on each tank, 50 (200) Ω with 1 pF | 436 mV | 1.08° (1.18°) |
+| 300 pH resonator, tail 5 mA and 3 kΩ | 353 mV | 0.97° |
+
+Under about 400 mV S stops falling (0.97–1.07°), while the range's edges reach 0.75° at
+373 mV: the angle acts beyond the amplitude, most likely through the reactive part of the
+injection, which each tank takes in proportion to the other's amplitude (not isolated). The
+cs node carries 0.3–8 mV at 2f, with no pattern in S: ruled out as the cause.
+
+**25.3 The devices.** One device at a time at 23.5 GHz (the fingers b–h of each group by
+symmetry), and each device's own capacitance: the device alone driven by the tank, gate
+and cs waveforms of the nominal run (DC and six harmonics), its current at f in quadrature
+with each tank node's voltage, before and after the step; the prediction is that change
+times 1.47° per fF:
+
+| step | change of Q − I | predicted from its capacitance | reading |
+|---|---|---|---|
+| pair device XNI1a (4 µm) +5 mV | −0.11° (XNI2a −0.11°, XNQ1a, XNQ2a +0.11°) | −0.014° (in −0.012 fF, ip +0.002 fF) | not capacitance: its negative conductance on ip moves 11.7 µS of 638 µS, the hand-over itself |
+| the same +2 nm | +0.13° (XNQ −0.13°) | +0.115° (in +0.052 fF, ip +0.027 fF) | capacitance |
+| mixer device XPM1a +5 mV | −0.14° (XPM2a +0.13°, XPM3a −0.13°, XPM4a +0.14°) | −0.143° (ip −0.044 fF, qp +0.053 fF) | capacitance, moved from one tank to the other |
+| the same +2 nm | −0.11° (XPM2a, XPM4a +0.11°, XPM3a −0.11°) | −0.088° (ip −0.008 fF, qp +0.052 fF) | mostly capacitance |
+
+Nulling (design review D16): with XNI1a +5 mV applied, I tanks +0.05 % read −89.29° and
+−0.05 % −90.49°, so the skew that brings core_delta back is +0.0092 % on I (−0.0092 % on
+Q, from the Q runs); for XPM1a +5 mV +0.0117 %. Both are the change over S, as S is linear.
+
+Superposition: eight draws of every pair and mixer device's threshold and length at the
+kit's σ (quadsens, set superpos, one run each) read the sum of the single-device changes
+above to slope 1.01, correlation 0.999. The linear model holds for the core at nominal.
+
+Kit's σ an instance (2 × 2 µm, m = 2): NMOS threshold 5.41 mV, PMOS 3.05 mV, length 2 nm
+whatever the width. The core's budget, √N × change per σ: pairs' threshold 0.67°, pairs'
+length 0.74°, mixers' threshold 0.40°, mixers' length 0.54°: 1.20° together.
+
+**25.4 The ranking on the extraction** (the sign-off's 30 seeds, one group's mismatch left
+in, phase_err_deg): pairs σ 0.90°, mixers 0.79°, buffers and detector 0.50°, bank switches
+0.09°, MIMs 0.05°; root sum of squares 1.30° against 1.27° with all in (sign-off run of the
+CI of 15ae99d). The pairs still lead, their threshold and length about equally.
+
+**25.5 Gradient.** Every I-pair device's threshold 1 mV higher moves −0.35°, every Q-pair
+device's +0.35°: a gradient that leaves the I and Q pairs 1 mV apart moves 0.35°, under the
+1° per mV at which the plan re-places the pairs; they stay where they are.
+
+**25.6 100 samples of another seed.** `make quad100` (seed 7, samples 70001–70100):
+phase_err_deg mean +0.276°, σ 1.785°, −4.44 … +4.26°, mean ± 3σ −5.08 … +5.63°: quad_phase
+would fail this draw. The sign-off's 30 draws read σ 1.27°: a 30-sample row passes in 0.9 %
+of draws at σ 1.785° and mean 0.28° (a tally of 200 000 normal sets). 34 of the 100 start
+reversed (σ 1.65°, mean +0.08°), 66 normal (σ 1.85°, mean +0.38°). That σ is 1.32 times the
+budget of 25.3 with the buffers' 0.5° added (1.35°); the linear model holds at nominal, so
+the excess comes from the samples' other draws or their state, not found. With mismatch in
+the pairs and mixers alone, seeds 70001–70030 read σ 1.49° (quadsens, set group), the
+seeds 1–30 1.20° (25.4, the two groups' root sum of squares).
+
+A trap of the ranking runs: the kit draws a device's mismatch with agauss(…, mm_ok), and
+agauss with a zero sigma returns the nominal value without taking a random number (an
+ngspice deck of two agauss sources, seed 5: the second draws the first's number once the
+first's sigma is 0). So `mm_ok=0` on one group moves every later device to other draws:
+group runs are other samples, not the same samples with some draws removed. Their σ are
+sound estimates; sample-by-sample comparisons are not (core alone against all in on seeds
+70001–70030: correlation 0.01).
+
+**25.7 Three attempts**, on the cause 25.2 shows (the current a skewed tank needs against
+the tail's hand-over), each as deck edits judged on its single-device changes first and
+then on the 100 seeds of quad100 (quadsens, set mc, the same seeds, so paired):
+
+ATTEMPTS_TABLE
+
+**25.8 Bound.** BOUND_TEXT
