@@ -456,7 +456,7 @@ free-running run with the LO's mean admittance across each tank (build/, not com
 | cause | the susceptance alone, Δf_in = −f0·H0·Im(Y)/Q, moves the centre −4.8 (I) and −3.8 MHz (Q) at tt, −4.9 and −4.2 at slow_hot; the conductance lowers the swing 11 % (769 → 685 mV, tt), and the core's frequency falls with its swing: the free-running f0 with the LO's mean admittance across each tank is −18.4 MHz of input (tt; the conductance alone −14.1, 7 ns instead of 4.5 −18.7) and −22.9 MHz (slow_hot) | free-running runs with the LO's mean admittance, tt and slow_hot |
 | cause | the injection path's slope moves the centre too, by an amount that depends on the form of Adler's relation: −99.9 MHz at tt and −18.9 at slow_hot in the specification's form, −61.7 and −14.3 in the linear form ω_L = (ω0/2Q)·η of section 20 (closed-form edges from the same block figures; they give the Verilog-A model's edges within 5 MHz) | centre probe and the edges runs' injection AC runs |
 | result | centre less 2·f0 with the mean load's shift: −79.3 MHz (tt) and −36.0 MHz (slow_hot) in the linear form against the transistors' −77.8 and −38.5; its edges 22.525–24.058 and 22.361–23.595 GHz, within 4 MHz of the transistors' last locked inputs. In the specification's form −116.6 and −40.2 MHz | closed-form edges from the centre probe's figures, tt and slow_hot |
-| tried | meas/model.py taking the centre from block benches: an LO-off mixer run, the LO's mean admittance on each tank (B less that run, over V) as a resistor and a capacitor across it, a free-running run with them; a Verilog-A parameter dfc moving the centre and leaving the width at f0 (not kept: below) | development commit b787fb8, not merged |
+| tried | meas/model.py taking the centre from block benches: an LO-off mixer run, the LO's mean admittance on each tank (B less that run, over V) as a resistor and a capacitor across it, a free-running run with them; a Verilog-A parameter dfc moving the centre and leaving the width at f0 (not kept: below) | development commit b787fb8 (branch h-centre, not merged) |
 | failed | in the specification's form the slope's share is 38 MHz too large at tt, so with the centre term band 1's model range at tt is 22.372–24.136 GHz (centre_band1 −18.4 MHz) and edge_err 151.1 MHz against 133.4 before, over the row's 150: edge_match is missed. At slow_hot 22.302–23.646 GHz, edge_err 55.3 MHz against 73.2 | edges at tt and slow_hot, development runs, commit b787fb8 |
 | measured | the centre term over the bands at tt: −28.6, −18.4, −4.3 and +3.9 MHz (bands 0–3); range_width 1.650 GHz, range_overlap 870 MHz (881 in the sign-off run of README.md), covered 21.734–25.834 GHz | model at tt, development run, commit b787fb8 |
 
