@@ -176,7 +176,8 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
      - op235 at tt, 100 samples of another seed (a make target), then the sign-off's 30
      - run, missed: `make quad100` (seed 7) reads σ 1.785° and mean +0.276° (mean ± 3σ
        −5.08 … +5.63°), at which the 30-sample row passes in 0.9 % of draws; the sign-off's
-       30 draws read σ 1.27° and pass. Three attempts moved the stiffness 12–20 %
+       30 draws read σ 1.27° and pass. Three attempts read σ 1.337, 1.471 and 1.442° on the same
+       seeds
        (doc/failures.md, 25); the target stays open in signoff/pending (quad_target)
    * - D16 — a device's equivalent skew read from the coupled core's frequency is halved
      - I and Q run at one frequency, so a device step shows about half its tank's shift;

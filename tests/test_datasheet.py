@@ -220,3 +220,18 @@ def test_layout_size_from_the_flat_gds(run, tmp_path, capsys):
 def test_gds_real_round_trip():
     for x in (1e-3, 1e-9, 0.5):
         assert math.isclose(datasheet.gds_real(gds_real(x)), x, rel_tol=1e-12)
+
+
+def test_recorded_sensitivities_are_read_and_a_bad_record_fails(tmp_path):
+    good = (ROOT / "doc" / "quadsens.txt").read_text()
+    run, delta = datasheet.read_quadsens(ROOT / "doc" / "quadsens.txt")
+    assert run.startswith("op235 at tt") and "base" in delta
+    cases = {"bad.txt": good.replace("core_delta_deg=", "core_delta=", 1),
+             "short.txt": "\n".join(ln for ln in good.splitlines()
+                                   if not ln.startswith("cap_ip1f")),
+             "nan.txt": good.replace("base core_delta_deg=-", "base core_delta_deg=nan -", 1),
+             "norun.txt": good.replace("# run: ", "# ", 1)}
+    for name, text in cases.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.read_quadsens(tmp_path / name)

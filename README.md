@@ -83,7 +83,7 @@ The rows of the specification:
 | lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner | extracted | met |
 | range_width: narrowest range | ≥ 0.9 GHz | 1.24 GHz (slow_hot; tt 1.65, fast_cold 2.42, slow_cold 2.01) | model | met |
 | range_overlap: smallest overlap | ≥ 100 MHz | 384 MHz (slow_hot; tt 881, fast_cold 2086, slow_cold 1425) | model | met |
-| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.88 … +3.74° (mean −0.07°, σ 1.27°); before the bias change of doc/failures.md, 24 −5.16 … +5.07° (σ 1.71°), as it flipped the start of 17 samples, not by a better design (signoff/pending, quad_target) | extracted | met |
+| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.88 … +3.74° (mean −0.07°, σ 1.27°), a fortunate draw: 100 samples of seed 7 read −5.08 … +5.63° (mean +0.28°, σ 1.785°; `make quad100`), at which the row passes in 0.9 % of draws (doc/failures.md, 25; signoff/pending, quad_target) | extracted | met |
 | iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.26 … +0.18 dB | extracted | met |
 | swing: smallest buffer output peak | ≥ 250 mV | 336 mV (slow_hot; tt 353, fast_cold 345, slow_cold 351) | extracted | met |
 | power, tt | ≤ 26 mW | 25.15 mW; over the 30 samples 24.61 … 26.35 mW, σ 0.45 mW, 2 above 26 (was σ 0.81 mW, 11 above) | extracted | met |
@@ -151,14 +151,18 @@ The state of each part, with its source:
 - The model: Adler's relation in the specification's form, its parameters (f0, Q, H0, η)
   from block benches on the sign-off's netlists at each corner, nothing fitted to lock
   edges. Its ranges are 7–11 % wider than the transistors' (doc/failures.md, 20); edge_match
-  holds with 4 MHz to spare, and the plan's 75 MHz target is missed (edge_target).
+  holds with 17 MHz to spare, and the plan's 75 MHz target is missed (edge_target). The
+  transistors' ranges sit 78 MHz below 2·f0 at tt: the LO's mean load lowers the swing and
+  the frequency with it, and the injection path's slope moves the centre (doc/failures.md,
+  20.1).
 - The control logic: RTL, an exhaustive Icarus bench with a power-up test, and the stock
   OpenROAD flow for ihp-sg13g2 with port-to-port budgets; its routed netlist, written to
   SPICE by Yosys, is the circuit's addivq_ctrl (signoff's rebuilt check compares it).
 - Missed (signoff/pending, each with its figure and attempts): quad_skew, the plan's
   quadrature budget and design review D15's target (quad_target: quad_phase passes its 30
-  draws at σ 1.27°, after a bias change flipped the start of 17 samples; the 100-sample
-  run is not made), the plan's model budget (edge_target), the stretch rows; at tt,
+  draws at σ 1.27°, but 100 samples of seed 7 read σ 1.785°, at which the row passes in
+  0.9 % of draws; the best of three attempts read 1.337° on the same seeds, not built into
+  the design; doc/failures.md, 25), the plan's model budget (edge_target), the stretch rows; at tt,
   slow_hot and fast_cold both kicks of quadkick leave the core in one sequence, so the row
   sequence sees both starts only at slow_cold (seq_starts).
 - The bias chain: the pin diode and master 1's bottom at nine unit areas, the pin's copies
@@ -202,6 +206,10 @@ bench runs the RTL bench in Icarus (`make ctrl`). After a sign-off, `make datash
 writes doc/datasheet.md and its plots from build/signoff/; `make plots` redraws
 doc/layout.png. `make d4core` runs the variant's core bench with all four injection
 mechanisms at tt and slow_hot into build/d4core/ (the sign-off runs two, at slow_hot).
+`make quad100` runs op235 at tt over 100 mismatch samples of seed 7 (design review D15,
+about 150 CPU-minutes, not a CI row; its result is in doc/failures.md, 25); `make quadsens`
+records the datasheet's quadrature sensitivities in doc/quadsens.txt (15 op235 runs), and
+`make quadsens QUADSENS_SET=all` (or `rank`, `null`) makes the other runs of that note.
 `.ci/run` runs `make check`, prints `signoff/pending` and its own wall and CPU time, and
 fails when a test fails or a sign-off ends other than PASS or OPEN. While designing, one bench at
 one corner: `signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
@@ -240,7 +248,8 @@ at tt and slow_hot:
   fixture `addivq_tb.inc` and the model's block-bench fixture `addivq_pd.inc`; `meas/` the
   measurement library and the bench scripts (the posts of op235 and stability, and the
   command benches lockgrid, quadkick, edges, startup, model, ctrl and flow, and the
-  variant's core bench d4core).
+  variant's core bench d4core); `meas/quadsens.py` the quadrature sensitivity runs
+  (edited copies of op235's deck).
 - `model/addivq_pd.va` the phase-domain model (Verilog-A for OpenVAF).
 - `rtl/addivq_ctrl.sv` the control logic and `rtl/addivq_ctrl_tb.sv` its Icarus bench;
   `flow/` the flow script (`run.sh`), its ORFS configuration, constraints and the writer
@@ -257,8 +266,9 @@ at tt and slow_hot:
   merge's test netlists, constraint cases of the flow, a small sign-off run for the
   datasheet generator, the planted faults' patches in `tests/cases/faults/`).
 - `doc/datasheet.md` the datasheet and its plots, generated by `doc/datasheet.py`;
-  `doc/failures.md` each design failure met, with cause and fix; `doc/design_review.rst`
-  the review table (design review D0–D14 and the second review's cases);
+  `doc/quadsens.txt` the quadrature sensitivities its section 6.1 reads, recorded by
+  `make quadsens` (meas/quadsens.py); `doc/failures.md` each design failure met, with cause and fix; `doc/design_review.rst`
+  the review table (design review D0–D19 and the second review's cases);
   `doc/floorplan.md` the floorplan, the drawn core and the wire loads outside it;
   `doc/corners.md` the crossings of the specification's ranges and the device voltages;
   `doc/layout.png` the drawn core.

@@ -719,6 +719,38 @@ sound estimates; sample-by-sample comparisons are not (core alone against all in
 the tail's hand-over), each as deck edits judged on its single-device changes first and
 then on the 100 seeds of quad100 (quadsens, set mc, the same seeds, so paired):
 
-ATTEMPTS_TABLE
+| attempt (deck edits at 23.5 GHz) | amplitude; swing at tt | S | XNI1a +5 mV; +2 nm | XPM1a +5 mV; +2 nm | core budget | 100 seeds of quad100: mean; σ; mean ± 3σ | same start as quad100 |
+|---|---|---|---|---|---|---|---|
+| none (the design) | 436 mV; 358 mV | 1.20° | −0.11°; +0.13° | −0.14°; −0.11° | 1.21° | +0.28°; 1.785°; −5.08 … +5.63° | — |
+| 1. 300 pH resonator, tail 5 mA, 3 kΩ across each tank | 353 mV; 339 mV | 0.97° | −0.10°; +0.10° | +0.09°; +0.07° | 0.94° | +0.29°; 1.337°; −3.72 … +4.30° | 27 of 100 |
+| 2. 2 kΩ across each tank | 383 mV; 347 mV | 0.99° | −0.10°; +0.11° | −0.11°; −0.08° | 1.01° | +0.20°; 1.471°; −4.21 … +4.61° | 96 of 100 |
+| 3. tail 5 mA (50 units) | 391 mV; 350 mV | 1.07° | −0.09°; +0.12° | +0.12°; +0.09° | 1.04° | +0.32°; 1.442°; −4.01 … +4.64° | 29 of 100 |
 
-**25.8 Bound.** BOUND_TEXT
+Attempt 2 kept the start of 96 samples, and its errors follow quad100's sample by sample
+(correlation 0.99): σ fell by 0.82, the ratio of the two S (0.99° against 1.20°). The
+device changes of attempts 1 and 3 were read on a core that started reversed: there
+the mixers' changes turn sign against the pairs', which is why a sample that changes its
+start changes its error (section 24). The attempts keep every kit device, so each sample
+draws the same numbers as in quad100; the change moved the start of many samples.
+
+**25.8 Bound.** For this topology (one shared node holding φQ − φI, the mixers holding
+φI + φQ) at this power, every lever tried leaves two terms where they are: the stiffness
+stops near 1.0° per 0.1 % at 23.5 GHz (0.97–1.07° for amplitudes of 352–401 mV), and the
+pairs' threshold path, which moves the hand-over and not a capacitance, stays at 0.018–0.022°
+per mV. With the kit's σ the core's linear budget is then no less than the best attempt's
+0.94°, 1.06° with the buffers' and detector's 0.50°, and the samples read about 1.3 times
+the linear budget (25.6): σ near 1.3° over 100 samples, as attempt 1 reads (1.337°). At that
+ratio the target's 1.0° needs a linear budget near 0.77° with the buffers', near 0.6° for
+the core: of attempt 1's terms (pairs' threshold 0.61°, pairs' length 0.57°, mixers'
+threshold 0.27°, mixers' length 0.34°) both pair terms gone, or every term at 0.65 of
+itself. Pairs of four times the area would halve the threshold term only; at 32 µm the
+shared node's capacitance already costs amplitude, and wider or longer pairs were less
+stiff on the core bench (section 11: 48 µm 0.82°, L = 0.2 µm 0.99°, against 0.62°). The
+length term is the kit's 2 nm an instance whatever its width, so it falls with the number
+of instances a device is drawn as (single fingers would take it down √2), which the same
+fingers in silicon do not see; the instances stay as drawn, two fingers each. Reaching the
+target needs another quadrature mechanism than the shared node, outside the
+specification's topology, or a trim. The best attempt is not built into the design: it
+moves the tail (drawn), the 2f resonator and adds two resistors, and every row at every
+corner would have to be rerun on it; it stands in signoff/pending (quad_target) as the
+next step.
