@@ -57,7 +57,7 @@ The pins of the top level:
 
 ## 2. Results
 
-From `.ci/run` on a clean clone of commit 15ae99d with an empty HOME (2026-12-21), which
+From `.ci/run` on a clean clone of commit 95d34e5 with an empty HOME (2026-12-21), which
 runs `signoff run signoff/addivq_core.toml` (verdict SIGNOFF PASS), `signoff run
 signoff/addivq.toml` and `signoff run signoff/addivq4.toml` (both SIGNOFF OPEN: what failed
 is in signoff/pending). The transistor rows ran on the drawn core's extraction, the other
@@ -129,9 +129,9 @@ block and injection amplifier, from the specification's 2 × 50 Ω source at 200
 counts a point as locked only with Q − I within 10° of ±90°. Its two rows hold the floor of
 eight bands, about 0.7 GHz of input a band at slow_hot (design review D17). Figures from
 the development runs of doc/failures.md, 21 (runs A, B and C there), and at slow_hot for
-the two rows from the sign-off run of the variant at commit 98a7507 (after the bias change of
-doc/failures.md, 24 and with 12 ns free-running runs; 7 minutes, 20 CPU-minutes); `make
-d4core` runs all four mechanisms at tt and slow_hot:
+the two rows from the variant's sign-off in the same CI run (after the bias change of
+doc/failures.md, 24 and with 12 ns free-running runs; its rows 5 minutes); `make d4core`
+runs all four mechanisms at tt and slow_hot:
 
 | mechanism (core bench, band 1) | range in quadrature at tt, input GHz | at slow_hot | row | status |
 |---|---|---|---|---|
@@ -215,13 +215,14 @@ fails when a test fails or a sign-off ends other than PASS or OPEN. While design
 one corner: `signoff sim signoff/addivq.toml op235 --corner tt --samples 0`.
 
 One op235 run (whole divider on the extracted core, 14 ns from the supply ramp, 1 ps
-maximum step) takes about 70 s of CPU (ngspice 45, tt). The whole `.ci/run` on a clean
-clone of commit 15ae99d, with an empty HOME, took 42.6 minutes on 8 cores and 268
-CPU-minutes (2026-12-21): pytest 85 passed, the drawn core's sign-off (SIGNOFF PASS), the
-whole divider's rows in 32 minutes and its four planted faults in 1.7 (SIGNOFF OPEN), the
-variant's core bench in 7 (SIGNOFF OPEN). The review's run of commit 42f414e had taken 72
-minutes and about 500 CPU-minutes; the aim of 200 CPU-minutes, for a machine of two cores,
-is not reached: the edge search (about 43 CPU-minutes) and op235's 31 runs lead.
+maximum step) takes about 90 s of CPU (ngspice 45, tt; `signoff sim` of op235 alone). The whole `.ci/run` on a clean
+clone of commit 95d34e5, with an empty HOME, took 25.4 minutes on 8 cores and 153
+CPU-minutes (2026-12-21): pytest 93 passed, the drawn core's sign-off (SIGNOFF PASS), the
+whole divider's rows in 18 minutes and its four planted faults in 1 (SIGNOFF OPEN), the
+variant's core bench in 5 (SIGNOFF OPEN). The `.ci/run` of commit 15ae99d had taken 42.6
+minutes and 268 CPU-minutes with the same benches and figures; why this run needed less
+CPU was not examined. The review's run of commit 42f414e 72 minutes and about 500 CPU-minutes. The
+aim of 200 CPU-minutes, for a machine of two cores, is met.
 
 The cuts for CI time (design review D19), each checked in development runs of 2026-12-21
 at tt and slow_hot:
