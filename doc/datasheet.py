@@ -768,7 +768,10 @@ def read_quadsens(path):
         m = re.fullmatch(r"core_delta_deg=(\S+)", f[1]) if len(f) > 1 else None
         if not m:
             fail(f"{QUADSENS}: unparsed line '{ln[:60]}'")
-        v = float(m.group(1))
+        try:
+            v = float(m.group(1))
+        except ValueError:
+            fail(f"{QUADSENS}: {f[0]} printed {m.group(1)}")
         if not math.isfinite(v):
             fail(f"{QUADSENS}: {f[0]} printed {m.group(1)}")
         delta[f[0]] = v

@@ -179,6 +179,8 @@ def run_one(base, folder, name, v):
         return name, {"error": res.reason}
     raw = res.raw
     fig = measure(raw, f_in, STOP, 1.2)
+    if fig["status"] == "error":
+        return name, {"error": fig["reason"]}
     t, f0 = raw.time, f_in / 2
     vi = raw.vec("v(xdut.ip)") - raw.vec("v(xdut.in)")
     vq = raw.vec("v(xdut.qp)") - raw.vec("v(xdut.qn)")
@@ -322,8 +324,17 @@ def main():
     if bad:
         return 1
     if args.record:
+        unlocked = unrecordable(lines)
+        if unlocked:
+            print(f"quadsens: not recorded, no core quadrature in {unlocked}", file=sys.stderr)
+            return 1
         Path(args.record).write_text(record_text(args.set, lines))
     return 0
+
+
+def unrecordable(lines):
+    """Runs whose core did not lock: an unlocked core prints nan."""
+    return [ln.split()[0] for ln in lines if "core_delta_deg=nan" in ln.split()]
 
 
 def record_text(which, lines):

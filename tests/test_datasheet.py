@@ -230,6 +230,7 @@ def test_recorded_sensitivities_are_read_and_a_bad_record_fails(tmp_path):
              "short.txt": "\n".join(ln for ln in good.splitlines()
                                    if not ln.startswith("cap_ip1f")),
              "nan.txt": good.replace("base core_delta_deg=-", "base core_delta_deg=nan -", 1),
+             "word.txt": good.replace("base core_delta_deg=-", "base core_delta_deg=x-", 1),
              "norun.txt": good.replace("# run: ", "# ", 1)}
     for name, text in cases.items():
         (tmp_path / name).write_text(text)

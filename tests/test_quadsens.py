@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from meas.quadsens import LEVERS, edit_cells, edit_run
+from meas.quadsens import LEVERS, edit_cells, edit_run, unrecordable
 
 CASE = Path(__file__).resolve().parent / "cases" / "quadsens"
 RUN = (CASE / "run.sp").read_text()
@@ -63,3 +63,9 @@ def test_unknown_device_or_lever_fails():
         edit_cells(CELLS, {"dev": [("XNQ9z", "dvt", 5)]})
     with pytest.raises(ValueError):
         edit_cells(CELLS.replace("m=60 ", "m=61 "), {"sub": LEVERS["tail5"]})
+
+
+def test_an_unlocked_run_is_not_recorded():
+    lines = ["base core_delta_deg=-89.77938 phase_err_deg=0.17", "I+0.1 core_delta_deg=nan"]
+    assert unrecordable(lines) == ["I+0.1"]
+    assert unrecordable(lines[:1]) == []
