@@ -219,7 +219,9 @@ maximum step) takes about 90 s of CPU (ngspice 45, tt; `signoff sim` of op235 al
 clone of commit 95d34e5, with an empty HOME, took 25.4 minutes on 8 cores and 153
 CPU-minutes (2026-12-21): pytest 93 passed, the drawn core's sign-off (SIGNOFF PASS), the
 whole divider's rows in 18 minutes and its four planted faults in 1 (SIGNOFF OPEN), the
-variant's core bench in 5 (SIGNOFF OPEN). The `.ci/run` of commit 15ae99d had taken 42.6
+variant's core bench in 5 (SIGNOFF OPEN). The `.ci/run` of commit eba381b (the
+sensitivity script's checks mended, no design change) was green too: 24.6 minutes, 148
+CPU-minutes, pytest 94 passed, the same verdicts and figures. The `.ci/run` of commit 15ae99d had taken 42.6
 minutes and 268 CPU-minutes with the same benches and figures; why this run needed less
 CPU was not examined. The review's run of commit 42f414e 72 minutes and about 500 CPU-minutes. The
 aim of 200 CPU-minutes, for a machine of two cores, is met.
