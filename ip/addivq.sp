@@ -2,7 +2,7 @@
 * addivq.sp: top level, blocks and estimated wire loads
 * ----------------------------------------------------------------
 
-.subckt addivq vdd vss inp inn iref band1 band0 rxi_p rxi_n rxq_p rxq_n txi_p txi_n txq_p txq_n
+.subckt addivq vdd vss inp inn iref band1 band0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0 rxi_p rxi_n rxq_p rxq_n txi_p txi_n txq_p txq_n
 
 * supply split: 0 V sources
 * One a block group, so that op235 measures each group's supply current.
@@ -17,15 +17,17 @@ vsctrl vdd vdd_ctrl 0                                      $ control logic
 * vbm_ua = 4: mixer gates 50 mV above vdd - |Vtp| (doc/failures.md, 9).
 xbias  iref vbt vbn vbc vbm vcmi vdd_bias vss              addivq_bias vbm_ua=4
 xinj   inp inn gp gn vcmi vbm vbn vbc vdd_inj vss          addivq_inj
-xctrl  band1 band0 seq t2 t1 t0 tb2 tb1 tb0 sel selb vdd_ctrl vss addivq_ctrl
-xcore  ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 vdd_core vss cs td addivq_core
+xctrl  band1 band0 seq trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0
++ t2 t1 t0 tb2 tb1 tb0 sel selb ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 vdd_ctrl vss addivq_ctrl
+xcore  ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 vdd_core vss cs td
++ addivq_core
 
 * tank inductors and 2f resonator
 xlip   vdd_core ip  addivq_ind l=450p
 xlin   vdd_core in  addivq_ind l=450p
 xlqp   vdd_core qp  addivq_ind l=450p
 xlqn   vdd_core qn  addivq_ind l=450p
-xlres  cs  td  addivq_ind l=400p
+xlres  cs  td  addivq_ind l=300p                         $ 300 pH: stiffest with the 5 mA tail (doc/failures.md, 25.2)
 
 * sequence detector
 xseq   ip in qp qn seq vbn vbc vdd_seq vss                 addivq_seq

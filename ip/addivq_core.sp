@@ -5,7 +5,7 @@
 * one 2 nm length spread an instance, and in silicon each finger's length
 * varies on its own (doc/failures.md, 11).
 
-.subckt addivq_core ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 vdd vss cs td
+.subckt addivq_core ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 vdd vss cs td
 
 * cross-coupled pairs: 32u each, 8 x 4u
 * 32u (not 16u): lower overdrive sharpens the shared-node coupling,
@@ -44,8 +44,8 @@ XNQ2g  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.7
 XNQ2h  qn  qp  cs  vss sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 
 * shared tail: one device, no cascode room
-* 6.0 mA (not 5): a larger swing lowers the pairs' offset effect on quadrature.
-XNT    td  vbt vss vss sg13_lv_nmos w=240u l=0.4u ng=60 ad=45.6p as=47.04p pd=262.8u ps=273.1u $ 60 bias units: 6.0 mA
+* 5.0 mA (not 6): a lower swing stiffens quadrature (doc/failures.md, 25.7 and 26).
+XNT    td  vbt vss vss sg13_lv_nmos w=200u l=0.4u ng=50 ad=38.0p as=39.2p pd=219.0u ps=227.6u $ 50 bias units: 5.0 mA
 XCTD   td  vss          cap_cmim     w=36.5u l=36.5u                                        $ 2 pF: td an AC ground at 2f
 * drawn as two 25.8 um MIMs beside the tail (layout/core.py); LVS merges them
 
@@ -77,6 +77,11 @@ XPM4d  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.7
 XPM4e  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 XPM4f  qn  gn  ip  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 
+* tank shunts: 3 kohm across each tank
+* They lower the amplitude that a detuned tank's current must follow (doc/failures.md, 25.2).
+XRI    ip  in  vss      rppd         w=1u   l=11.4u                                         $ 3.0 kohm
+XRQ    qp  qn  vss      rppd         w=1u   l=11.4u                                         $ 3.0 kohm
+
 * fixed tank capacitance, single-ended
 * Single-ended on purpose: a differential MIM leaves the tanks' common mode
 * high-impedance at 2f and I, Q lock in phase (doc/failures.md, 2).
@@ -95,6 +100,63 @@ XBI0   ip  in  t0  tb0 vss addivq_core_unit wc=5.22u                            
 XBQ2   qp  qn  t2  tb2 vss addivq_core_unit wc=5.53u
 XBQ1   qp  qn  t1  tb1 vss addivq_core_unit wc=5.71u
 XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=5.22u
+
+* I/Q phase trim: 4 binary units on each tank node
+* Each unit: MIM m from the node to a, MIM a from a to vss, switch a to vss.
+* A step is m^2/(m + a): a 2 fF MIM behind 18 fF steps 0.2 fF (about 0.5 deg).
+* Bit k scales every area by 2^k, so the weights keep their ratio and the codes
+* stay monotone. The switch's own junction is part of a's 18 fF. a rests at vss
+* through the off switch and swings a tenth of the tank: no bias line, no current.
+* switch 4u a unit of weight: 70 ohm against 700 ohm of a's capacitance at 12 GHz
+XTI0PM ip  ai0p         cap_cmim     w=1.14u l=1.14u                                        $ 2.1 fF: smallest MIM
+XTI0PA ai0p vss         cap_cmim     w=3.2u  l=3.2u                                         $ 16 fF
+XTI0PS ai0p ti0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XTI0NM in  ai0n         cap_cmim     w=1.14u l=1.14u
+XTI0NA ai0n vss         cap_cmim     w=3.2u  l=3.2u
+XTI0NS ai0n ti0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XTI1PM ip  ai1p         cap_cmim     w=1.61u l=1.61u                                        $ x 2
+XTI1PA ai1p vss         cap_cmim     w=4.53u l=4.53u
+XTI1PS ai1p ti1 vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  ad=1.52p as=2.12p pd=9.52u  ps=14.12u
+XTI1NM in  ai1n         cap_cmim     w=1.61u l=1.61u
+XTI1NA ai1n vss         cap_cmim     w=4.53u l=4.53u
+XTI1NS ai1n ti1 vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  ad=1.52p as=2.12p pd=9.52u  ps=14.12u
+XTI2PM ip  ai2p         cap_cmim     w=2.28u l=2.28u                                        $ x 4
+XTI2PA ai2p vss         cap_cmim     w=6.4u  l=6.4u
+XTI2PS ai2p ti2 vss vss sg13_lv_nmos w=16u   l=0.13u ng=8  ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XTI2NM in  ai2n         cap_cmim     w=2.28u l=2.28u
+XTI2NA ai2n vss         cap_cmim     w=6.4u  l=6.4u
+XTI2NS ai2n ti2 vss vss sg13_lv_nmos w=16u   l=0.13u ng=8  ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XTI3PM ip  ai3p         cap_cmim     w=3.22u l=3.22u                                        $ x 8
+XTI3PA ai3p vss         cap_cmim     w=9.05u l=9.05u
+XTI3PS ai3p ti3 vss vss sg13_lv_nmos w=32u   l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+XTI3NM in  ai3n         cap_cmim     w=3.22u l=3.22u
+XTI3NA ai3n vss         cap_cmim     w=9.05u l=9.05u
+XTI3NS ai3n ti3 vss vss sg13_lv_nmos w=32u   l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+* Q: the same units
+XTQ0PM qp  aq0p         cap_cmim     w=1.14u l=1.14u
+XTQ0PA aq0p vss         cap_cmim     w=3.2u  l=3.2u
+XTQ0PS aq0p tq0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XTQ0NM qn  aq0n         cap_cmim     w=1.14u l=1.14u
+XTQ0NA aq0n vss         cap_cmim     w=3.2u  l=3.2u
+XTQ0NS aq0n tq0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
+XTQ1PM qp  aq1p         cap_cmim     w=1.61u l=1.61u
+XTQ1PA aq1p vss         cap_cmim     w=4.53u l=4.53u
+XTQ1PS aq1p tq1 vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  ad=1.52p as=2.12p pd=9.52u  ps=14.12u
+XTQ1NM qn  aq1n         cap_cmim     w=1.61u l=1.61u
+XTQ1NA aq1n vss         cap_cmim     w=4.53u l=4.53u
+XTQ1NS aq1n tq1 vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  ad=1.52p as=2.12p pd=9.52u  ps=14.12u
+XTQ2PM qp  aq2p         cap_cmim     w=2.28u l=2.28u
+XTQ2PA aq2p vss         cap_cmim     w=6.4u  l=6.4u
+XTQ2PS aq2p tq2 vss vss sg13_lv_nmos w=16u   l=0.13u ng=8  ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XTQ2NM qn  aq2n         cap_cmim     w=2.28u l=2.28u
+XTQ2NA aq2n vss         cap_cmim     w=6.4u  l=6.4u
+XTQ2NS aq2n tq2 vss vss sg13_lv_nmos w=16u   l=0.13u ng=8  ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XTQ3PM qp  aq3p         cap_cmim     w=3.22u l=3.22u
+XTQ3PA aq3p vss         cap_cmim     w=9.05u l=9.05u
+XTQ3PS aq3p tq3 vss vss sg13_lv_nmos w=32u   l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+XTQ3NM qn  aq3n         cap_cmim     w=3.22u l=3.22u
+XTQ3NA aq3n vss         cap_cmim     w=9.05u l=9.05u
+XTQ3NS aq3n tq3 vss vss sg13_lv_nmos w=32u   l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 .ends addivq_core
 
 * one bank unit: MIM, NMOS switch, MIM
