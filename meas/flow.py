@@ -25,7 +25,7 @@ SDC = ROOT / "flow" / "constraint.sdc"
 # each a little beyond it.
 LIBS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
         "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
-OUTPUTS = 8            # t2 t1 t0 tb2 tb1 tb0 sel selb
+OUTPUTS = 16           # t2 t1 t0 tb2 tb1 tb0 sel selb ti3..ti0 tq3..tq0
 FIGURES = ["slack_slow_ns", "slack_fast_ns", "route_violations", "constrained_outputs"]
 FLOW_TIMEOUT = 900     # s: the flow takes about a minute on 2 cores
 STA_TIMEOUT = 120      # s

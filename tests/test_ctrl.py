@@ -20,7 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
 NETLIST = ROOT / "ip" / "addivq_ctrl.sp"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SUBCKT = ".subckt addivq_ctrl band1 band0 seq t2 t1 t0 tb2 tb1 tb0 sel selb vdd vss"
+SUBCKT = (".subckt addivq_ctrl band1 band0 seq trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 trim_r4 trim_r3 "
+          "trim_r2 trim_r1 trim_r0 t2 t1 t0 tb2 tb1 tb0 sel selb ti3 ti2 ti1 ti0 tq3 tq2 tq1 tq0 vdd vss")
+INPUTS = 13            # band1 band0 seq trim_n4..0 trim_r4..0
 SUPPLIES = {"VDD", "VSS"}
 
 
@@ -44,9 +46,9 @@ def verilog_of_netlist(path):
     """ip/addivq_ctrl.sp as a Verilog netlist of kit cells, supplies left out."""
     pins = kit_pins()
     ports = SUBCKT.split()[2:-2]
-    outputs = ports[3:]
+    outputs = ports[INPUTS:]
     body = [f"module addivq_ctrl ({', '.join(ports)});",
-            f"  input {', '.join(ports[:3])};", f"  output {', '.join(outputs)};"]
+            f"  input {', '.join(ports[:INPUTS])};", f"  output {', '.join(outputs)};"]
     nets = {n for _, ns, _ in instances() for n in ns} - set(ports) - {"vdd", "vss"}
     body += [f"  wire {n};" for n in sorted(nets)]
     for name, ns, cell in instances():
