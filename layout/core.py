@@ -155,6 +155,7 @@ XP = 48.12                                    # pair rows: first device at -XP (
 YP = YM + 4.26                                # pair rows level with the top mixer row
 LV = {1: 42.7, 2: 45.0, 3: 48.4, 4: 50.7}     # tank bus levels (centres), 0.8 wide
 SH = [41.3, 46.7, 52.5]                       # vss: below, between I and Q levels, above
+YC = (LV[1] + LV[2]) / 2                      # midway between each half's own levels
 XB = 63.0                                     # buses to +-XB, shields and frame beyond
 CTL = {"t2": 53.75, "tb2": 54.75, "t1": 55.75, "tb1": 56.75, "t0": 57.75, "tb0": 58.75}
 YU = 59.5                                     # bank units
@@ -296,21 +297,21 @@ def fixed_mims(top):
 
 
 def tail(top):
-    """Shared tail, 60 fingers; td MIMs either side; vss line over the ring."""
-    x0, y0 = -23.55, 16.0
-    row, _ = mos_row("tail", "nmos", 240, 0.4, 60, [("vss", "td", "vbt")], 50,
+    """Shared tail, 50 fingers; td MIMs either side; vss line over the ring."""
+    x0, y0 = -19.65, 16.0
+    row, _ = mos_row("tail", "nmos", 200, 0.4, 50, [("vss", "td", "vbt")], 50,
                      {"vss": [0.5, 2.5], "td": [1.5, 3.5]}, {"vbt": -0.33}, grow=-1)
     put(top, row, x0, y0)
     col = lambda k: x0 + 0.15 + k * 0.78      # noqa: E731
-    for k in range(1, 60, 8):                 # td down to its bus
+    for k in (1, 9, 17, 33, 41, 49):          # td down to its bus; 25 left to vbt
         strap(top, col(k), y0 + 3.5, 13.0, [(y0 + 1.5, "M2"), (y0 + 3.5, "M2"), (13.0, "M4")])
-    for k in range(4, 61, 8):                 # vss up to its line
+    for k in (4, 12, 20, 30, 38, 46):         # vss up to its line
         strap(top, col(k), y0 + 0.5, 21.4, [(y0 + 0.5, "M2"), (y0 + 2.5, "M2"), (21.4, "M4")])
-    strap(top, col(30), y0 - 0.33, 10.0, [(y0 - 0.33, "M2")])
-    label(top, "Metal3", "vbt", col(30) - 0.145, 10.0, col(30) + 0.145, 10.6)
-    tap_ring(top, "p", -25.0, 14.3, 25.0, 21.5, 0.6)
+    strap(top, col(25), y0 - 0.33, 10.0, [(y0 - 0.33, "M2")])
+    label(top, "Metal3", "vbt", col(25) - 0.145, 10.0, col(25) + 0.145, 10.6)
+    tap_ring(top, "p", -21.1, 14.3, 21.1, 21.5, 0.6)
     box(top, "Metal4", -XB - 3.2, 21.0, XB + 3.2, 21.8)
-    for x in [-24.7, 24.7] + [col(6.5 + 8 * m) for m in range(7)]:
+    for x in [-20.8, 20.8] + [col(25 + d) for d in (-17, -9, 0, 9, 17)]:
         vstack(top, "Metal1", "Metal4", x, 21.2)
     box(top, "Metal4", -27.5, 12.4, 27.5, 13.6)
     label(top, "Metal4", "td", -1.0, 12.4, 1.0, 13.6)
@@ -325,6 +326,19 @@ def tail(top):
         xf = side * (XB + 3.0)
         box(top, "Metal5", min(xf, side * 56.0), 5.0, max(xf, side * 56.0), 6.0)
         vstack(top, "Metal3", "Metal5", xf, 5.5)
+
+
+def shunts(top):
+    """3 kohm across each tank, under the buses' outer ends, midway between the
+    tank's two levels: p head out and down to level 1, n head in and up to level 2."""
+    seg = pcell("rppd", w="1u", l="11.4u")
+    for side in (-1, 1):
+        put(top, seg, side * 56.0 + 5.7, YC - 0.5, rot=90)     # body 50.3 ... 61.7 out
+        for xh, a, b, lv in ((62.4, 61.9, 62.7, 1), (49.6, 49.3, 50.1, 2)):
+            x = side * xh
+            box(top, "Metal1", side * a, YC - 0.3, side * b, YC + 0.3)
+            vstack(top, "Metal1", "Metal2", x, YC)
+            strap(top, x, YC, LV[lv], [(YC, "M2"), (LV[lv], "M4")])
 
 
 def frame(top):
@@ -419,6 +433,7 @@ def build(path):
     pairs(top)
     fixed_mims(top)
     tail(top)
+    shunts(top)
     frame(top)
     banks(top)
     pins(top)
