@@ -13,12 +13,12 @@ xbias iref vbt vbn vbc vbm vcmi vdd vss addivq_bias vbm_ua=4   $ as in the top l
 * band codes: t2 t1 t0 (tb the complements)
 * band 0 = 111 (all units on), 1 = 011, 2 = 001, 3 = 000
 .subckt coreosc_band vdd vss vbt vbm t2 t1 t0 tb2 tb1 tb0
-xcore ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 vdd vss cs td addivq_core
+xcore ip in qp qn gp gn vbt t2 t1 t0 tb2 tb1 tb0 vss vss vss vss vss vss vss vss vdd vss cs td addivq_core
 xlip  vdd ip  addivq_ind l=450p
 xlin  vdd in  addivq_ind l=450p
 xlqp  vdd qp  addivq_ind l=450p
 xlqn  vdd qn  addivq_ind l=450p
-xlres cs  td  addivq_ind l=400p
+xlres cs  td  addivq_ind l=300p
 * mixer gates: vbm through the injection amplifier's 2.7 kohm; its 216 fF
 * output MIMs to the drains, which the drain inductors hold at vdd
 xrbp  vbm  gp   vss rppd     w=0.5u l=5u

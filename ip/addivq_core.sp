@@ -108,10 +108,10 @@ XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=5.22u
 * stay monotone. The switch's own junction is part of a's 18 fF. a rests at vss
 * through the off switch and swings a tenth of the tank: no bias line, no current.
 * switch 4u a unit of weight: 70 ohm against 700 ohm of a's capacitance at 12 GHz
-XTI0PM ip  ai0p         cap_cmim     w=1.14u l=1.14u                                        $ 2.1 fF: smallest MIM
+XTI0PM ip  ai0p         cap_cmim     w=1.15u l=1.15u                                        $ 2.1 fF: 1.15u, as MIM.f wants 1.3 um2
 XTI0PA ai0p vss         cap_cmim     w=3.2u  l=3.2u                                         $ 16 fF
 XTI0PS ai0p ti0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
-XTI0NM in  ai0n         cap_cmim     w=1.14u l=1.14u
+XTI0NM in  ai0n         cap_cmim     w=1.15u l=1.15u
 XTI0NA ai0n vss         cap_cmim     w=3.2u  l=3.2u
 XTI0NS ai0n ti0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 XTI1PM ip  ai1p         cap_cmim     w=1.61u l=1.61u                                        $ x 2
@@ -133,10 +133,10 @@ XTI3NM in  ai3n         cap_cmim     w=3.22u l=3.22u
 XTI3NA ai3n vss         cap_cmim     w=9.05u l=9.05u
 XTI3NS ai3n ti3 vss vss sg13_lv_nmos w=32u   l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 * Q: the same units
-XTQ0PM qp  aq0p         cap_cmim     w=1.14u l=1.14u
+XTQ0PM qp  aq0p         cap_cmim     w=1.15u l=1.15u
 XTQ0PA aq0p vss         cap_cmim     w=3.2u  l=3.2u
 XTQ0PS aq0p tq0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
-XTQ0NM qn  aq0n         cap_cmim     w=1.14u l=1.14u
+XTQ0NM qn  aq0n         cap_cmim     w=1.15u l=1.15u
 XTQ0NA aq0n vss         cap_cmim     w=3.2u  l=3.2u
 XTQ0NS aq0n tq0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 XTQ1PM qp  aq1p         cap_cmim     w=1.61u l=1.61u

@@ -104,7 +104,8 @@ def mos_row(name, kind, w, l, ng, devs, pitch, sd, gates, grow=1):
         for y in ys:
             x1, x2 = min(xs) - 0.145, max(xs) + 0.145
             if x2 - x1 < 0.6:
-                x1, x2 = (x1 + x2) / 2 - 0.3, (x1 + x2) / 2 + 0.3
+                c = round((x1 + x2) / 2 / 0.005) * 0.005
+                x1, x2 = c - 0.3, c + 0.3
             box(cell, "Metal2", x1, y - 0.14, x2, y + 0.14)
             tracks.append((net, y, x1, x2))
     return cell, tracks
@@ -138,9 +139,11 @@ def schematic_sizes():
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", "addivq_core.sp")
     for line in open(path):
         f = line.split()
+        if not f or not (f[0].startswith(("XCF", "XB")) or f[0].startswith("XT") and "cap_cmim" in f):
+            continue
         for key in ("w=", "wc="):
             for t in f[1:]:
-                if f and f[0].startswith(("XCF", "XB")) and t.startswith(key):
+                if t.startswith(key):
                     sizes[f[0]] = float(t[len(key):].rstrip("u"))
     return sizes
 
@@ -160,10 +163,27 @@ XB = 63.0                                     # buses to +-XB, shields and frame
 CTL = {"t2": 53.75, "tb2": 54.75, "t1": 55.75, "tb1": 56.75, "t0": 57.75, "tb0": 58.75}
 YU = 59.5                                     # bank units
 UNITS = [(-64, "I", 0), (-46, "Q", 1), (-28, "I", 2), (10, "Q", 2), (28, "I", 1), (46, "Q", 0)]
+# I/Q trim: a column beyond each end of the buses, I left, Q right; u runs out from
+# the frame at XF. n units above the buses, p units below, their mirror image about YC;
+# v runs out from YC. Slots keep 30 % of room over the schematic's MIMs.
+XF = XB + 3.0                                 # frame
+WA = [4.2, 5.9, 8.3, 11.8]                    # room for MIM a (node a to vss), bits 0..3
+WM = [1.5, 2.1, 3.0, 4.2]                     # room for MIM m (tank to a)
+UA = 0.9 + WA[3]                              # a's outer edge, its switch below it
+UM = UA + 3.74                                # m's inner edge, under the node's spine
+US = UM + 0.77                                # TopMetal1 spine, landed on the node's bus
+UO = UM + WM[3] + 0.6                         # outer edge
+UR = [3.4, 2.6, 1.8, 1.0]                     # gate risers, bits 0..3
+VT = 2.0                                      # spine landing
+V0 = [3.2]                                    # slots: a's bottom plate from V0
+for _w in WA[:-1]:
+    V0.append(round(V0[-1] + _w + 1.8, 3))
+YT = {3: 86.0, 2: 87.0, 1: 88.0, 0: 89.0}    # ti, tq lines
+XE = XF + US + 0.4                            # levels 1 and 2 out to the spines
 # Bus segments: the I and Q nets swap levels at the centre, so that each half sees
 # its own tank on levels 1 and 2 and the other on 3 and 4 (mirror image).
-SEG = {1: [("ip", -XB, -1.15), ("qp", 1.15, XB)], 3: [("qp", -XB, -3.65), ("ip", -1.85, XB)],
-       2: [("in", -XB, 6.85), ("qn", 8.15, XB)], 4: [("qn", -XB, 5.15), ("in", 6.15, XB)]}
+SEG = {1: [("ip", -XE, -1.15), ("qp", 1.15, XE)], 3: [("qp", -XB, -3.65), ("ip", -1.85, XB)],
+       2: [("in", -XE, 6.85), ("qn", 8.15, XE)], 4: [("qn", -XB, 5.15), ("in", 6.15, XB)]}
 
 
 def level(net, x):
@@ -345,7 +365,7 @@ def frame(top):
     """vss: M3 verticals at both sides, landing on every vss line."""
     for side in (-1, 1):
         x = side * (XB + 3.0)
-        box(top, "Metal3", x - 0.3, 0.0, x + 0.3, SH[-1] + 0.3)
+        box(top, "Metal3", x - 0.3, 0.0, x + 0.3, YC + V0[3] + 1.2)
         for y in SH + [21.4]:
             via(top, "Metal3", "Metal4", x, y)
     label(top, "Metal3", "vss", -XB - 3.3, 0.0, -XB - 2.7, 1.0)
@@ -416,14 +436,73 @@ def banks(top):
         bank_unit(top, x0, 1 if x0 < 0 or half == "I" else -1, bit, wc, p, n)
 
 
+def trims(top):
+    """I/Q trim units: bit k's m under its node's spine, a inside it with the switch
+    below a; m's bottom plate and a's top plate meet on a TopVia1 between them."""
+    rows = {}
+    for side, half in ((-1, "I"), (1, "Q")):
+        X = lambda u: side * (XF + u)         # noqa: E731
+        for sv, pn in ((-1, "P"), (1, "N")):
+            net = {"IP": "ip", "IN": "in", "QP": "qp", "QN": "qn"}[half + pn]
+            Y = lambda v: YC + sv * v         # noqa: E731
+            def B(layer, u1, v1, u2, v2):     # noqa: E306
+                box(top, layer, X(u1), Y(v1), X(u2), Y(v2))
+            # spine: landed on the node's bus (v = 1.15), over every m
+            B("Metal4", US - 0.4, 1.15, US + 0.4, VT)
+            tm_landing(top, X(US), Y(VT))
+            B("TopMetal1", UM - 0.1, VT - 0.82, UM + 1.59, V0[3] + 1.0)
+            for k in range(4):
+                name = f"XT{half}{k}{pn}"
+                wa, wm = SIZES[name + "A"], SIZES[name + "M"]
+                if wa > WA[k] or wm > WM[k]:
+                    raise ValueError(f"{name}: MIMs {wa}, {wm} outgrow their slot")
+                v0 = V0[k]
+                for w, u1 in ((wa, UA - wa), (wm, UM)):
+                    x, y = X(u1), Y(v0 + 0.6)
+                    mim(top, w, min(x, X(u1 + w)), min(y, Y(v0 + 0.6 + w)))
+                B("TopMetal1", UM - 0.1, v0 + 0.5, max(UM + 1.59, UM + wm + 0.1), v0 + 0.7 + wm)
+                # a: m's bottom plate out to a TopVia1 under a's top plate
+                B("Metal5", UA + 0.84, v0 + 0.6, UM, v0 + 2.9)
+                put(top, pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1",
+                               vt1_columns=1, vt1_rows=1), X(UA + 1.15), Y(v0 + 1.42))
+                B("TopMetal1", UA - 2.0, v0 + 0.6, UA + 1.97, v0 + 2.6)
+                # a's bottom plate to the frame
+                B("Metal5", -0.3, v0 + 0.1, UA - wa - 0.3, v0 + 1.1)
+                vstack(top, "Metal3", "Metal5", X(0), Y(v0 + 0.6))
+                # switch: 2^k x 4 um, in its ring under a
+                ng = 2 ** (k + 1)
+                wk = ng * 0.51 + 0.3
+                if k not in rows:
+                    rows[k], _ = mos_row(f"trim_sw{k}", "nmos", 2 * ng, 0.13, ng, [("vss", "a", "t")], 0,
+                                         {"a": [0.5], "vss": [1.5]}, {"t": -0.33}, grow=-1)
+                ur, vr = UA - 0.8 - wk, v0 + 1.8
+                put(top, rows[k], X(ur), Y(vr), mx=side * sv < 0, rot=180 if side < 0 else 0)
+                u1, u2 = UA + 0.6 - wk - 2.8, UA + 0.6
+                tap_ring(top, "p", min(X(u1), X(u2)), min(Y(v0 + 0.3), Y(v0 + 5.0)),
+                         max(X(u1), X(u2)), max(Y(v0 + 0.3), Y(v0 + 5.0)), 0.6)
+                vstack(top, "Metal1", "Metal5", X(UA - 1.0), Y(v0 + 0.6))     # ring to a's plate
+                B("Metal2", ur + 0.5, vr + 0.36, UA + 2.8, vr + 0.64)         # drain to m's plate
+                vstack(top, "Metal2", "Metal5", X(UA + 2.5), Y(vr + 0.5))
+                B("Metal2", u1, vr + 1.36, ur + 0.5, vr + 1.64)               # source to the ring
+                vstack(top, "Metal1", "Metal2", X(u1 + 0.3), Y(vr + 1.5))
+                B("Metal2", UR[k] - 0.3, vr - 0.47, ur + 0.8, vr - 0.19)      # gate to its riser
+                vstack(top, "Metal2", "Metal3", X(UR[k]), Y(vr - 0.33))
+        # risers from the p unit up through the n unit to the bit's line
+        for k in range(4):
+            x, y = X(UR[k]), YT[k]
+            box(top, "Metal3", x - 0.145, YC - V0[k] - 1.47, x + 0.145, y)
+            vstack(top, "Metal3", "Metal4", x, y)
+            box(top, "Metal4", X(UR[k] - 0.3), y - 0.25, X(UO), y + 0.25)
+            label(top, "Metal4", f"t{half.lower()}{k}", min(X(UO - 1.0), X(UO)), y - 0.25,
+                  max(X(UO - 1.0), X(UO)), y + 0.25)
+
+
 def pins(top):
-    """Tank pins on TopMetal1 at the band's ends, facing the inductors."""
-    # ip and qp on the outer bank units' landings, in and qn on their own
-    for net, x, own in (("ip", -61.78, False), ("in", -58.0, True), ("qp", 61.78, False), ("qn", 58.0, True)):
-        y = LV[level(net, x)]
-        if own:
-            tm_landing(top, x, y)
-        label(top, "TopMetal1", net, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+    """Tank pins on TopMetal1 at the spines' landings, facing the inductors."""
+    for side, p, n in ((-1, "ip", "in"), (1, "qp", "qn")):
+        for sv, net in ((-1, p), (1, n)):
+            x, y = side * (XF + US), YC + sv * VT
+            label(top, "TopMetal1", net, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
 def build(path):
@@ -436,6 +515,7 @@ def build(path):
     shunts(top)
     frame(top)
     banks(top)
+    trims(top)
     pins(top)
     LY.write(path)
 

@@ -12,7 +12,8 @@
 # shared equally among the fingers of a group.
 # Magic leaves each rppd body as a floating net (fF to vss behind 1e15 ohm): those
 # nets and their capacitors are dropped; they join nothing, and they slowed each
-# run by 40 %.
+# run by 40 %. The tank shunts' bodies go too (2 fF to vss each): their middle sits
+# at the tank's midpoint, so that a node would see about a sixth of it.
 
 import re
 import sys

@@ -48,6 +48,11 @@ def test_floating_nets_and_their_capacitors_are_dropped(tmp_path):
     assert "X5 xu_m vss vss rppd" in text
 
 
+def test_a_resistor_across_two_kept_nets_stays_without_its_body(tmp_path):
+    text = "\n".join(merged(tmp_path))
+    assert "X6 a b vss rppd" in text and "net_shunt" not in text
+
+
 def test_a_missing_finger_group_stops_the_merge(tmp_path):
     bad = tmp_path / "bad.spice"
     bad.write_text("\n".join(l for l in (CASES / "extracted.spice").read_text().splitlines()
