@@ -437,13 +437,12 @@ def banks(top):
 
 
 def trims(top):
-    """I/Q trim units: bit k's m under its node's spine, a inside it with the switch
-    below a; m's bottom plate and a's top plate meet on a TopVia1 between them."""
+    """I/Q trim units: bit k's m under its node's spine, a nearer the core with the
+    switch under it; m's bottom plate and a's top plate meet on a TopVia1 between them."""
     rows = {}
     for side, half in ((-1, "I"), (1, "Q")):
         X = lambda u: side * (XF + u)         # noqa: E731
         for sv, pn in ((-1, "P"), (1, "N")):
-            net = {"IP": "ip", "IN": "in", "QP": "qp", "QN": "qn"}[half + pn]
             Y = lambda v: YC + sv * v         # noqa: E731
             def B(layer, u1, v1, u2, v2):     # noqa: E306
                 box(top, layer, X(u1), Y(v1), X(u2), Y(v2))
