@@ -15,7 +15,9 @@ vsp   sp    0   dc 0 ac {aclo}     sin(0 {ainj}  {flo} 0 0 {thlo})
 vsn   sn    0   dc 0 ac {aclo} 180 sin(0 {-ainj} {flo} 0 0 {thlo})
 rsp   sp    inp 50
 rsn   sn    inn 50
-xdut vdd vss inp inn iref band1 band0 rxi_p rxi_n rxq_p rxq_n txi_p txi_n txq_p txq_n addivq
+* trim codes at 0: the specification's rows run untrimmed
+xdut vdd vss inp inn iref band1 band0 vss vss vss vss vss vss vss vss vss vss
++ rxi_p rxi_n rxq_p rxq_n txi_p txi_n txq_p txq_n addivq
 * the specification's load: 50 fF on each output pin
 cl1   rxi_p 0   50f
 cl2   rxi_n 0   50f

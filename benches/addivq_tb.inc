@@ -18,7 +18,20 @@ vsp sp 0 sin(0 {ainj} {finj})
 vsn sn 0 sin(0 {-ainj} {finj})
 rsp sp inp 50
 rsn sn inn 50
-xdut vdd vss inp inn iref band1 band0 rxi_p rxi_n rxq_p rxq_n txi_p txi_n txq_p txq_n addivq
+* trim codes: sign and four bits each, 0 unless a deck sets them after this file
+.param tn4=0 tn3=0 tn2=0 tn1=0 tn0=0 tr4=0 tr3=0 tr2=0 tr1=0 tr0=0
+vtn4 trim_n4 0 {vdd*tn4}
+vtn3 trim_n3 0 {vdd*tn3}
+vtn2 trim_n2 0 {vdd*tn2}
+vtn1 trim_n1 0 {vdd*tn1}
+vtn0 trim_n0 0 {vdd*tn0}
+vtr4 trim_r4 0 {vdd*tr4}
+vtr3 trim_r3 0 {vdd*tr3}
+vtr2 trim_r2 0 {vdd*tr2}
+vtr1 trim_r1 0 {vdd*tr1}
+vtr0 trim_r0 0 {vdd*tr0}
+xdut vdd vss inp inn iref band1 band0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0
++ rxi_p rxi_n rxq_p rxq_n txi_p txi_n txq_p txq_n addivq
 * the specification's load: 50 fF on each output pin
 cl1 rxi_p 0 50f
 cl2 rxi_n 0 50f
@@ -31,6 +44,13 @@ cl8 txq_n 0 50f
 * the kick: 20 ps into ip (kip) or qp (kqp), in A, at tkick; a stand-in for noise
 ikip 0 xdut.ip pwl(0 0 {tkick} 0 {tkick+1p} {kip} {tkick+21p} {kip} {tkick+22p} 0)
 ikqp 0 xdut.qp pwl(0 0 {tkick} 0 {tkick+1p} {kqp} {tkick+21p} {kqp} {tkick+22p} 0)
+* the forced start: half the input into the tanks, Q lagging I (force 1) or leading
+* (force -1), to 3 ns and gone by 3.5 ns; force 0 leaves the start to the kick
+.param force=0 fa=0.5m
+bfip 0 xdut.ip i = {fa*abs(force)}*sin({pi*finj}*time)*max(0, min(1, (3.5n - time)/0.5n))
+bfin 0 xdut.in i = {-fa*abs(force)}*sin({pi*finj}*time)*max(0, min(1, (3.5n - time)/0.5n))
+bfqp 0 xdut.qp i = {fa*abs(force)}*sin({pi*finj}*time - {force}*pi/2)*max(0, min(1, (3.5n - time)/0.5n))
+bfqn 0 xdut.qn i = {-fa*abs(force)}*sin({pi*finj}*time - {force}*pi/2)*max(0, min(1, (3.5n - time)/0.5n))
 .option method=gear reltol=1e-4
 .save v(rxi_p) v(rxi_n) v(rxq_p) v(rxq_n) v(txi_p) v(txi_n) v(txq_p) v(txq_n) i(vdd)
 .save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.seq)

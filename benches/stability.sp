@@ -22,12 +22,13 @@ xinja  ainp ainn agp agn avcmi avbm avbn avbc vdd vss addivq_inj
 rinpa  ainp vss 1e12                                  $ 1 Tohm: DC only
 rinna  ainn vss 1e12
 * core, band 1 (t = 011), tail gate at vss; its four tank inductors and the 2f resonator
-xcorea aip ain aqp aqn agp agn vss vss vdd vdd vdd vss vss vdd vss acs atd addivq_core
+xcorea aip ain aqp aqn agp agn vss vss vdd vdd vdd vss vss vss vss vss vss vss vss vss vdd vss acs atd
++ addivq_core
 xlipa  vdd aip addivq_ind l=450p
 xlina  vdd ain addivq_ind l=450p
 xlqpa  vdd aqp addivq_ind l=450p
 xlqna  vdd aqn addivq_ind l=450p
-xlresa acs atd addivq_ind l=400p
+xlresa acs atd addivq_ind l=300p
 * kick: 1 mA for 20 ps (20 fC), as the fixture's, into the pair's input gate node
 ikga   0 xinja.gip pwl(0 0 {tka} 0 {tka+1p} 1m {tka+21p} 1m {tka+22p} 0)
 

@@ -85,11 +85,11 @@ XRQ    qp  qn  vss      rppd         w=1u   l=11.4u                             
 * fixed tank capacitance, single-ended
 * Single-ended on purpose: a differential MIM leaves the tanks' common mode
 * high-impedance at 2f and I, Q lock in phase (doc/failures.md, 2).
-XCFIP  ip  vss          cap_cmim     w=4.89u  l=4.89u                                       $ 36 fF: band plan's position
-XCFIN  in  vss          cap_cmim     w=4.89u  l=4.89u                                       $ 36 fF: band plan's position
+XCFIP  ip  vss          cap_cmim     w=1.45u l=1.45u                                       $ 36 fF: band plan's position
+XCFIN  in  vss          cap_cmim     w=1.45u l=1.45u                                       $ 36 fF: band plan's position
 * Q 0.22 fF larger: the drawn core's I/Q capacitance trim (doc/failures.md, 18)
-XCFQP  qp  vss          cap_cmim     w=4.905u l=4.905u
-XCFQN  qn  vss          cap_cmim     w=4.905u l=4.905u
+XCFQP  qp  vss          cap_cmim     w=1.525u l=1.525u
+XCFQN  qn  vss          cap_cmim     w=1.525u l=1.525u
 
 * band banks: thermometer units, same set in I and Q
 * Sized for equal overlaps at slow_hot, not equal steps: the ranges narrow where the
@@ -109,53 +109,53 @@ XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=5.22u
 * through the off switch and swings a tenth of the tank: no bias line, no current.
 * switch 4u a unit of weight: 70 ohm against 700 ohm of a's capacitance at 12 GHz
 XTI0PM ip  ai0p         cap_cmim     w=1.15u l=1.15u                                        $ 2.1 fF: 1.15u, as MIM.f wants 1.3 um2
-XTI0PA ai0p vss         cap_cmim     w=3.2u  l=3.2u                                         $ 16 fF
+XTI0PA ai0p vss         cap_cmim     w=3.72u l=3.72u                                         $ 16 fF
 XTI0PS ai0p ti0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 XTI0NM in  ai0n         cap_cmim     w=1.15u l=1.15u
-XTI0NA ai0n vss         cap_cmim     w=3.2u  l=3.2u
+XTI0NA ai0n vss         cap_cmim     w=3.72u l=3.72u
 XTI0NS ai0n ti0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 XTI1PM ip  ai1p         cap_cmim     w=1.61u l=1.61u                                        $ x 2
-XTI1PA ai1p vss         cap_cmim     w=4.53u l=4.53u
+XTI1PA ai1p vss         cap_cmim     w=4.69u l=4.69u
 XTI1PS ai1p ti1 vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  ad=1.52p as=2.12p pd=9.52u  ps=14.12u
 XTI1NM in  ai1n         cap_cmim     w=1.61u l=1.61u
-XTI1NA ai1n vss         cap_cmim     w=4.53u l=4.53u
+XTI1NA ai1n vss         cap_cmim     w=4.69u l=4.69u
 XTI1NS ai1n ti1 vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  ad=1.52p as=2.12p pd=9.52u  ps=14.12u
 XTI2PM ip  ai2p         cap_cmim     w=2.28u l=2.28u                                        $ x 4
-XTI2PA ai2p vss         cap_cmim     w=6.4u  l=6.4u
+XTI2PA ai2p vss         cap_cmim     w=6.25u l=6.25u
 XTI2PS ai2p ti2 vss vss sg13_lv_nmos w=16u   l=0.13u ng=8  ad=3.04p as=3.64p pd=19.04u ps=23.64u
 XTI2NM in  ai2n         cap_cmim     w=2.28u l=2.28u
-XTI2NA ai2n vss         cap_cmim     w=6.4u  l=6.4u
+XTI2NA ai2n vss         cap_cmim     w=6.25u l=6.25u
 XTI2NS ai2n ti2 vss vss sg13_lv_nmos w=16u   l=0.13u ng=8  ad=3.04p as=3.64p pd=19.04u ps=23.64u
 XTI3PM ip  ai3p         cap_cmim     w=3.22u l=3.22u                                        $ x 8
-XTI3PA ai3p vss         cap_cmim     w=9.05u l=9.05u
+XTI3PA ai3p vss         cap_cmim     w=8.3u l=8.3u
 XTI3PS ai3p ti3 vss vss sg13_lv_nmos w=32u   l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 XTI3NM in  ai3n         cap_cmim     w=3.22u l=3.22u
-XTI3NA ai3n vss         cap_cmim     w=9.05u l=9.05u
+XTI3NA ai3n vss         cap_cmim     w=8.3u l=8.3u
 XTI3NS ai3n ti3 vss vss sg13_lv_nmos w=32u   l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 * Q: the same units
 XTQ0PM qp  aq0p         cap_cmim     w=1.15u l=1.15u
-XTQ0PA aq0p vss         cap_cmim     w=3.2u  l=3.2u
+XTQ0PA aq0p vss         cap_cmim     w=3.72u l=3.72u
 XTQ0PS aq0p tq0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 XTQ0NM qn  aq0n         cap_cmim     w=1.15u l=1.15u
-XTQ0NA aq0n vss         cap_cmim     w=3.2u  l=3.2u
+XTQ0NA aq0n vss         cap_cmim     w=3.72u l=3.72u
 XTQ0NS aq0n tq0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 XTQ1PM qp  aq1p         cap_cmim     w=1.61u l=1.61u
-XTQ1PA aq1p vss         cap_cmim     w=4.53u l=4.53u
+XTQ1PA aq1p vss         cap_cmim     w=4.69u l=4.69u
 XTQ1PS aq1p tq1 vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  ad=1.52p as=2.12p pd=9.52u  ps=14.12u
 XTQ1NM qn  aq1n         cap_cmim     w=1.61u l=1.61u
-XTQ1NA aq1n vss         cap_cmim     w=4.53u l=4.53u
+XTQ1NA aq1n vss         cap_cmim     w=4.69u l=4.69u
 XTQ1NS aq1n tq1 vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  ad=1.52p as=2.12p pd=9.52u  ps=14.12u
 XTQ2PM qp  aq2p         cap_cmim     w=2.28u l=2.28u
-XTQ2PA aq2p vss         cap_cmim     w=6.4u  l=6.4u
+XTQ2PA aq2p vss         cap_cmim     w=6.25u l=6.25u
 XTQ2PS aq2p tq2 vss vss sg13_lv_nmos w=16u   l=0.13u ng=8  ad=3.04p as=3.64p pd=19.04u ps=23.64u
 XTQ2NM qn  aq2n         cap_cmim     w=2.28u l=2.28u
-XTQ2NA aq2n vss         cap_cmim     w=6.4u  l=6.4u
+XTQ2NA aq2n vss         cap_cmim     w=6.25u l=6.25u
 XTQ2NS aq2n tq2 vss vss sg13_lv_nmos w=16u   l=0.13u ng=8  ad=3.04p as=3.64p pd=19.04u ps=23.64u
 XTQ3PM qp  aq3p         cap_cmim     w=3.22u l=3.22u
-XTQ3PA aq3p vss         cap_cmim     w=9.05u l=9.05u
+XTQ3PA aq3p vss         cap_cmim     w=8.3u l=8.3u
 XTQ3PS aq3p tq3 vss vss sg13_lv_nmos w=32u   l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 XTQ3NM qn  aq3n         cap_cmim     w=3.22u l=3.22u
-XTQ3NA aq3n vss         cap_cmim     w=9.05u l=9.05u
+XTQ3NA aq3n vss         cap_cmim     w=8.3u l=8.3u
 XTQ3NS aq3n tq3 vss vss sg13_lv_nmos w=32u   l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 .ends addivq_core
 
