@@ -68,10 +68,11 @@ d4core:
 	signoff sim $(D4) d4core --corner tt,slow_hot -D mechs="cs cs16 sw12 sw24" --out build/d4core
 
 # quadrature over 100 mismatch samples of a seed other than the sign-off's (design review
-# D15; recorded in doc/failures.md, 25): op235 at tt on the extracted core
+# D15, D20): op235 at tt on the extracted core, recorded in doc/quad100.txt for the datasheet
 QUAD_SEED ?= 7
-quad100: layout
+quad100: deps layout
 	signoff sim $(CONFIG) op235 --corner tt --samples 100 --seed $(QUAD_SEED) --out build/quad100
+	$(PYTHON) meas/quadstat.py build/quad100 --samples 100 --seed $(QUAD_SEED) --record doc/quad100.txt
 
 # quadrature sensitivities of the locked op235 (doc/failures.md, 25): the datasheet's set
 # (section 6.1) is recorded in doc/quadsens.txt; QUADSENS_SET=all, rank or null for the note's
@@ -85,9 +86,9 @@ quadsens: layout
 # tests, then the sign-off
 check: test signoff
 
-# datasheet from the last sign-off run: doc/datasheet.md and its plots; name the runs'
-# commits when they are not the tree's, e.g. DATASHEET_ARGS="--commit HASH --core-commit HASH
-# --d4-commit HASH"
+# datasheet from the last sign-off run and doc/quad100.txt (make quad100): doc/datasheet.md
+# and its plots; name the runs' commits when they are not the tree's, e.g.
+# DATASHEET_ARGS="--commit HASH --core-commit HASH --d4-commit HASH"
 DATASHEET_ARGS ?=
 datasheet: deps
 	$(PYTHON) doc/datasheet.py build/signoff $(DATASHEET_ARGS)

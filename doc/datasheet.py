@@ -25,7 +25,12 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from meas.quadstat import (QuadStatError, normal_yield, parse_record,  # noqa: E402
+                           pass_probability)
 from meas.raw import RawError, read_raw      # noqa: E402
+from meas.trim import code_phase, steps      # noqa: E402
+from meas.trimres import SAMPLES as TRIMRES_SAMPLES  # noqa: E402
+from meas.trimres import W_I as TRIMRES_W_I, W_Q as TRIMRES_W_Q  # noqa: E402
 
 # outputs
 MD        = "datasheet.md"
@@ -74,6 +79,20 @@ SENS      = [("S, I tanks", "I tanks' inductance ±0.1 %", ("I+0.1", "I-0.1"), 2
               5, "° per mV"),
              ("mixer device", "the same 2 nm longer", ("XPM1a_dl2", "base"), 2, "° per nm")]
 QUADSENS  = "doc/quadsens.txt"
+QUAD100   = "doc/quad100.txt"              # make quad100 (meas/quadstat.py)
+
+# the I/Q phase trim (meas/trim.py, meas/trimres.py; design review D21, D22)
+TOP       = "ip/addivq.sp"
+TRIM_FIGS = ["home_band", "code0_err_deg", "span_pos_deg", "span_neg_deg"]
+TRIM_TT   = ["lsb_deg", "max_step_deg", "min_step_deg", "monotone", "superpos_err_deg"]
+TRIMRES   = ["untrimmed_mean_deg", "untrimmed_sigma_deg", "resid_mean_deg", "resid_sigma_deg",
+             "resid_lo_deg", "resid_hi_deg", "code_diff_max", "starts_ok"]
+TRIM_ROWS = ["trim_span_pos", "trim_span_neg", "trim_step", "trim_monotone", "trim_residual_lo",
+             "trim_residual_hi", "trim_starts"]
+WEIGHTS   = re.compile(r"trim weights \(deg\), bits 0-3: I (.+), Q (.+)")
+RES_LINE  = re.compile(r"trimres sample (\d+) start (normal|reversed): code 0 (\S+) deg, "
+                       r"code ([+-]\d+) (\S+) deg( \(not in its start or unlocked\))?")
+STEP_TOL  = 0.005                          # deg: the log's weights are rounded to 0.001
 
 
 class DatasheetError(Exception):
@@ -461,12 +480,14 @@ def judge_rows(run, pending):
 
 def block_diagram():
     return """```
- inp,inn ─► inj ──gp,gn──► ┌──────────────── core (ip/addivq_core.sp, drawn) ───────────┐
- (AC-coupled,  (rppd loads, │ I pair, Q pair: cross-coupled NMOS on one common node cs │
-  2 x 50 ohm)   peaking L)  │ 4 PMOS mixers ip→qp→in→qn→ip, gates gp gn gp gn         │
- band1,band0 ─► ctrl ─t,tb─►│ I bank, Q bank: 3 thermometer units each                │
-        seq ──► ctrl        │ fixed tank MIMs, single-ended; tail on td               │
-                            └──┬──────┬──────┬──────┬───────────── cs ──┬─────────────┘
+ inp,inn ─► inj ──gp,gn───► ┌───────────── core (ip/addivq_core.sp, drawn) ──────────────┐
+ (AC-coupled,  (rppd loads, │ I pair, Q pair: cross-coupled NMOS on one common node cs   │
+  2 x 50 ohm)   peaking L)  │ 4 PMOS mixers ip→qp→in→qn→ip, gates gp gn gp gn            │
+ band1,band0 ─► ctrl ─t,tb─►│ I bank, Q bank: 3 thermometer units each                   │
+ trim_n,trim_r ► ctrl ti,tq►│ I trim, Q trim: 4 binary units on each tank node           │
+        seq ──► ctrl        │ a shunt across each tank; fixed MIMs, single-ended         │
+                            │ tail on td                                                 │
+                            └──┬──────┬──────┬──────┬───────────── cs ──┬────────────────┘
  iref ─► bias ─► all tails     ip     in     qp     qn     each: lumped L (Q = 10) to vdd
                                │             │            cs ─ lumped L ─ td (2f resonator)
                                ├─► buf RX-I, buf TX-I (select tied direct)
@@ -475,24 +496,53 @@ def block_diagram():
 ```"""
 
 
-def pins(cfg):
+def top_ports(text):
+    """The port list of the top level's .subckt line and its continuations."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        f = ln.split()
+        if f[:2] == [".subckt", DIVIDER]:
+            ports = f[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [p for p in ports if "=" not in p]
+    fail(f"{TOP}: no .subckt {DIVIDER}")
+
+
+def pins(cfg, ports):
     vdds = [c["vdd"] for c in cfg["corners"]]
     supply = f"{num(min(vdds))}–{num(max(vdds))} V"
     lo = "LO, any DC; 200 mV differential peak behind 2 × 50 Ω, AC-coupled inside"
     cml = "CML, 50 fF each"
+    cmos = "static CMOS, 0 or vdd"
+    trim_n = [f"trim_n{k}" for k in range(4, -1, -1)]
+    trim_r = [f"trim_r{k}" for k in range(4, -1, -1)]
     rows = [
-        ("vdd",          "supply", supply,                     "positive supply"),
-        ("vss",          "supply", "0 V",                      "ground"),
-        ("inp, inn",     "in",     lo,                         "LO input at 2 f_out"),
-        ("iref",         "in",     "100 µA sunk into the pin", "bias reference"),
-        ("band1, band0", "in",     "static CMOS, 0 or vdd",    "band select, 0 … 3 (0 lowest)"),
-        ("rxi_p, rxi_n", "out",    cml,                        "RX in-phase, f_in / 2"),
-        ("rxq_p, rxq_n", "out",    cml,                        "RX quadrature, lags RX-I by 90°"),
-        ("txi_p, txi_n", "out",    cml,                        "TX in-phase, f_in / 2"),
-        ("txq_p, txq_n", "out",    cml,                        "TX quadrature, lags TX-I by 90°"),
+        (["vdd"],            "supply", supply,                     "positive supply"),
+        (["vss"],            "supply", "0 V",                      "ground"),
+        (["inp", "inn"],     "in",     lo,                         "LO input at 2 f_out"),
+        (["iref"],           "in",     "100 µA sunk into the pin", "bias reference"),
+        (["band1", "band0"], "in",     cmos,                       "band select, 0 … 3 (0 lowest)"),
+        (trim_n,             "in",     cmos,
+         "I/Q phase trim code applied while the core's Q lags I (the detector's seq = 1): "
+         "trim_n4 the sign (0: units on the I tank, 1: on the Q tank), trim_n3 … trim_n0 the "
+         "magnitude; all 0 untrimmed (section 6.2)"),
+        (trim_r,             "in",     cmos,
+         "the trim code applied while the core's Q leads I (seq = 0), coded as trim_n"),
+        (["rxi_p", "rxi_n"], "out",    cml, "RX in-phase, f_in / 2"),
+        (["rxq_p", "rxq_n"], "out",    cml, "RX quadrature, lags RX-I by 90°"),
+        (["txi_p", "txi_n"], "out",    cml, "TX in-phase, f_in / 2"),
+        (["txq_p", "txq_n"], "out",    cml, "TX quadrature, lags TX-I by 90°"),
     ]
+    listed = [n for names, *_ in rows for n in names]
+    if listed != ports:
+        fail(f"{TOP}: ports {' '.join(ports)}; the pin table lists {' '.join(listed)}")
     out = ["| pin | direction | level | function |", "|---|---|---|---|"]
-    out += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in rows]
+    for names, b, c, d in rows:
+        a = ", ".join(names) if len(names) < 3 else f"{names[0]} … {names[-1]}"
+        out.append(f"| {a} | {b} | {c} | {d} |")
     return "\n".join(out)
 
 
@@ -578,23 +628,41 @@ def plot_ranges(path, corners, model, edges, grid, tag):
     save(fig, path)
 
 
-def plot_mismatch(path, phase, amp, specs, bench, tag):
+def plot_mismatch(path, phase, amp, specs, bench, tag, q100=None):
     import matplotlib.pyplot as plt
     fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.0), dpi=100)
     for ax, x, spec, label in ((axes[0], phase, specs[0], "quadrature phase error (deg)"),
                                (axes[1], amp, specs[1], "I/Q amplitude imbalance (dB)")):
         m, s = x.mean(), x.std(ddof=1)
-        ax.hist(x, bins=10, color="#1f77b4", ec="white")
+        both = q100 is not None and ax is axes[0]
+        if both:
+            lo = min(x.min(), q100.min(), m - 4 * s)
+            hi = max(x.max(), q100.max(), m + 4 * s)
+            bins = np.linspace(lo, hi, 21)
+            ax.hist(q100, bins=bins, density=True, color="#ff7f0e", alpha=0.45,
+                    label=f"quad100, {len(q100)}")
+            ax.hist(x, bins=bins, density=True, color="#1f77b4", alpha=0.6, ec="white",
+                    label=f"sign-off, {len(x)}")
+            t = np.linspace(lo, hi, 200)
+            for y, color in ((x, "#1f77b4"), (q100, "#ff7f0e")):
+                ym, ys = y.mean(), y.std(ddof=1)
+                ax.plot(t, np.exp(-0.5 * ((t - ym) / ys) ** 2) / (ys * math.sqrt(2 * math.pi)),
+                        color=color, lw=1.2)
+            ax.legend(fontsize=6, frameon=False, loc="upper left")
+            ax.set_ylabel("density; lines: normal fits", fontsize=8)
+        else:
+            ax.hist(x, bins=10, color="#1f77b4", ec="white")
+            ax.set_ylabel("samples", fontsize=8)
         for v in (spec.get("min"), spec.get("max")):
             if v is not None:
                 ax.axvline(v, color="red", ls="--", lw=1)
         for v in (m - 3 * s, m + 3 * s):
             ax.axvline(v, color="black", ls=":", lw=1)
         ax.set_xlabel(label, fontsize=8)
-        ax.set_ylabel("samples", fontsize=8)
         ax.tick_params(labelsize=7)
-    axes[0].set_title("dashed: limit; dotted: mean ± 3σ", fontsize=7)
-    fig.suptitle(f"{bench}, {len(phase)} mismatch samples, {tag}", fontsize=8)
+    axes[0].set_title("dashed: limit; dotted: the sign-off's mean ± 3σ", fontsize=7)
+    fig.suptitle(f"{bench}, {len(phase)} mismatch samples, {tag}" +
+                 (f"; quad100, {len(q100)} samples" if q100 is not None else ""), fontsize=8)
     fig.tight_layout()
     save(fig, path)
 
@@ -781,6 +849,77 @@ def read_quadsens(path):
     return run[0], delta
 
 
+def read_quad100(path, name):
+    """(run line, {sample: phase_err_deg}, statistics) of the quad100 record."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        fail(f"{name}: {exc.strerror or exc} (make quad100)")
+    try:
+        return parse_record(text, name)
+    except QuadStatError as exc:
+        fail(str(exc))
+
+
+def trim_weights(run, log_dir):
+    """The trim bench's bit weights at tt, bits 0-3 of either tank, from its command.log."""
+    log = run.folder / "spec" / "trim" / log_dir / "command.log"
+    if not log.is_file():
+        fail(f"{run.rel(log)}: no such file")
+    hits = [m for ln in log.read_text(errors="replace").splitlines()
+            if (m := WEIGHTS.fullmatch(ln.strip()))]
+    if len(hits) != 1:
+        fail(f"{run.rel(log)}: {len(hits)} lines 'trim weights (deg), bits 0-3: I ..., Q ...', "
+             "not 1")
+    try:
+        w = [[float(v) for v in g.split()] for g in hits[0].groups()]
+    except ValueError:
+        fail(f"{run.rel(log)}: unreadable trim weights '{hits[0].group(0)}'")
+    if any(len(x) != 4 for x in w) or not all(math.isfinite(v) for x in w for v in x):
+        fail(f"{run.rel(log)}: trim weights are not four finite numbers a tank")
+    return w[0], w[1]
+
+
+def trimres_lines(run):
+    """Each sample and start of trimres: (sample, start, code 0 error, code, trimmed, good)."""
+    log = run.folder / "spec" / "trimres" / "tt" / "command.log"
+    if not log.is_file():
+        fail(f"{run.rel(log)}: no such file")
+    out = []
+    for ln in log.read_text(errors="replace").splitlines():
+        m = RES_LINE.fullmatch(ln.strip())
+        if not m:
+            continue
+        try:
+            out.append((int(m.group(1)), m.group(2), float(m.group(3)), int(m.group(4)),
+                        float(m.group(5)), not m.group(6)))
+        except ValueError:
+            fail(f"{run.rel(log)}: unreadable line '{ln.strip()[:70]}'")
+    want = 2 * len(TRIMRES_SAMPLES)
+    if len(out) != want:
+        fail(f"{run.rel(log)}: {len(out)} lines 'trimres sample K start S: ...', not {want}")
+    return out
+
+
+def irr_db(theta_deg, g=1.0):
+    """Image rejection of a quadrature error theta and an amplitude ratio g."""
+    c = math.cos(math.radians(theta_deg))
+    den = 1 - 2 * g * c + g * g
+    return math.inf if den <= 0 else 10 * math.log10((1 + 2 * g * c + g * g) / den)
+
+
+def code_text(c):
+    return f"{c:+d}".replace("-", "\u2212") if c else "0"
+
+
+def db_text(v):
+    return "∞" if math.isinf(v) else f"{v:.1f} dB"
+
+
+def pct(v):
+    return f"{100 * v:.1f} %" if v >= 0.001 else f"{100 * v:.3f} %"
+
+
 def bench_source(run, bench):
     return source(run, {"figure": f"{bench}.x"})
 
@@ -814,9 +953,14 @@ class Sheet:
         self.by = {r["spec"]["name"]: r for r in self.rows + self.crows + self.d4rows}
         self.tag = f"{self.cfg['path']} of {proj.short}"
         self.sens_run, self.sens = read_quadsens(ROOT / QUADSENS)
+        self.q100_run, self.q100, self.q100_stats = read_quad100(ROOT / args.quad100,
+                                                                 args.quad100)
+        self.ports = top_ports(proj.read(TOP))
         self.ranges()
         self.mismatch()
         self.nominal()
+        self.quad_fit()
+        self.trim_read()
         self.layout()
 
     def ranges(self):
@@ -868,6 +1012,51 @@ class Sheet:
                     fail(f"row {name}: values.csv's {st[1]} {st[3]} disagree with the samples' "
                          f"mean ± 3σ {m - 3 * s}, {m + 3 * s}")
 
+    def quad_fit(self):
+        """Normal fits of the sign-off's samples and quad100's, on quad_phase's limits."""
+        lo, hi = self.qspec.get("min"), self.qspec.get("max")
+        st = self.q100_stats
+        if lo is None or hi is None or lo != -hi:
+            fail("row quad_phase has no symmetric limits for a yield")
+        if st["limit_deg"] != hi:
+            fail(f"{self.args.quad100}: limit {st['limit_deg']} deg, quad_phase's is {hi}")
+        self.set_size = int(st["set_size"])
+        m, s = float(self.phase.mean()), float(self.phase.std(ddof=1))
+        x = np.array(list(self.q100.values()))
+        self.fits = [
+            (f"the sign-off's {self.nsamp} samples ({self.run.label()})", len(self.phase), m, s,
+             normal_yield(m, s, hi),
+             pass_probability(m, s, self.set_size, hi, int(st["sets"]), int(st["set_seed"]))),
+            (f"quad100's {len(x)} samples ({self.q100_run}; {self.args.quad100})", len(x),
+             st["mean_deg"], st["sigma_deg"], st["yield"], st["pass_30"])]
+
+    def trim_read(self):
+        """The trim bench at its corners (bit weights at tt) and trimres at tt, or reasons."""
+        run = self.run
+        self.trim = self.trim_tt = self.res = self.res_lines = None
+        self.trim_reason = self.res_reason = None
+        if "trim" in run.bench_names():
+            span = self.by.get("trim_span_pos")
+            self.trim_corners = span["judged"] if span else self.corners
+            self.trim = {c: run.figures("trim", c, TRIM_FIGS) for c in self.trim_corners}
+            self.trim_tt = run.figures("trim", "tt", TRIM_FIGS + TRIM_TT)
+            self.w_i, self.w_q = trim_weights(run, "tt")
+            st = steps(self.w_i, self.w_q)
+            if not math.isclose(max(st), self.trim_tt["max_step_deg"], abs_tol=STEP_TOL):
+                fail(f"trim at tt: the weights' largest step {max(st):.4f} deg against "
+                     f"max_step_deg {self.trim_tt['max_step_deg']}")
+        else:
+            self.trim_reason = (pending_reason(self.pending, run, "trim_span_pos") or
+                                fail("the trim bench has not run and signoff/pending gives no "
+                                     "reason"))
+        if "trimres" in run.bench_names():
+            self.res = run.figures("trimres", "tt", TRIMRES)
+            self.res_lines = trimres_lines(run)
+        else:
+            self.res_reason = (pending_reason(self.pending, run, "trim_residual_lo") or
+                               fail("the trimres bench has not run and signoff/pending gives no "
+                                    "reason"))
+
     def nominal(self):
         self.nom = self.run.figures(self.bench, self.mc,
                                     ["phase_err_deg", "amp_imb_db", "delta_rx_deg",
@@ -916,7 +1105,7 @@ class Sheet:
         plot_ranges(self.outdir / PNG_RANGE, self.corners, self.model, self.edges, self.grid,
                     self.tag)
         plot_mismatch(self.outdir / PNG_MC, self.phase, self.amp, (self.qspec, self.aspec),
-                      self.bench, self.tag)
+                      self.bench, self.tag, np.array(list(self.q100.values())))
         plot_waves(self.outdir / PNG_WAVE, self.raw, self.bench, self.mc, self.tag)
         for p in (PNG_RANGE, PNG_MC, PNG_WAVE):
             size = (self.outdir / p).stat().st_size
@@ -953,17 +1142,19 @@ class Sheet:
                 "addivq divides a differential LO of 22–25 GHz by two and delivers four "
                 "differential outputs at f_in / 2 in quadrature: I and Q for the receive mixers "
                 "(RX) and I and Q for the transmit mixers (TX), Q lagging I by 90°. Four switched "
-                "ranges (pins band1, band0) cover the input band. It is a mixer-loop quadrature "
+                "ranges (pins band1, band0) cover the input band, and two codes trim the I/Q "
+                "phase (pins trim_n, trim_r; section 6.2). It is a mixer-loop quadrature "
                 "injection-locked divider on IHP SG13G2 sg13_lv devices: two NMOS cross-coupled "
                 "LC oscillators on one common source node, coupled by a loop of four PMOS mixers "
-                "whose gates carry the injection. The core is drawn (layout/core.py); the other "
+                "whose gates carry the injection. The core is drawn with its tank shunts and "
+                "trim units (layout/core.py; section 9); the other "
                 "blocks are schematics with estimated wire loads, and the tank inductors are "
                 "lumped models outside the core.", "",
                 "The blocks and their connections:", "", block_diagram()]
 
     def s2(self):
         return ["## 2. Pins", "", "The pins of the top level (ip/addivq.sp), in its port order:",
-                "", pins(self.cfg)]
+                "", pins(self.cfg, self.ports)]
 
     def s3(self):
         cfg = self.cfg
@@ -1103,9 +1294,22 @@ class Sheet:
         out.append(table(["figure", "limit", "mean", "σ", "mean − 3σ", "mean + 3σ", "least",
                           "greatest", "status"], body))
         seq = sum(1 for s in self.samples if s["sequence"] == 1)
+        lim = self.qspec["max"]
+        st = self.q100_stats
+        body = [[what, str(n), num(m, True), num(s), num(m - 3 * s, True), num(m + 3 * s, True),
+                 pct(y), pct(p)] for what, n, m, s, y, p in self.fits]
         out += ["", f"Q lags I on both pairs in {seq} of {self.nsamp} samples.", "",
-                f"![mismatch histograms]({PNG_MC})", ""]
-        return out + self.s6_1()
+                "The sign-off's draw is one of many: beside it, `make quad100` runs the same "
+                "bench over 100 samples of another seed (design review D15, D20). For each, the "
+                f"normal fit at the samples' mean and σ, its share of parts within ±{num(lim)}° "
+                f"(yield), and the share of {int(st['sets']):,} normal sets of {self.set_size} "
+                "at that mean and σ whose mean ± 3 sample-σ lies within the limit, the chance "
+                f"that a fresh draw of the {self.set_size}-sample row passes (numpy "
+                f"default_rng({int(st['set_seed'])}), meas/quadstat.py):", "",
+                table(["samples", "n", "mean", "σ", "mean − 3σ", "mean + 3σ",
+                       f"yield within ±{num(lim)}°", f"{self.set_size}-sample row passes"], body),
+                "", f"![mismatch histograms]({PNG_MC})", ""]
+        return out + self.s6_1() + [""] + self.s6_2() + [""] + self.s6_3()
 
     def s6_1(self):
         body = []
@@ -1118,6 +1322,138 @@ class Sheet:
                 "device steps are those the samples draw, for comparison (source: "
                 f"{QUADSENS}, meas/quadsens.py, {self.sens_run}):", "",
                 table(["", "step", "change of Q − I"], body)]
+
+    def s6_2(self):
+        out = ["### 6.2 I/Q phase trim", "",
+               "A mode beyond the specification (design review D21, D22): binary-weighted "
+               "capacitance units on both nodes of each tank, four bits on I and four on Q. A "
+               "code is a sign and four bits, on the pins trim_n4 … trim_n0 and trim_r4 … "
+               "trim_r0: bit 4 the sign (0: the units switch on the I tank, a positive code; "
+               "1: on the Q tank, a negative code), bits 3 … 0 the magnitude, 0 … 15. addivq_ctrl "
+               "applies trim_n while the detector reports Q lagging I in the core (seq = 1) and "
+               "trim_r otherwise, as a sample's error differs between the two starts. Code 0 "
+               "(all pins low) leaves every unit off and equal capacitance on I and Q; every "
+               "row of section 5 but the trim's runs at code 0.", ""]
+        if self.trim is None:
+            out += [f"Not measured: the trim bench has not run. signoff/pending: "
+                    f"{self.trim_reason}."]
+        else:
+            src = bench_source(self.run, "trim")
+            w_i, w_q = self.w_i, self.w_q
+            out += ["The trim bench (meas/trim.py) locks 23.5 GHz in its home band with the start "
+                    "forced to Q lagging I in the core and both codes set alike; each figure is "
+                    "the change of the quadrature error (phase_err_deg) from code 0. At tt it "
+                    "also measures each bit alone on either tank, printed in its command.log "
+                    f"(source: {src}):", "",
+                    table(["bit", "I tank (positive code)", "Q tank (negative code)"],
+                          [[str(k), f"{num(w_i[k], True)}°", f"{num(w_q[k], True)}°"]
+                           for k in range(4)]), "",
+                    "The phase against code at tt, each code the sum of its bits' weights (the "
+                    "core adds small changes linearly: doc/failures.md, 25.3; the end codes, "
+                    "measured, differ from the sum by "
+                    f"{num(self.trim_tt['superpos_err_deg'])}° at most). The error column adds "
+                    f"code 0's error, {num(self.trim_tt['code0_err_deg'], True)}°:", ""]
+            body, prev = [], None
+            for c in range(-15, 16):
+                ph = code_phase(c, w_i, w_q)
+                bits = f"{int(c < 0)} {abs(c):04b}"
+                body.append([code_text(c), bits, f"{num(ph, True) if c else '0'}°",
+                             f"{num(self.trim_tt['code0_err_deg'] + ph, True)}°",
+                             "—" if prev is None else f"{num(ph - prev, True)}°"])
+                prev = ph
+            out += [table(["code", "bit 4, bits 3 … 0", "change from code 0", "error",
+                           "step from the code below"], body), ""]
+            t = self.trim_tt
+            out += [table(["figure at tt", "value", "row"], [
+                ["least step, half the two bit-0 weights' difference", f"{num(t['lsb_deg'])}°",
+                 "—"],
+                ["largest step between adjacent codes", f"{num(t['max_step_deg'])}°",
+                 self.row_word("trim_step")],
+                ["smallest step", f"{num(t['min_step_deg'])}°", "—"],
+                ["monotone (1: every step the same sign)", num(t["monotone"]),
+                 self.row_word("trim_monotone")]]), "",
+                    "The span at every corner, code ±15 against code 0, in the band that holds "
+                    "23.5 GHz there:", ""]
+            body = [[c, num(f["home_band"]), f"{num(f['code0_err_deg'], True)}°",
+                     f"{num(f['span_pos_deg'], True)}°", f"{num(f['span_neg_deg'], True)}°"]
+                    for c, f in self.trim.items()]
+            out += [table(["corner", "band", "code 0 error", "code +15", "code −15"], body), "",
+                    f"Rows: trim_span_pos {self.row_word('trim_span_pos')}, trim_span_neg "
+                    f"{self.row_word('trim_span_neg')}."]
+        out += ["", "What is left after the trim: the trimres bench (meas/trimres.py) runs "
+                f"samples {TRIMRES_SAMPLES.start}–{TRIMRES_SAMPLES.stop - 1} of the sign-off's "
+                "seed at tt in both forced starts, first at code 0, then at the code that the "
+                "nominal bit weights give for that error, set as trim_n in the normal start and "
+                "as trim_r in the reversed one.", ""]
+        if self.res is None:
+            out += [f"Not measured: the trimres bench has not run. signoff/pending: "
+                    f"{self.res_reason}."]
+            return out
+        r = self.res
+        wd = (max(abs(a - b) for a, b in zip(TRIMRES_W_I + TRIMRES_W_Q, self.w_i + self.w_q))
+              if self.trim else None)
+        out += [f"Its codes come from the weights written in meas/trimres.py "
+                f"(I {', '.join(num(w, True) for w in TRIMRES_W_I)}; Q "
+                f"{', '.join(num(w, True) for w in TRIMRES_W_Q)}°)" +
+                (f", within {num(wd)}° of this run's." if wd is not None else "."), "",
+                f"Source: {bench_source(self.run, 'trimres')}:", "",
+                table(["figure, both starts", "value", "row"], [
+                    ["untrimmed: mean, σ", f"{num(r['untrimmed_mean_deg'], True)}°, "
+                     f"{num(r['untrimmed_sigma_deg'])}°", "—"],
+                    ["trimmed: mean, σ", f"{num(r['resid_mean_deg'], True)}°, "
+                     f"{num(r['resid_sigma_deg'])}°", "—"],
+                    ["trimmed: mean − 3σ", f"{num(r['resid_lo_deg'], True)}°",
+                     self.row_word("trim_residual_lo")],
+                    ["trimmed: mean + 3σ", f"{num(r['resid_hi_deg'], True)}°",
+                     self.row_word("trim_residual_hi")],
+                    ["largest difference between a sample's two codes", num(r["code_diff_max"]),
+                     "—"],
+                    ["every sample locked in its forced start (1: yes)", num(r["starts_ok"]),
+                     self.row_word("trim_starts")]]), "",
+                "Each sample and start, from the bench's command.log:", "",
+                table(["sample", "start", "code 0 error", "code", "trimmed error"],
+                      [[str(k), st, f"{num(a, True)}°", code_text(c),
+                        f"{num(b, True)}°" + ("" if ok else " (not in its start or unlocked)")]
+                       for k, st, a, c, b, ok in self.res_lines])]
+        return out
+
+    def row_word(self, name):
+        r = self.by.get(name)
+        return status_text(r) if r else "no row"
+
+    def s6_3(self):
+        lim = self.qspec["max"]
+        a = max(abs(v) for v in self.by["iq_amplitude"]["stat"][3]) \
+            if self.by["iq_amplitude"]["stat"] else None
+        if a is None:
+            fail("row iq_amplitude has no mean ± 3σ in the run")
+        g = 10 ** (-a / 20)
+        m, s = float(self.phase.mean()), float(self.phase.std(ddof=1))
+        st = self.q100_stats
+        rows = [(f"untrimmed, the sign-off's {self.nsamp} samples, mean ± 3σ",
+                 max(abs(m - 3 * s), abs(m + 3 * s))),
+                (f"untrimmed, quad100's {len(self.q100)} samples, mean ± 3σ",
+                 max(abs(st["lo_deg"]), abs(st["hi_deg"]))),
+                (f"untrimmed, nominal ({self.bench} at {self.mc}, no mismatch)",
+                 abs(self.nom["phase_err_deg"]))]
+        if self.res is not None:
+            rows.append(("trimmed, trimres, mean ± 3σ over both starts",
+                         max(abs(self.res["resid_lo_deg"]), abs(self.res["resid_hi_deg"]))))
+        body = [[what, f"{num(th)}°", db_text(irr_db(th)), db_text(irr_db(th, g))]
+                for what, th in rows]
+        if self.res is None:
+            body.append(["trimmed", "not measured", "—", "—"])
+        return ["### 6.3 Image rejection", "",
+                "A quadrature mixer pair fed by these outputs rejects its image by", "",
+                "IRR = 10·log10((1 + 2g·cos θ + g²) / (1 − 2g·cos θ + g²))", "",
+                "with θ the deviation from quadrature (the quadrature error) and g the I/Q "
+                f"amplitude ratio: {db_text(irr_db(lim))} at {num(lim)}° and "
+                f"{db_text(irr_db(1.0))} at 1° with g = 1. θ is the end of mean ± 3σ of larger "
+                "magnitude, as a bound on a part; the last column takes g at iq_amplitude's end "
+                f"of larger magnitude over the sign-off's samples ({num(-a, True)} dB, g = "
+                f"{g:.4f}), which quad100's record and trimres do not hold:", "",
+                table(["quadrature error", "θ", "IRR, g = 1", "IRR, g at iq_amplitude's bound"],
+                      body)]
 
     def s7(self):
         n = self.nom
@@ -1277,6 +1613,7 @@ def main(argv=None):
     ap.add_argument("--config",      default="signoff/addivq.toml")
     ap.add_argument("--core-config", default="signoff/addivq_core.toml")
     ap.add_argument("--pending",     default="signoff/pending")
+    ap.add_argument("--quad100",     default=QUAD100, help="make quad100's record")
     ap.add_argument("--commit",      help="commit of the divider's run (default: the tree)")
     ap.add_argument("--date",        help="date of that run (default: the commit's)")
     ap.add_argument("--core-commit", help="commit of the core's run (default: the tree)")

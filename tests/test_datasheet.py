@@ -75,7 +75,8 @@ def generate(run, out, capsys=None):
                          "--config", f"{CASE}/addivq.toml",
                          "--core-config", f"{CASE}/addivq_core.toml",
                          "--d4-config", f"{CASE}/addivq4.toml",
-                         "--pending", f"{CASE}/pending"])
+                         "--pending", f"{CASE}/pending",
+                         "--quad100", f"{CASE}/quad100.txt"])
     err = capsys.readouterr().err if capsys else ""
     return rc, err
 
@@ -120,6 +121,21 @@ def test_fixture_run_writes_every_section(run, tmp_path, capsys):
     assert "| d4_inj_direct |" in d4 and "| 0.05 at slow_hot | **missed at slow_hot** |" in d4
     assert "| slow_hot | cs | no lock in quadrature |" in d4
     assert "| slow_hot | sw12 | 0.05 | 5.71 | 416.6 | 612.2 | −90.04 |" in d4
+    # pins, quad100, trim, image rejection
+    assert "| trim_n4 … trim_n0 | in | static CMOS, 0 or vdd |" in md
+    assert "| quad100's 10 samples (op235 at tt, 10 samples of seed 7, " in md
+    assert "| 10 | +0.2 | 1.357 | −3.872 | +4.272 | 99.6 % | 30.6 % |" in md
+    assert "| 3 | +0.2333 | 0.7506 | −2.018 | +2.485 | 100.0 % | 100.0 % |" in md
+    assert "| −15 | 1 1111 | −7.5° | −7.6° | — |" in md
+    assert "| +15 | 0 1111 | +7.5° | +7.4° | +0.5° |" in md
+    assert "| 0 | 0 0000 | 0° | −0.1° | +0.5° |" in md
+    assert "| largest step between adjacent codes | 0.5° | met |" in md
+    assert "| slow_hot | 2 | +0.2° | +6.5° | −6.4° |" in md
+    assert "| trimmed: mean + 3σ | +0.4501° | met |" in md
+    assert "| 10 | normal | −4.042° | +8 | +0.009° |" in md
+    assert "29.1 dB at 4° and 41.2 dB at 1° with g = 1" in md
+    assert "| untrimmed, quad100's 10 samples, mean ± 3σ | 4.272° | 28.6 dB |" in md
+    assert "| trimmed, trimres, mean ± 3σ over both starts | 0.4732° | 47.7 dB |" in md
     assert "/work/" not in md and str(tmp_path) not in md
     # plots: small
     for p in ("datasheet_ranges.png", "datasheet_mismatch.png", "datasheet_waveforms.png"):
@@ -158,6 +174,60 @@ def test_edited_log_fails(run, tmp_path, capsys, log, old, new, message):
     path.write_text(text.replace(old, new))
     rc, err = generate(run, tmp_path / "doc", capsys)
     assert rc == 1 and message in err
+
+
+@pytest.mark.parametrize("log, old, new, message", [
+    # the bit weights, printed on stderr into command.log, missing
+    ("trim/tt/command.log", "trim weights (deg), bits 0-3:", "trim:",
+     "0 lines 'trim weights (deg), bits 0-3: I ..., Q ...', not 1"),
+    # weights that do not give the bench's largest step
+    ("trim/tt/command.log", "+4.000, Q", "+4.200, Q", "the weights' largest step"),
+    # a corner of the span missing
+    ("trim/slow_hot/command.log", "span_neg_deg = -6.4\n", "", "no line 'span_neg_deg = number'"),
+    # a sample of trimres missing
+    ("trimres/tt/command.log", "trimres sample 10 start reversed", "sample 10 start reversed",
+     "19 lines 'trimres sample K start S: ...', not 20"),
+])
+def test_edited_trim_log_fails(run, tmp_path, capsys, log, old, new, message):
+    path = run / "addivq" / "spec" / log
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    rc, err = generate(run, tmp_path / "doc", capsys)
+    assert rc == 1 and message in err
+
+
+def test_quad100_record_missing_or_edited_fails(run, tmp_path, capsys):
+    rec = tmp_path / "quad100.txt"
+    args = [str(run), "--out", str(tmp_path / "doc"), "--config", f"{CASE}/addivq.toml",
+            "--core-config", f"{CASE}/addivq_core.toml", "--d4-config", f"{CASE}/addivq4.toml",
+            "--pending", f"{CASE}/pending", "--quad100", str(rec)]
+    assert datasheet.main(args) == 1
+    assert "quad100.txt: No such file" in capsys.readouterr().err
+    good = (ROOT / CASE / "quad100.txt").read_text()
+    rec.write_text(good.replace("sample 70001 0.9\n", "sample 70001 1.9\n"))
+    assert datasheet.main(args) == 1
+    assert "disagree with the samples" in capsys.readouterr().err
+    rec.write_text(good.replace("limit_deg 4\n", "limit_deg 5\n"))
+    assert datasheet.main(args) == 1
+    assert "yield disagree with the samples" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+def test_pin_table_follows_the_top_level():
+    ports = datasheet.top_ports((ROOT / "ip" / "addivq.sp").read_text())
+    assert ports[7:17] == [f"trim_{c}{k}" for c in "nr" for k in range(4, -1, -1)]
+    cfg = {"corners": [{"vdd": 1.2}]}
+    assert "| trim_r4 … trim_r0 | in |" in datasheet.pins(cfg, ports)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pins(cfg, [p for p in ports if p != "trim_r0"])
+
+
+def test_image_rejection_formula():
+    assert round(datasheet.irr_db(4.0), 1) == 29.1
+    assert round(datasheet.irr_db(1.0), 1) == 41.2
+    assert datasheet.irr_db(1.0, 0.9) < datasheet.irr_db(1.0)
+    assert math.isinf(datasheet.irr_db(0.0))
 
 
 def test_statistic_that_disagrees_with_the_samples_fails(run, tmp_path, capsys):
