@@ -85,11 +85,11 @@ XRQ    qp  qn  vss      rppd         w=1u   l=11.4u                             
 * fixed tank capacitance, single-ended
 * Single-ended on purpose: a differential MIM leaves the tanks' common mode
 * high-impedance at 2f and I, Q lock in phase (doc/failures.md, 2).
-XCFIP  ip  vss          cap_cmim     w=1.45u l=1.45u                                       $ 36 fF: band plan's position
-XCFIN  in  vss          cap_cmim     w=1.45u l=1.45u                                       $ 36 fF: band plan's position
-* Q 0.22 fF larger: the drawn core's I/Q capacitance trim (doc/failures.md, 18)
-XCFQP  qp  vss          cap_cmim     w=1.525u l=1.525u
-XCFQN  qn  vss          cap_cmim     w=1.525u l=1.525u
+XCFIP  ip  vss          cap_cmim     w=1.64u l=1.64u                                       $ 4.3 fF: 23.5 GHz at 0.72 of band 1
+XCFIN  in  vss          cap_cmim     w=1.64u l=1.64u                                       $ 4.3 fF: the trim's fixed load took 30 fF
+* Q 0.36 fF larger: the drawn core's I/Q offset, 0.8 deg at code 0 (doc/failures.md, 18 and 26)
+XCFQP  qp  vss          cap_cmim     w=1.71u l=1.71u
+XCFQN  qn  vss          cap_cmim     w=1.71u l=1.71u
 
 * band banks: thermometer units, same set in I and Q
 * Sized for equal overlaps at slow_hot, not equal steps: the ranges narrow where the

@@ -310,7 +310,8 @@ def fixed_mims(top):
             xc = side * (42.18 - 10.0 * k)
             mim(top, w, round((xc - w / 2) / 0.005) * 0.005, 32.6)     # 5 nm grid
             lv = LV[level(net, xc)]
-            box(top, "TopMetal1", xc - 0.82, 32.6 + w / 2, xc + 0.82, lv + 0.82)
+            # tab over the whole MIM: a MIM under 2.5 um leaves its own top plate under TM1.a
+            box(top, "TopMetal1", xc - 0.82, 32.6, xc + 0.82, lv + 0.82)
             tm_landing(top, xc, lv)
             box(top, "Metal5", xc - 0.5, 32.6 + w, xc + 0.5, SH[0] + 0.3)
             via(top, "Metal4", "Metal5", xc, SH[0])
