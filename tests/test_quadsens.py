@@ -4,9 +4,12 @@
 
 from pathlib import Path
 
+import os
+
 import pytest
 
-from meas.quadsens import LEVERS, edit_cells, edit_run, unrecordable
+from meas.quadsens import (LEVERS, draws_deck, edit_cells, edit_run, parse_show, stats_lines,
+                           unrecordable)
 
 CASE = Path(__file__).resolve().parent / "cases" / "quadsens"
 RUN = (CASE / "run.sp").read_text()
@@ -49,6 +52,35 @@ def test_length_step():
     out = edit_cells(CELLS, {"dev": [("XNI1a", "dl", 2)]})
     assert " l=0.13200u " in line_of(out, "XNI1a")
     assert " l=0.13u " in line_of(out, "XNI2a")
+
+
+def test_width_step():
+    out = edit_cells(CELLS, {"dev": [("XPM1a", "dw", 4)]})
+    assert " w=2.00400u " in line_of(out, "XPM1a")
+    assert " l=0.13u " in line_of(out, "XPM1a")
+
+
+@pytest.mark.skipif("PDK_ROOT" not in os.environ, reason="the kit's models")
+def test_mobility_step_runs_a_copy_of_the_kit_subcircuit():
+    out = edit_cells(CELLS, {"dev": [("XNI1a", "du", 0.5)]})
+    assert line_of(out, "XNI1a").split()[5] == "sg13_lv_nmos_du"
+    assert line_of(out, "XNI1a").endswith(" fu=1.0050000")
+    assert line_of(out, "XNI2a").split()[5] == "sg13_lv_nmos"
+    assert out.count(".subckt sg13_lv_nmos_du d g s b\n+ fu=1 dvto=0\n") == 1
+    assert "factuo=1\n" not in out and "factuo=fu" in out
+    assert ".subckt sg13_lv_pmos_du" not in out
+    out = edit_cells(CELLS, {"dev": [("XPM1a", "dvto", 5)]})
+    assert line_of(out, "XPM1a").endswith(" dvto=5m") and "delvto=dvto" in out
+    with pytest.raises(ValueError):
+        edit_cells(CELLS, {"dev": [("XNI1a", "du", 0.5)], "seed": 7})
+
+
+def test_draws_deck_shows_and_runs_nothing():
+    out = draws_deck(RUN, 70001)
+    assert "cornerMOSlv.lib mos_tt_mismatch" in out and ".option seed=70001" in out
+    assert "show n.xdut.xcore.xni1a.nsg13_lv_nmos : delvto factuo w l" in out
+    assert "show n.xdut.xcore.xpm4f.nsg13_lv_pmos : delvto factuo w l" in out
+    assert "\nrun\n" not in out and "write op235" not in out
 
 
 def test_group_keeps_only_its_devices_drawn():

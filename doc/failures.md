@@ -754,3 +754,72 @@ specification's topology, or a trim. The best attempt is not built into the desi
 moves the tail (drawn), the 2f resonator and adds two resistors, and every row at every
 corner would have to be rerun on it; it stands in signoff/pending (quad_target) as the
 next step.
+
+**25.9 The samples' excess** (issue 17). Why quad100 reads σ 1.785° against the 1.35° of
+25.6 (the core's linear budget of 25.3 plus the buffers' 0.5°). Runs on the design of commit
+7277566, development runs of 2026-12-22; quadsens sets on the base that `make quadsens`
+writes (`signoff sim signoff/addivq.toml op235 --corner tt --samples 0`):
+
+- R1: `make quad100` (op235 at tt, samples 70001–70100 of seed 7; run as its `signoff sim`
+  line with `-j 3`); R6: `meas/quadsens.py build/quad100 --set stats` on it.
+- R2: `meas/quadsens.py BASE build/quadsens/muw --set muw`: every term of the eight devices of
+  25.3 at the kit's σ, and S. A mobility step runs the device on a copy of the kit's nominal
+  subcircuit with factuo the step's factor (the copy at factuo 1 reads the base to the
+  digit); a width step is w + 4 nm on the instance, its as and ad kept, as the kit's draw
+  keeps them.
+- R3: `--set muw --lever qearly` (also `qlate`, `kickqn`) `--only '_base$'`: a second kick into
+  qp 21 ps before or after the one into ip, or a negative kick into qp alone.
+- R4: `--set draws --seeds 70001-70100 --sens build/quadsens/muw --samples build/quad100`:
+  R1's own draws of the 56 pair and mixer instances, printed by ngspice's `show` from R1's
+  decks (which run nothing), against the sum of R2's single-device terms (fingers b–h take
+  finger a's, as in 25.3; in the reversed start the mixers' terms turned, as in 25.7).
+- R5: `--set group --lever bufseq --seeds 70001-70024` (buffers and detector alone, stopped
+  at 24 samples for time); R7: `--set group --lever core --seeds 70001-70015` and R4 on it
+  (`--lever core --samples build/quadsens/groupcore`: the draws read from R7's own decks,
+  `mm_ok=0` included, so the trap of 25.6 does not apply).
+
+The kit's draw (sg13g2_moslv_mod_mismatch.lib, sizes in sg13g2_moslv_mismatch.lib) of a
+2 µm × 0.13 µm instance with m = 2 (m·w·l 0.52 µm²): delvto σ 3.9 (NMOS) and 2.2 mV (PMOS)
+over √(m·w·l), so 5.41 and 3.05 mV; factuo σ 0.5 % and 0.33 % over √(m·w·l), so 0.69 and
+0.46 %; w σ 4 nm and l σ 2 nm whatever the area. Degrees are core_delta_deg (the core's
+Q − I) unless marked "output" (phase_err_deg).
+
+| term | figure | run |
+|---|---|---|
+| pairs' mobility | XNI1a +1σ +0.0186°, −1σ −0.0186°, +4σ +0.0186° a σ; XNI2a the same, XNQ −0.018 … −0.019°; over the 32 pair instances 0.105° | R2 |
+| pairs' width | XNI1a +0.0377° a σ (linear to 4σ), XNQ −0.038°; 0.213° | R2 |
+| mixers' mobility | XPM1a +0.0208° a σ (linear to 4σ), XPM2a, XPM4a −0.020 … −0.021°, XPM3a +0.020°; over 24 instances 0.102° | R2 |
+| mixers' width | XPM1a +0.0107° a σ; 0.053° | R2 |
+| the kit's own threshold (delvto +5 mV) against the gate source | XNI1a −0.105° (source −0.110°), XPM1a −0.137° (−0.136°) | R2 |
+| core's linear budget | 1.212° from the terms of 25.3, re-run (pairs' threshold 0.673°, length 0.747°, mixers' 0.406°, 0.542°); 1.241° with mobility and width | R2 |
+| output against core | the output moves 1.107 × the core's change over the 44 steps of R2 (1.05–1.16 each); over R1's samples 1.14 × (normal start) and 1.18 × (reversed), correlation 0.997. The core's budget at the output is 1.37°, not 1.20° | R2, R1 |
+| buffers' and detector's own phase, same samples | output − 1.107 × core change: σ 0.16° (normal), 0.17° (reversed) | R1 |
+| buffers and detector alone | core σ 0.35° (their load on the tanks), output σ 0.56° (0.20° not following the core); 10 of 24 start reversed | R5 |
+| seed 7's draws on the linear model | σ 1.455° (66 normal), 1.239° (34 reversed), 1.384° pooled, against 1.241° at the kit's σ: a high draw (1.12 ×; a 100-sample σ is known to 7 %) | R4 |
+| the samples against their own linear sum | slope 1.03 (normal), 1.01 (reversed), correlation 0.93, 0.90; no curvature (quadratic term 0.018 a degree; the rest uncorrelated with the sum's square, r 0.08) | R4 |
+| rest: the core's change outside the pairs' and mixers' linear terms | σ 0.61° normal, 0.62° reversed (0.59°, 0.62° with each group and kind refitted); uncorrelated with the core, buffer and bias currents and the swing (\|r\| < 0.09); kurtosis 0.5, largest s70015 −2.01° (its change −3.52°, the sum −1.51°) | R4 |
+| rest with only the pairs and mixers drawn | σ 0.062° (7 normal), 0.041° (8 reversed), slope 0.98, correlation 0.999: the 56 instances' linear sum, fingers b–h as a, is exact | R7 |
+| start (b) | core σ 1.62° normal, 1.40° reversed; the same samples' linear sums 1.455°, 1.239°, rests 0.61°, 0.62°: the two sets differ by their draws, not by their start. No kick reverses the nominal start (all −89.78°) | R1, R3, R4 |
+| tails (d) | output kurtosis −0.34 (normal −0.16, reversed −0.67); the largest, s70059 (−4.44° output), is linear: core −4.17°, its sum −4.20° | R6, R4 |
+
+Rebuilt: 1.15 × √(1.384² + 0.615²) = 1.74°, with the 0.16° own phase 1.75°, against
+1.785°. Of the ratio 1.32: 1.11–1.15 is the output's gain over the core (25.6 set a budget
+in the core's degrees against the output's), 1.12 is seed 7's draw, 1.10 the rest (0.61° in
+quadrature) and 1.02 mobility and width.
+
+The excess is not in the kit's mobility and width (1.212° → 1.241°), not in the start, and
+not in samples that leave the linear model: each sample follows its own draws' linear sum
+with slope 1.0, no curvature and no heavy tail. It is the output's 1.11× gain over the core,
+seed 7's high draw, and a 0.61° term outside the pairs' and mixers' linear terms, about
+0.35° of it the buffers' and detector's load on the tanks (R5); the other √(0.61² − 0.35²)
+≈ 0.50° is in devices that no group of 25.4 holds (the injection amplifier, the bias, the
+core's tail; switches and MIMs read 0.09° and 0.05° there), not yet split. No device-size
+lever of the core reaches the target with that term in: at the output it alone is
+1.11 × 0.61 = 0.68°, half the variance of the 1.0° target before any pair or mixer term.
+The lever for the redesign (5 mA tail, 3 kΩ across each tank, 300 pH resonator, trim) is
+the trim: every term found is static and linear, so one tank-skew trim a part (design
+review D16) nulls the pairs', mixers', buffers' and rest terms together at its frequency
+and temperature. Budget it at the output: attempt 1's samples span −3.72 … +4.30° (mean
+± 3σ, 25.7), and the output moves 1.107 × 0.97° per 0.1 % of one tank's inductance there,
+so the range is about ±0.40 % (±0.42 % for the design's own samples, −5.08 … +5.63° at
+1.33° per 0.1 %).
