@@ -103,19 +103,20 @@ XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=5.22u
 
 * I/Q phase trim: 4 binary units on each tank node
 * Each unit: MIM m from the node to a, MIM a from a to vss, switch a to vss.
-* A step is m^2/(m + a): a 2 fF MIM behind 18 fF steps 0.2 fF (about 0.5 deg).
-* Bit k scales every area by 2^k, so the weights keep their ratio and the codes
-* stay monotone. The switch's own junction is part of a's 18 fF. a rests at vss
-* through the off switch and swings a tenth of the tank: no bias line, no current.
+* A step is m^2/(m + a): 2.8 fF of m (with its plates' 0.7 fF of wiring) behind
+* 23 fF steps 0.3 fF, 0.51 deg at tt. Bit k scales every area by 2^k; bits 0 and 1
+* take a larger a, as the plates' 0.7 fF does not scale (doc/failures.md, 26.2).
+* The switch's own junction is part of a. a rests near vss through the off switch
+* (0.08-0.17 V at fast_cold, doc/corners.md 3.1): no bias line, no current.
 * switch 4u a unit of weight: 70 ohm against 700 ohm of a's capacitance at 12 GHz
 XTI0PM ip  ai0p         cap_cmim     w=1.15u l=1.15u                                        $ 2.1 fF: 1.15u, as MIM.f wants 1.3 um2
-XTI0PA ai0p vss         cap_cmim     w=3.72u l=3.72u                                         $ 16 fF
+XTI0PA ai0p vss         cap_cmim     w=3.72u l=3.72u                                        $ 21 fF: bit 0 at 0.51 deg
 XTI0PS ai0p ti0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 XTI0NM in  ai0n         cap_cmim     w=1.15u l=1.15u
 XTI0NA ai0n vss         cap_cmim     w=3.72u l=3.72u
 XTI0NS ai0n ti0 vss vss sg13_lv_nmos w=4u    l=0.13u ng=2  ad=0.76p as=1.36p pd=4.76u  ps=9.36u
 XTI1PM ip  ai1p         cap_cmim     w=1.61u l=1.61u                                        $ x 2
-XTI1PA ai1p vss         cap_cmim     w=4.69u l=4.69u
+XTI1PA ai1p vss         cap_cmim     w=4.69u l=4.69u                                        $ 33 fF: bit 1 at 0.98 deg
 XTI1PS ai1p ti1 vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  ad=1.52p as=2.12p pd=9.52u  ps=14.12u
 XTI1NM in  ai1n         cap_cmim     w=1.61u l=1.61u
 XTI1NA ai1n vss         cap_cmim     w=4.69u l=4.69u

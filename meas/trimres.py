@@ -18,16 +18,17 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.lockrun import env, lock_run, parallel
+from meas.lockrun import CAP, env, lock_run, parallel
 from meas.spice import SimError, nan_figures, print_figures
 from meas.trim import code_phase
 
 F_IN = 23.5e9
 BAND = 1                    # op235's band at tt
 SAMPLES = range(1, 11)
-# bit weights at tt, deg, bits 0-3 (trim bench, sign-off run of README.md)
-W_I = [0.525, 1.008, 2.018, 3.976]
-W_Q = [-0.524, -1.005, -2.012, -3.964]
+# bit weights at tt, deg, bits 0-3 (trim bench at tt, development run of the design
+# signed off in README.md)
+W_I = [0.509, 0.979, 1.963, 3.870]
+W_Q = [-0.507, -0.976, -1.956, -3.855]
 FIGURES = ["untrimmed_mean_deg", "untrimmed_sigma_deg", "resid_mean_deg", "resid_sigma_deg",
            "resid_lo_deg", "resid_hi_deg", "code_diff_max", "starts_ok"]
 
@@ -71,12 +72,12 @@ def main():
     jobs = [(k, f) for k in SAMPLES for f in (1, -1)]
     try:
         first = parallel(lambda j: lock_run(heads[j[0]], F_IN, BAND, f"s{j[0]}_f{j[1]}_c0",
-                                            kick=None, extra=params(0, 0, j[1])), jobs)
+                                            kick=None, extra=params(0, 0, j[1])), jobs, CAP)
         codes = {j: best_code(r["phase_err_deg"]) if in_start(r, j[1]) else 0
                  for j, r in zip(jobs, first)}
         second = parallel(lambda j: lock_run(
             heads[j[0]], F_IN, BAND, f"s{j[0]}_f{j[1]}_trim", kick=None,
-            extra=params(codes[j] if j[1] > 0 else 0, codes[j] if j[1] < 0 else 0, j[1])), jobs)
+            extra=params(codes[j] if j[1] > 0 else 0, codes[j] if j[1] < 0 else 0, j[1])), jobs, CAP)
     except SimError as exc:
         print(f"trimres: {exc}", file=sys.stderr)
         nan_figures(FIGURES)

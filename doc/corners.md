@@ -71,7 +71,7 @@ design above; the target is 1.5 V peak (architecture, "Budgets"):
 Every device stays under 1.5 V. Before the bank's off level was lowered to 0.8 vdd, the off
 switch saw 1.54 V (doc/failures.md, 13).
 
-The same run on the extracted core (the design of README.md, section 2; development run of
+The same run on the extracted core before issue 17 (the design of commit 7277566; development run of
 the device voltages, 2026-12-21), for the core's devices:
 
 | device | \|VGS\| | \|VDS\| | \|VGD\| |
@@ -82,3 +82,19 @@ the device voltages, 2026-12-21), for the core's devices:
 | bank switch, off (I and Q alike) | 1.28 V | 0.61 V | 1.28 V |
 
 The core's devices stay under 1.5 V on the extraction too; the buffers were not run again.
+
+### 3.1 The trim units
+
+The whole divider at fast_cold locked at 25.0 GHz in band 3 with code +15 in both codes and
+the start forced normal, so every I unit on and every Q unit off (development run of the
+design of README.md, 2026-12-22; the trim bench's deck with the units' nodes saved), over
+the last 10 ns; the tanks peak at 1.61 V, 0.75 V differential on I:
+
+| device | \|VGS\| | \|VDS\| | \|VGD\| | node a |
+|---|---|---|---|---|
+| trim switch, on (XTI0–3, p and n alike) | 1.27 V | 0.013 V | 1.27 V | −0.011 … +0.013 V |
+| trim switch, off (XTQ0–3) | 0.18 V | 0.17 V | 0.18 V | +0.08 … +0.17 V |
+
+The off units' a rests 0.08–0.17 V above vss: a tenth of the tank's swing reaches it and
+the off switch rectifies it. Every trim switch stays under 1.5 V; their MIMs m see up to
+1.60 V across them (tank node to a), a MIM and no gate oxide.

@@ -823,3 +823,56 @@ and temperature. Budget it at the output: attempt 1's samples span −3.72 … +
 ± 3σ, 25.7), and the output moves 1.107 × 0.97° per 0.1 % of one tank's inductance there,
 so the range is about ±0.40 % (±0.42 % for the design's own samples, −5.08 … +5.63° at
 1.33° per 0.1 %).
+
+## 26. The best attempt built and drawn, and the I/Q phase trim
+
+The design of issue 17: the core tail at 5 mA (50 bias units), 3 kΩ of rppd across each
+tank (XRI, XRQ), the 2f resonator at 300 pH, and the trim units: on each tank node four
+binary units, MIM m from the node to a, MIM a from a to vss, an NMOS switch from a to vss
+(a step is m²/(m + a); bit k scales every area and the switch by 2^k). Drawn in the core
+(doc/floorplan.md, 5 and 5.1). The runs below are development runs of 2026-12-22, each
+named by its bench; "deck edits" are meas/quadsens.py's edits of the old design's op235
+deck (commit 7277566's extraction) with the new devices added in the deck.
+
+**26.1 The trim's fixed load took band 1 off 23.5 GHz.** With the units at their first
+sizes (a 2.1 fF m behind 16 fF) the free-running 2f at tt fell from 23.32 to 22.56 GHz,
+and 23.5 GHz no longer locked in band 1 (deck edits, injection off). Cause: fifteen units'
+series load, about 27 fF on each tank node, against 408 fF in all. Fix: the fixed tank
+MIMs from 36 fF to 4.3 fF (1.64 µm). Band 1 at tt: 22.406–23.922 GHz, 23.5 GHz at 0.72 of
+it (edges at tt, extracted core; the old core: 0.63), under the nearest-centre bound near
+0.72 that band 2's centre sets; edge_match 115.8 MHz.
+
+**26.2 The first bit sizes stepped 0.67° and bit 0 read small.** Bit weights at tt 0.417,
+0.928, 2.018, 3.980° (trim at tt, first extraction): the step from code 7 to 8 was 0.67°,
+over trim_step's 0.55°. Cause: the extraction adds 0.61–0.78 fF between each m's plates
+whatever its size (layout, doc/floorplan.md 5.1), and node a's switch junction does not
+scale with the MIM: the small bits' ratio m : a moved. Fix: a of bits 0 and 1 to 3.72 and
+4.69 µm from the measured weights; then 0.525, 1.008, 2.018, 3.976° (Q −0.524, −1.005,
+−2.012, −3.964°), steps 0.423–0.525°, monotone, span ±7.3°, ends within 0.21° of their
+bits' sum (trim at tt).
+
+**26.3 In band 1 at slow_cold the span fell under ±6°.** +5.6 and −5.25° at slow_cold in
+band 1 (deck edits, a-MIMs a step smaller): 23.5 GHz sits high in band 1 there, where S is
+least, at 0.71 of tt's slope, the case of design review D21 at slow_cold rather than
+slow_hot. By the specification's definition of op235 (the range whose centre lies nearest)
+23.5 GHz belongs to band 2 at slow_cold and slow_hot (model centres of the sign-off run of
+commit 95d34e5: band 1 22.95, band 2 23.77 GHz at slow_cold). Fix: the trim bench runs the
+home band at each corner (band 2 at slow_hot and slow_cold): +7.9 and −7.85° at slow_cold
+in band 2 (deck edits). No fifth bit: at 0.55° a step, four bits span 8.25° at tt.
+
+**26.4 MIMs under 2.5 µm failed TM1.a.** With the fixed MIMs at 1.45 µm the kit's DRC
+found 12 TopMetal1 width errors and 8 off-grid edges at their tabs: the PCell's top plate
+of a small MIM is narrower than 1.64 µm, and the tab began at the MIM's centre. Fix: the
+tab covers the whole MIM, and the sizes are on the 10 nm grid (1.64 and 1.71 µm).
+
+**26.5 tied_select was no longer seen by seq_235.** After the redesign op235 at tt starts
+the core in the normal sequence (core delta −90.02°, op235 with no samples), where a tied
+select delivers the right sequence. Cause: which sequence a start picks moves with the
+netlist (sections 18 and 24). Fix: the fixture's forced start (half the input into the
+tanks in either sequence to 3 ns, gone by 3.5 ns) and the trim bench's code-0 run in the
+reversed start; the row seq_forced needs both forced starts to deliver Q lagging I, and
+the fault is aimed at it.
+
+**26.6 The I/Q offset at code 0.** With equal fixed MIMs on I and Q the redrawn core read
++0.78° at code 0 (trim at tt), the layout's own offset (section 18 found 0.22 fF on the old
+core). Fix: the Q MIMs 0.36 fF larger (1.71 against 1.64 µm): −0.10° (trim at tt).
