@@ -57,10 +57,14 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # main job: sign-off of the drawn core, the whole divider, then the divide-by-four variant
+# each sign-off's wall time, printed after its verdict (.ci/run shows it with its totals)
+TIMED = t0=$$(date +%s); signoff run $(1); rc=$$?; \
+	echo "CI: signoff run $(1): wall time $$(( ($$(date +%s) - t0) / 60 )) min $$(( ($$(date +%s) - t0) % 60 )) s"; exit $$rc
+
 signoff: deps layout flow
-	signoff run $(CORE)
-	signoff run $(CONFIG)
-	signoff run $(D4)
+	@$(call TIMED,$(CORE))
+	@$(call TIMED,$(CONFIG))
+	@$(call TIMED,$(D4))
 
 # divide-by-four injection mechanisms, all four at tt and slow_hot (results in
 # doc/failures.md, 21); the sign-off runs two of them at slow_hot

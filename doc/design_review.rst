@@ -3,7 +3,7 @@ addivq — review table
 =======================
 
 One row for each finding of the design review (D0–D9 on the plan, D10–D14 on the revision
-after the first cut, D15–D19 on the revision after the drawn core) and one for each case of the project's second review of the plan (R1,
+after the first cut, D15–D19 on the revision after the drawn core, D20–D24 on the plan beyond the specification) and one for each case of the project's second review of the plan (R1,
 R2). Severity is the effect of the failing case on a binding row of the specification:
 *high*, a binding row fails or cannot be judged; *medium*, a binding row passes a faulty
 divider or loses its margin; *low*, no binding row is touched. Unless a row says otherwise,
@@ -222,6 +222,58 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        minutes on 8 cores, 268 CPU-minutes (the variant's sign-off 7 minutes of it); the
        200 CPU-minute aim is not reached: the edge search (about 43 CPU-minutes) and
        op235's 31 runs lead
+   * - D20 — every step redraws quad_phase's 30 samples at a σ where it passes about 3 times in 10
+     - the shunts, the new tail and the trim units change the instance list, so every later
+       mismatch draw changes; at σ 1.34° a fresh 30-sample draw passes ±4° about 30 % of the time
+     - medium: quad_phase passes or misses on the draw, not the design
+     - every core change lands with quad100 (code 0) rerun and the 30-sample row's pass
+       probability beside it; the design is judged by the 100 samples
+     - `make quad100` (doc/quad100.txt, meas/quadstat.py)
+     - `make quad100` on the built design (doc/quad100.txt): mean −0.33°, σ 1.346°, mean ± 3σ
+       −4.36 … +3.71°, yield 99.6 %, the 30-sample row passes in 27.5 % of draws (before the
+       redesign σ 1.785°, 1.0 %); the sign-off's draw reads σ 1.23° (doc/failures.md, 26.7)
+   * - D21 — sign and three bits cannot give both the span and the step; the varactor sees 1.71 V
+     - seven steps of 0.45° span 3.1°; a 0.15 fF unit is a thirteenth of the smallest MIM; a
+       MOS varactor with a 0 V bit sees 1.71 V at fast_cold
+     - low: no binding row (the trim is beyond the specification)
+     - sign and four bits; units behind a MIM (m from the node to a, a to vss, a switch on a),
+       so no gate sits on the tank; bit k scales every area by 2^k; the fixed load counted in
+       the band retune (doc/failures.md, 26)
+     - rows trim_span_pos, trim_span_neg (every corner, home band), trim_step, trim_monotone
+       (tt); device voltages at fast_cold in band 3 (doc/corners.md, 3.1)
+     - development runs of the trim bench on the design of README.md: steps 0.417–0.509°,
+       monotone, span +7.11/−7.08° at tt, ±9.58° at slow_hot and ±7.95° at slow_cold (band 2),
+       ±8.62° at fast_cold; slow_cold's slope in band 1 was 0.71 of tt's (+5.6/−5.25°, deck
+       edits), the home band by the nearest-centre rule holds it; the trim switches at most
+       1.27 V (doc/corners.md, 3.1)
+   * - D22 — the core picks its sequence again at every start, and the mismatch error differs between the two
+     - a code found in one start leaves about twice the mixers' term in the other
+     - low: no binding row (the trim is beyond the specification)
+     - two codes, trim_n and trim_r, applied by addivq_ctrl from the detector's bit; each found
+       in its own forced start (the fixture's forced start, doc/failures.md 26.5)
+     - trimres: 10 samples of the sign-off's seed at tt, both forced starts, code 0 and the
+       code read from the nominal bit weights; rows trim_residual_lo/hi, trim_starts,
+       seq_forced; the RTL bench over all 2^13 codes, fault swapped_trim
+     - the case arose: the two starts of one sample want codes up to 5 steps apart
+       (code_diff_max 5); trimmed −0.95 … +0.91° (mean ± 3σ, σ 0.31°) against −4.76 … +3.75°
+       untrimmed (σ 1.42°) (trimres at tt, development run of the design of README.md, with
+       the earlier bit weights 0.525–3.976°); one code would not serve both starts
+   * - D23 — in power-down, paths beside the tails draw 1.4–30 times the 10 µA
+     - the bank units' off levels, the detector's divider, iref's copies, held lines that turn
+       on the start-up devices
+     - low: no binding row (the modes are beyond the specification)
+     - en low forces the bank code, gates the divider, start-up and latch, switches iref to vss
+     - standby_ua at every band code and corner
+     - not built: the power modes are the plan's next step (architecture, "Beyond the
+       specification", step 2)
+   * - D24 — the new rows take CI past 60 minutes on 8 cores
+     - trim_residual over 30 samples, every code of trim_step and single-mode grids add
+       330–390 CPU-minutes
+     - medium: CI does not land
+     - trim_step from each bit's weight and the end codes; trim_residual over 10 samples;
+       `.ci/run` prints each sign-off's wall time and the CPU time
+     - `.ci/run` on a clean clone, timed
+     - CI_ROW
    * - R1 — an input that locks with I and Q in line still passes
      - lock_grid and swing count a point that locks with I and Q in phase; lockgrid's
        quadrature figure had no limit

@@ -847,9 +847,10 @@ it (edges at tt, extracted core; the old core: 0.63), under the nearest-centre b
 over trim_step's 0.55°. Cause: the extraction adds 0.61–0.78 fF between each m's plates
 whatever its size (layout, doc/floorplan.md 5.1), and node a's switch junction does not
 scale with the MIM: the small bits' ratio m : a moved. Fix: a of bits 0 and 1 to 3.72 and
-4.69 µm from the measured weights; then 0.525, 1.008, 2.018, 3.976° (Q −0.524, −1.005,
-−2.012, −3.964°), steps 0.423–0.525°, monotone, span ±7.3°, ends within 0.21° of their
-bits' sum (trim at tt).
+4.69 µm from the measured weights; then 0.525, 1.008, 2.018, 3.976° (trim at tt), and on
+the final extraction (fixed MIMs of 26.4) 0.509, 0.979, 1.963, 3.870° (Q −0.507, −0.976,
+−1.956, −3.855°), steps 0.417–0.509°, monotone, span +7.11/−7.08°, ends within 0.21° of
+their bits' sum (trim at tt).
 
 **26.3 In band 1 at slow_cold the span fell under ±6°.** +5.6 and −5.25° at slow_cold in
 band 1 (deck edits, a-MIMs a step smaller): 23.5 GHz sits high in band 1 there, where S is
@@ -875,4 +876,15 @@ the fault is aimed at it.
 
 **26.6 The I/Q offset at code 0.** With equal fixed MIMs on I and Q the redrawn core read
 +0.78° at code 0 (trim at tt), the layout's own offset (section 18 found 0.22 fF on the old
-core). Fix: the Q MIMs 0.36 fF larger (1.71 against 1.64 µm): −0.10° (trim at tt).
+core). Fix: the Q MIMs 0.36 fF larger (1.71 against 1.64 µm): −0.15° (trim at tt; op235 at
+tt with the kick −0.15° too).
+
+**26.7 100 samples of seed 7 on the built design.** `make quad100` (op235 at tt at code 0,
+samples 70001–70100; doc/quad100.txt, recorded by meas/quadstat.py at commit bf9ec0f, whose
+netlists are those of 085e312): mean −0.33°, σ 1.346°, mean ± 3σ −4.36 … +3.71°, a yield of
+99.6 % on ±4°, and a 30-sample row that passes in 27.5 % of draws (before: σ 1.785°, 1.0 %).
+The deck edits of attempt 1 read σ 1.337° on the same seeds (25.7): built and drawn, the
+attempt keeps its figure. Issue 17's target, mean ± 3σ within ±4°, is missed by 0.36° on the
+low side; quad_target stays pending. The sign-off's own 30 samples read σ 1.23°, −3.94 …
++3.46° (op235 at tt, development run of the same design). Trimmed, ten samples in both starts
+read −0.95 … +0.91° (trimres; design review D22).
