@@ -166,17 +166,6 @@ def test_missing_raw_file_fails(run, tmp_path, capsys):
      "op235 at tt: the block groups add up to"),
     # a sample without the split
     ("op235/tt_sample_3/post.log", "i_seq_ma = 0.3\n", "", "no line 'i_seq_ma = number'"),
-])
-def test_edited_log_fails(run, tmp_path, capsys, log, old, new, message):
-    path = run / "addivq" / "spec" / log
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
-    rc, err = generate(run, tmp_path / "doc", capsys)
-    assert rc == 1 and message in err
-
-
-@pytest.mark.parametrize("log, old, new, message", [
     # the bit weights, printed on stderr into command.log, missing
     ("trim/tt/command.log", "trim weights (deg), bits 0-3:", "trim:",
      "0 lines 'trim weights (deg), bits 0-3: I ..., Q ...', not 1"),
@@ -188,7 +177,7 @@ def test_edited_log_fails(run, tmp_path, capsys, log, old, new, message):
     ("trimres/tt/command.log", "trimres sample 10 start reversed", "sample 10 start reversed",
      "19 lines 'trimres sample K start S: ...', not 20"),
 ])
-def test_edited_trim_log_fails(run, tmp_path, capsys, log, old, new, message):
+def test_edited_log_fails(run, tmp_path, capsys, log, old, new, message):
     path = run / "addivq" / "spec" / log
     text = path.read_text()
     assert old in text
