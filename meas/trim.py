@@ -5,8 +5,7 @@
 # (trim_n, trim_r) set alike. A code is a sign and four bits: sign 0 switches units on
 # the I tank, sign 1 on the Q tank. Each figure is the change of phase_err_deg from
 # code 0. At tt also each bit alone on either tank: the codes' phases are their bits'
-# sums (the core adds small changes linearly: doc/failures.md, 25.3), and the ends check it;
-# and code 0 in the reversed start, whose outputs must still deliver Q lagging I.
+# sums (the core adds small changes linearly: doc/failures.md, 25.3), and the ends check it.
 # An unlocked run prints nan; a failed ngspice run prints nan for all and exits 1 (D8).
 
 import math
@@ -24,8 +23,7 @@ F_IN = 23.5e9
 # specification's op235 definition; model, sign-off run of README.md)
 HOME = {"tt": 1, "slow_hot": 2, "fast_cold": 1, "slow_cold": 2}
 FIGURES = ["home_band", "code0_err_deg", "span_pos_deg", "span_neg_deg", "lsb_deg",
-           "max_step_deg", "min_step_deg", "monotone", "superpos_err_deg", "rev_err_deg",
-           "seq_forced"]
+           "max_step_deg", "min_step_deg", "monotone", "superpos_err_deg"]
 
 
 def code_params(code, force=1):
@@ -69,7 +67,6 @@ def main():
     if corner == "tt":
         codes.update({f"i{k}": (1 << k, 1) for k in range(4)})
         codes.update({f"q{k}": (-(1 << k), 1) for k in range(4)})
-        codes["rev"] = (0, -1)                # code 0, the reversed start
     try:
         runs = parallel(lambda kv: (kv[0], lock_run(e, F_IN, band, f"trim_{kv[0]}",
                                                     kick=None, extra=code_params(*kv[1]))),
@@ -78,12 +75,11 @@ def main():
         print(f"trim: {exc}", file=sys.stderr)
         nan_figures(FIGURES)
         return 1
-    err, core = {}, {}
+    err = {}
     for name, r in runs:
         if r["reason"]:
             print(f"trim {name}: {r['reason']}", file=sys.stderr)
         err[name] = r["phase_err_deg"] if r["status"] == "locked" else math.nan
-        core[name] = r
     d = {k: err[k] - err["c0"] for k in err}
     fig = {"home_band": band, "code0_err_deg": err["c0"], "span_pos_deg": d["pos"],
            "span_neg_deg": d["neg"]}
@@ -98,8 +94,6 @@ def main():
             "monotone": math.nan if any(map(math.isnan, st)) else int(min(st) > 0),
             "superpos_err_deg": max(abs(d["pos"] - code_phase(15, w_i, w_q)),
                                     abs(d["neg"] - code_phase(-15, w_i, w_q))),
-            "rev_err_deg": err["rev"],
-            "seq_forced": forced(core["c0"], 1) and forced(core["rev"], -1),
         })
         print("trim weights (deg), bits 0-3: I " + " ".join(f"{w:+.3f}" for w in w_i)
               + ", Q " + " ".join(f"{w:+.3f}" for w in w_q), file=sys.stderr)

@@ -106,6 +106,7 @@ The project's own rows (signoff/addivq.toml), on the extracted core:
 | trim_step: largest step between adjacent codes, tt | ≤ 0.55° | (from the CI run, to be filled) | (from the CI run, to be filled) |
 | trim_monotone: codes −15 … +15 monotone, tt | 1 | (from the CI run, to be filled) | (from the CI run, to be filled) |
 | trim_residual_lo, trim_residual_hi: trimmed error, mean ± 3σ, 10 samples in both starts, tt | ≥ −1°, ≤ +1° | (from the CI run, to be filled) | (from the CI run, to be filled) |
+| seq_forced: both forced starts deliver Q lagging I, tt | 1 | (from the CI run, to be filled) | (from the CI run, to be filled) |
 | trim_starts: every trimres sample in its forced start | 1 | (from the CI run, to be filled) | (from the CI run, to be filled) |
 | planted faults split_tail (schematic and layout), tied_select, swapped_therm (RTL), inj_coupling (injection MIMs) | caught | (from the CI run, to be filled) | (from the CI run, to be filled) |
 | planted fault swapped_trim: the two trim codes swapped at the RTL's select, aimed at ctrl_bench | caught | (from the CI run, to be filled) | (from the CI run, to be filled) |

@@ -870,9 +870,10 @@ tab covers the whole MIM, and the sizes are on the 10 nm grid (1.64 and 1.71 µm
 the core in the normal sequence (core delta −90.02°, op235 with no samples), where a tied
 select delivers the right sequence. Cause: which sequence a start picks moves with the
 netlist (sections 18 and 24). Fix: the fixture's forced start (half the input into the
-tanks in either sequence to 3 ns, gone by 3.5 ns) and the trim bench's code-0 run in the
-reversed start; the row seq_forced needs both forced starts to deliver Q lagging I, and
-the fault is aimed at it.
+tanks in either sequence to 3 ns, gone by 3.5 ns) and the bench seqforce, code 0 in either
+forced start; the row seq_forced needs both to deliver Q lagging I, and the fault is aimed
+at it: with the patch applied seq_forced reads 0 (seqforce at tt, development run), 1
+without.
 
 **26.6 The I/Q offset at code 0.** With equal fixed MIMs on I and Q the redrawn core read
 +0.78° at code 0 (trim at tt), the layout's own offset (section 18 found 0.22 fF on the old
