@@ -22,7 +22,7 @@ xinja  ainp ainn agp agn avcmi avbm avbn avbc vdd vss addivq_inj
 rinpa  ainp vss 1e12                                  $ 1 Tohm: DC only
 rinna  ainn vss 1e12
 * core, band 1 (t = 011), tail gate at vss; its four tank inductors and the 2f resonator
-xcorea aip ain aqp aqn agp agn vss vss vdd vdd vdd vss vss vss vss vss vss vss vss vss vdd vss acs atd
+xcorea aip ain aqp aqn agp agn vss vss vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vdd vss acs atd
 + addivq_core
 xlipa  vdd aip addivq_ind l=450p
 xlina  vdd ain addivq_ind l=450p
