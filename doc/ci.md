@@ -195,3 +195,25 @@ The state of each part, with its source:
 - Departure from the specification: the injection pair carries inductive peaking besides
   its rppd loads (doc/failures.md, 4 and 4.1); it stands in signoff/pending for the
   specification's owner.
+
+## 7. CI time of the design with quadrature margin and trim (issue 17)
+
+`.ci/run` on a clean clone of commit 3f4924e with an empty HOME (2026-12-22): **80.5 minutes
+on 8 cores, 488 CPU-minutes**, not green. pytest 116 passed; the drawn core's sign-off
+SIGNOFF PASS in 1 min 23 s; the divider's SIGNOFF FAIL in 78 min 7 s (the stability
+bench's core instance one port short, and the edge search past signoff's 30 minutes); the
+variant not reached. A second `.ci/run`, of commit 6c374a0, overlapped the first one's last
+20 minutes and was stopped; its times are not figures.
+
+Both limits of the work are missed: 60 minutes on 8 cores and 200 CPU-minutes. Cause,
+measured: a 3 ns op235 deck of that commit runs in 30 s of CPU, 11 s with addivq_ctrl's
+cells replaced by resistors to their static levels, 29 s with the trim switches removed
+(ngspice alone, tt, development runs of 2026-12-22). The control logic grew from 17 cells to
+62 with the trim codes, and every transistor of every cell is evaluated at every 1 ps step
+of every run: each run of the whole divider is 2.7 times slower. The flow with
+DONT_BUFFER_PORTS set gave 46 cells (development flow run, not kept): about a sixth of
+the cost, not the cure. The new rows add 63 runs (trim 21, trimres 40,
+seqforce 2). Next: a lighter netlist of the static logic from the flow (fewer buffers, or
+the bank and trim lines' loads taken by the core's own drivers), and the edge search's
+serial bisection, as issue 17, section 5 names it. A two-core machine would not
+finish within CI's 120 minutes at this CPU time (signoff/pending, ci_time).
