@@ -86,7 +86,7 @@ The rows of the specification (signoff/addivq.toml):
 | iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.28 … +0.23 dB | extracted | met |
 | swing: smallest buffer output peak | ≥ 250 mV | 315 mV (fast_cold; tt 318, slow_hot 316, slow_cold 320) | extracted | met |
 | power, tt | ≤ 26 mW | 23.72 mW (30 samples 23.20 … 24.89 mW) | extracted | met |
-| edge_match: band 1's edges, model against transistors, tt | ≤ 150 MHz | EDGE_MATCH | model, extracted | met |
+| edge_match: band 1's edges, model against transistors, tt | ≤ 150 MHz | 115.2 MHz (transistors 22.377–23.898 GHz, model 22.335–24.014 GHz; edges at tt, development run of commit b0ffdc1) | model, extracted | met |
 | lock_tt: op235 drift, tt | ≤ 5° | 0.050° | extracted | met |
 | startup: bands started, LO at zero | 4 of 4 | 4 at every corner (smallest 576 mV, band 0 at slow_cold) | extracted | met |
 | inj_stability: gate ringing 2 ns after a kick | ≤ 5 mV | 3.2e-6 mV at most (fast_cold; stability at every corner, development run of commit b0ffdc1) | schematic block | met |
@@ -106,7 +106,7 @@ The project's own rows, on the extracted core:
 |---|---|---|---|
 | seq_235, seq_235_mc, seq_grid, sequence: Q lags I as delivered | 1 | 1 at tt, in all 30 samples (14 started reversed), at every locked grid input, after both kicks and the band change at every corner | met |
 | seq_forced: both forced starts deliver Q lagging I, tt | 1 | 1 | met |
-| pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | POS_235 | met |
+| pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | 0.74 (the same run; 0.63 before) | met |
 | quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.49° (slow_cold) | met |
 | quad_kick_ip, quad_kick_qp, quad_kick_tt, sequence_tt | −4 … +4°, 1 | −0.29 … −0.09°; 1 | met |
 | inj_gate_22, inj_gate_25: mixer gate swing at 22.0 and 25.0 GHz, slow_hot | ≥ 445, ≥ 355 mV | 627, 503 mV | met |

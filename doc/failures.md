@@ -840,7 +840,10 @@ and 23.5 GHz no longer locked in band 1 (deck edits, injection off). Cause: fift
 series load, about 27 fF on each tank node, against 408 fF in all. Fix: the fixed tank
 MIMs from 36 fF to 4.3 fF (1.64 µm). Band 1 at tt: 22.406–23.922 GHz, 23.5 GHz at 0.72 of
 it (edges at tt, extracted core; the old core: 0.63), under the nearest-centre bound near
-0.72 that band 2's centre sets; edge_match 115.8 MHz.
+0.72 that band 2's centre sets; edge_match 115.8 MHz. With the fixed MIMs of 26.4 (0.9 fF
+more on each node): 22.377–23.898 GHz, 0.74, 115.2 MHz (edges at tt, commit b0ffdc1);
+band 1's model centre 23.17 GHz against band 2's 24.06 (CI run of 3f4924e), so band 1
+stays the nearest.
 
 **26.2 The first bit sizes stepped 0.67° and bit 0 read small.** Bit weights at tt 0.417,
 0.928, 2.018, 3.980° (trim at tt, first extraction): the step from code 7 to 8 was 0.67°,
