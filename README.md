@@ -164,7 +164,8 @@ times are in doc/ci.md.
 - `ip/` the blocks (`addivq4_core.sp` the divide-by-four variant's core); `benches/` the plain decks op235, stability and coreosc, the shared
   fixture `addivq_tb.inc` and the model's block-bench fixture `addivq_pd.inc`; `meas/` the
   measurement library and the bench scripts (the posts of op235 and stability, and the
-  command benches lockgrid, quadkick, edges, startup, model, trim, trimres, ctrl and flow,
+  command benches lockgrid, quadkick, edges, startup, model, trim, trimres, seqforce, ctrl
+  and flow,
   and the variant's core bench d4core); `meas/quadsens.py` the quadrature sensitivity runs
   (edited copies of op235's deck); `meas/quadstat.py` the recorder of `make quad100`.
 - `model/addivq_pd.va` the phase-domain model (Verilog-A for OpenVAF).
@@ -190,7 +191,7 @@ times are in doc/ci.md.
   time, the development runs that cut it, the results of the design before the trim and
   the divide-by-four variant's runs; `doc/out_of_reach/` the records of the three attempts
   at quad_skew that its out_of_reach entry names; `doc/failures.md` each design failure met, with cause and fix; `doc/design_review.rst`
-  the review table (design review D0–D19 and the second review's cases);
+  the review table (design review D0–D24 and the second review's cases);
   `doc/floorplan.md` the floorplan, the drawn core and the wire loads outside it;
   `doc/corners.md` the crossings of the specification's ranges and the device voltages;
   `doc/layout.png` the drawn core.
