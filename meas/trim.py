@@ -87,13 +87,16 @@ def main():
         w_i = [d[f"i{k}"] for k in range(4)]
         w_q = [d[f"q{k}"] for k in range(4)]
         st = steps(w_i, w_q)
+        ends = [abs(d["pos"] - code_phase(15, w_i, w_q)), abs(d["neg"] - code_phase(-15, w_i, w_q))]
+        # an unlocked run leaves its figures nan: max() and min() would skip a nan
+        if any(map(math.isnan, st + ends)):
+            st, ends = [math.nan], [math.nan]
         fig.update({
             "lsb_deg": (w_i[0] - w_q[0]) / 2,
-            "max_step_deg": max(st),
-            "min_step_deg": min(st),
-            "monotone": math.nan if any(map(math.isnan, st)) else int(min(st) > 0),
-            "superpos_err_deg": max(abs(d["pos"] - code_phase(15, w_i, w_q)),
-                                    abs(d["neg"] - code_phase(-15, w_i, w_q))),
+            "max_step_deg": st[0] if math.isnan(st[0]) else max(st),
+            "min_step_deg": st[0] if math.isnan(st[0]) else min(st),
+            "monotone": math.nan if math.isnan(st[0]) else int(min(st) > 0),
+            "superpos_err_deg": ends[0] if math.isnan(ends[0]) else max(ends),
         })
         print("trim weights (deg), bits 0-3: I " + " ".join(f"{w:+.3f}" for w in w_i)
               + ", Q " + " ".join(f"{w:+.3f}" for w in w_q), file=sys.stderr)

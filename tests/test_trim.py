@@ -48,3 +48,20 @@ def test_forced_reads_the_core_and_the_delivered_sequence():
     assert forced(locked, 1) == 1 and forced(locked, -1) == 0
     assert forced(dict(locked, sequence=0), 1) == 0
     assert math.isnan(forced({"status": "unlocked"}, 1))
+
+
+def test_an_unlocked_bit_leaves_the_step_figures_nan(monkeypatch, capsys):
+    import meas.trim as trim
+    runs = {"c0": 0.0, "pos": 7.6, "neg": -7.6, "i0": 0.5, "i1": 1.0, "i2": 2.0, "i3": 4.0,
+            "q0": -0.5, "q1": -1.0, "q2": -2.0, "q3": math.nan}
+
+    def fake_parallel(fn, items, jobs=None):
+        return [(k, {"reason": "", "status": "unlocked" if math.isnan(runs[k]) else "locked",
+                     "phase_err_deg": runs[k]}) for k, _ in items]
+    monkeypatch.setattr(trim, "env", lambda: {"corner": "tt"})
+    monkeypatch.setattr(trim, "parallel", fake_parallel)
+    assert trim.main() == 0
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    for name in ("max_step_deg", "min_step_deg", "monotone", "superpos_err_deg"):
+        assert out[name].lower() == "nan", name
+    assert float(out["span_pos_deg"]) == 7.6
