@@ -356,6 +356,10 @@ def parse_where(where, corners):
     m = re.fullmatch(r"(\w+), (\w+) of (\d+) samples", where)
     if m and m.group(1) in corners:
         return ("stat", m.group(1), (m.group(2), int(m.group(3))))
+    # a row's `at` key: the corner with its settings
+    m = re.fullmatch(r"(\w+) (\w+=\S+(?: \w+=\S+)*)", where)
+    if m and m.group(1) in corners:
+        return ("at", m.group(1), m.group(2))
     fail(f"values.csv: unreadable 'where' field '{where}'")
 
 
@@ -412,7 +416,7 @@ def judge_rows(run, pending):
             judged = sorted(set(seen), key=corners.index) or ["tt"]
         else:
             judged = corners
-        r = {"spec": spec, "judged": judged, "per": {}, "samples": {}, "stat": None,
+        r = {"spec": spec, "judged": judged, "per": {}, "at": {}, "samples": {}, "stat": None,
              "source": source(run, spec), "stretch": bool(spec.get("stretch")),
              "netlist": set()}
         stat_vals = []
@@ -421,6 +425,8 @@ def judge_rows(run, pending):
             r["netlist"].add(v["netlist"])
             if kind == "corner":
                 r["per"][corner] = v["value"]
+            elif kind == "at":
+                r["at"].setdefault(corner, {})[extra] = v["value"]
             elif kind == "sample":
                 r["samples"][extra] = v["value"]
             else:
@@ -436,8 +442,8 @@ def judge_rows(run, pending):
             missing = [f"sample {k}" for k in range(1, spec["samples"] + 1)
                        if k not in r["samples"]]
         else:
-            values = list(r["per"].values())
-            missing = [c for c in judged if c not in r["per"]]
+            values = list(r["per"].values()) + [x for a in r["at"].values() for x in a.values()]
+            missing = [c for c in judged if c not in r["per"] and c not in r["at"]]
         # status
         if not vals:
             r["status"] = "not measured"
@@ -459,9 +465,11 @@ def judge_rows(run, pending):
             r["status"] = "missed" if bad else "met"
             if bad:
                 where = [c for c, v in r["per"].items() if not within(spec, v)]
-                if where and not r["stat"] and "samples" not in spec:
-                    r["status"] = "missed at " + (", ".join(where) if len(where) < len(corners)
-                                                  or len(corners) == 1 else "every corner")
+                at = [f"{c} {k}" for c, a in r["at"].items() for k, v in a.items()
+                      if not within(spec, v)]
+                if (where or at) and not r["stat"] and "samples" not in spec:
+                    every = len(where) == len(corners) > 1 and not at
+                    r["status"] = "missed at " + ("every corner" if every else ", ".join(where + at))
                 r["reason"] = pending_reason(pending, run, name)
                 if not r["reason"]:
                     fail(f"row {name} is missed and signoff/pending gives no reason")
@@ -755,8 +763,9 @@ def row_cells(r, corners):
         elif r["samples"] and "samples" in spec and c == r["judged"][0]:
             v = list(r["samples"].values())
             cells.append(f"{len(v)} samples: {num(min(v))} … {num(max(v))}")
-        elif c in r["per"]:
-            cells.append(num(r["per"][c]))
+        elif c in r["per"] or c in r["at"]:
+            cells.append("; ".join(([num(r["per"][c])] if c in r["per"] else []) +
+                                   [f"{num(v)} at {k}" for k, v in r["at"].get(c, {}).items()]))
         else:
             cells.append("not measured")
     return cells

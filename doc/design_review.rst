@@ -3,7 +3,7 @@ addivq — review table
 =======================
 
 One row for each finding of the design review (D0–D9 on the plan, D10–D14 on the revision
-after the first cut, D15–D19 on the revision after the drawn core, D20–D24 on the plan beyond the specification) and one for each case of the project's second review of the plan (R1,
+after the first cut, D15–D19 on the revision after the drawn core, D20–D24 on the plan beyond the specification, D25 on a crossing of the specification's ranges) and one for each case of the project's second review of the plan (R1,
 R2). Severity is the effect of the failing case on a binding row of the specification:
 *high*, a binding row fails or cannot be judged; *medium*, a binding row passes a faulty
 divider or loses its margin; *low*, no binding row is touched. Unless a row says otherwise,
@@ -274,6 +274,12 @@ failing cases are the reviewers' hand estimates. Corner names are the specificat
        `.ci/run` prints each sign-off's wall time and the CPU time
      - `.ci/run` on a clean clone, timed
      - CI_ROW
+   * - D25 — ff devices at 85 °C: 22.0 GHz locks in no band
+     - band 0 at its highest, injection weakened by heat
+     - high: lock_grid
+     - band 0's units 57 fF (doc/failures.md, 27)
+     - row lock_grid_ff_hot
+     - 7 of 7 at 1.14 and 1.26 V
    * - R1 — an input that locks with I and Q in line still passes
      - lock_grid and swing count a point that locks with I and Q in phase; lockgrid's
        quadrature figure had no limit

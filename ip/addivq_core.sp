@@ -94,10 +94,11 @@ XCFQN  qn  vss          cap_cmim     w=1.71u l=1.71u
 * band banks: thermometer units, same set in I and Q
 * Sized for equal overlaps at slow_hot, not equal steps: the ranges narrow where the
 * injection's gain falls, at high bands and hot (doc/failures.md, 19).
-XBI2   ip  in  t2  tb2 vss addivq_core_unit wc=5.53u                                        $ 46 fF: band 0 to 1
+* t2 larger: band 0 holds 22.0 GHz with ff devices at 85 C (doc/failures.md, 27).
+XBI2   ip  in  t2  tb2 vss addivq_core_unit wc=6.15u                                        $ 57 fF: band 0 to 1
 XBI1   ip  in  t1  tb1 vss addivq_core_unit wc=5.71u                                        $ 49 fF: band 1 to 2
 XBI0   ip  in  t0  tb0 vss addivq_core_unit wc=5.22u                                        $ 41 fF: band 2 to 3
-XBQ2   qp  qn  t2  tb2 vss addivq_core_unit wc=5.53u
+XBQ2   qp  qn  t2  tb2 vss addivq_core_unit wc=6.15u
 XBQ1   qp  qn  t1  tb1 vss addivq_core_unit wc=5.71u
 XBQ0   qp  qn  t0  tb0 vss addivq_core_unit wc=5.22u
 

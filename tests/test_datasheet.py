@@ -212,6 +212,22 @@ def test_pin_table_follows_the_top_level():
         datasheet.pins(cfg, [p for p in ports if p != "trim_r0"])
 
 
+def test_values_at_a_row_s_settings_are_judged(run, tmp_path, capsys):
+    csv = run / "addivq" / "spec" / "values.csv"
+    csv.write_text(csv.read_text() + "lock_grid,tt temp=85.0 vdd=1.14,5.0,of 7,schematic\n")
+    rc, err = generate(run, tmp_path / "doc", capsys)
+    assert rc == 0, err
+    md = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert ("| lock_grid | Grid inputs locked | ≥ 7 of 7 | 7; 5 at temp=85.0 vdd=1.14 | 6 | "
+            "**missed at slow_hot, tt temp=85.0 vdd=1.14** |") in md
+
+
+def test_unreadable_where_fails():
+    assert datasheet.parse_where("tt temp=85.0 vdd=1.14", ["tt"]) == ("at", "tt", "temp=85.0 vdd=1.14")
+    with pytest.raises(datasheet.DatasheetError, match="unreadable 'where'"):
+        datasheet.parse_where("hot temp=85.0", ["tt"])
+
+
 def test_image_rejection_formula():
     assert round(datasheet.irr_db(4.0), 1) == 29.1
     assert round(datasheet.irr_db(1.0), 1) == 41.2

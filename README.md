@@ -38,7 +38,7 @@ The blocks, one a file:
 | block | file | what it is |
 |---|---|---|
 | addivq | ip/addivq.sp | top level: the blocks and the estimated wire loads outside the core |
-| addivq_core | ip/addivq_core.sp, layout/core.py | 32 µm pairs on a 5 mA shared tail, mixer loop, band banks sized for equal overlaps at slow_hot, a 3 kΩ shunt across each tank, I/Q trim units (four binary units on each tank node); drawn (doc/floorplan.md, 5 and 5.1) |
+| addivq_core | ip/addivq_core.sp, layout/core.py | 32 µm pairs on a 5 mA shared tail, mixer loop, band banks sized for equal overlaps at slow_hot with band 0 placed lower for fast devices at 85 °C, a 3 kΩ shunt across each tank, I/Q trim units (four binary units on each tank node); drawn (doc/floorplan.md, 5 and 5.1) |
 | addivq_ind | ip/addivq_ind.sp | lumped inductor, series r for Q = 10 at 12 GHz |
 | addivq_inj | ip/addivq_inj.sp | injection amplifier: MIM input, NMOS pair on a 5 mA cascode tail, rppd loads with inductive peaking, MIM output to gp/gn |
 | addivq_buf | ip/addivq_buf.sp | CML output buffer, two input pairs on shared rppd loads, polarity select |

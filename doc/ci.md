@@ -24,7 +24,7 @@ writes doc/datasheet.md and its plots from build/signoff/; `make plots` redraws
 doc/layout.png. `make d4core` runs the variant's core bench with all four injection
 mechanisms at tt and slow_hot into build/d4core/ (the sign-off runs two, at slow_hot).
 `make quad100` runs op235 at tt over 100 mismatch samples of seed 7 (design review D15,
-about 150 CPU-minutes, not a CI row; its result is in doc/failures.md, 25) and records
+181 CPU-minutes and 24 minutes on 8 cores for the run of doc/quad100.txt, not a CI row) and records
 them in doc/quad100.txt with their normal fit and the 30-sample row's pass probability
 (meas/quadstat.py; design review D20), which the datasheet reads; `make quadsens`
 records the datasheet's quadrature sensitivities in doc/quadsens.txt (15 op235 runs), and

@@ -48,8 +48,11 @@ divider. Two findings:
   part, doc/failures.md, 17); no bias moves.
 - With ff devices and wcs MIMs the bands sit about 3 % low and 23.5 GHz leaves band 1 for
   band 2, as at slow_hot and slow_cold, where lockgrid finds it in band 2; the development
-  run shows band 2 holding it at this crossing too. The lock grid itself was not run at
-  the crossings.
+  run shows band 2 holding it at this crossing too.
+
+The lock grid runs at the fast, hot crossing, at 1.14 and 1.26 V, as the project row
+lock_grid_ff_hot in every sign-off (design review D25; doc/failures.md, 27). At the other
+crossings it was not run.
 
 ## 3. Device voltages
 
@@ -82,6 +85,10 @@ the device voltages, 2026-12-21), for the core's devices:
 | bank switch, off (I and Q alike) | 1.28 V | 0.61 V | 1.28 V |
 
 The core's devices stay under 1.5 V on the extraction too; the buffers were not run again.
+With band 0's larger units (doc/failures.md, 27) the off t2 switch, at fast_cold locked at
+25.0 GHz in band 3 (tanks 0.75 V differential peak), reads |VGS| 1.00 V, |VDS| 0.48 V and
+|VGD| 1.18 V over the last 10 ns, I and Q alike (development run of that change, lockgrid's
+deck with the unit's nodes saved).
 
 ### 3.1 The trim units
 

@@ -892,3 +892,13 @@ attempt keeps its figure. Issue 17's target, mean ± 3σ within ±4°, is missed
 low side; quad_target stays pending. The sign-off's own 30 samples read σ 1.23°, −3.94 …
 +3.46° (op235 at tt, development run of the same design). Trimmed, ten samples in both starts
 read −0.95 … +0.91° (trimres; design review D22).
+
+## 27. 22.0 GHz locked in no band with fast devices at 85 °C
+
+| | finding | run |
+|---|---|---|
+| failed | with ff devices and bcs passives at 85 °C, 22.0 GHz locked in no band: 6 of 7 grid inputs at 1.14 V and at 1.26 V, 22.0 GHz drifting 166.7° and 166.4° in band 0 and 422–1012° in bands 1–3; band 0's lower edge lay near 22.15 GHz (22.1 GHz drifted 157°, 22.2 GHz locked, both started in quadrature at 1.26 V) | lockgrid at fast_cold with temp 85 (row lock_grid_ff_hot), development run of commit 1aae146; the edge from the runs of issue 26 |
+| cause | band 0 runs at its highest there (free-running 11.42 GHz, as at fast_cold) while heat weakens the injection: the mixer gates swing 574 mV at 85 °C against 671 mV at −40 °C (locked at 22.4 GHz in band 0), and the range below band 0's centre shrinks from about 1.1 to about 0.7 GHz. The limits file's four corners pair ff with −40 °C only, and the crossings of doc/corners.md ran op235 alone | the runs of issue 26 |
+| fix | band 0 placed lower: the t2 units, on in band 0 alone, from 5.53 to 6.15 µm (46 to 57 fF a MIM), 2.5 % more tank capacitance in band 0; the unit's 18 µm slot holds the larger MIMs, and the core keeps its outline | core sign-off (DRC clean, LVS match, core_start 607.7 mV at fast_cold) |
+| result | at ff, bcs, 85 °C: 7 of 7 at both supplies, 22.0 GHz in band 0 with a drift of 0.22° (1.14 V) and 0.19° (1.26 V); band 0's lower edge there lies between 21.8 GHz (drift 48° at 1.26 V, 66° at 1.14 V) and 21.9 GHz (locked, 0.9° and 1.2°). At the four corners 7 of 7, smallest swing 304 mV (slow_hot); 22.5 GHz now locks in band 1 at fast_cold too | lockgrid at fast_cold with temp 85 and at the four corners, band 0 runs at 21.8 and 21.9 GHz with lockgrid's deck; development runs of this change |
+| cost | range_overlap at slow_hot, bands 0 and 1, from 450 to 181.6 MHz (model 21.28–22.39 against 22.21–23.51 GHz), now the smallest overlap; range_width there 1.113 GHz (band 0; 1.18 before). The other ranges moved 30–60 MHz down with the larger off units (band 1 at tt 22.30–23.97 GHz, was 22.33–24.01). The covered span reaches 21.47 GHz at tt (union_lo met at every corner). Over mismatch, 100 samples of seed 7: mean −0.32°, σ 1.359°, mean ± 3σ −4.39 … +3.76°, a 30-sample row passing in 25.8 % of draws (was σ 1.346°, −4.36 … +3.71°, 27.5 %); the instances and their draws are the same, the t2 MIMs larger | model at the four corners, development runs of this change; before: CI run of 3f4924e; `make quad100` (doc/quad100.txt) |

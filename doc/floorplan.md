@@ -48,7 +48,9 @@ and the bank units were retuned so that the free-running centres at tt lie withi
 the band plan; doc/failures.md, 14 gives the run and the centres. The drawn core's own
 wiring moved them again, 5.6–8.8 % down, and they were retuned once more on its
 extraction (doc/failures.md, 18). The band plan was then set for equal overlaps of the
-model's ranges at slow_hot rather than for the plan's centres (doc/failures.md, 19).
+model's ranges at slow_hot rather than for the plan's centres (doc/failures.md, 19), and
+band 0's units enlarged so that band 0 holds 22.0 GHz with fast devices at 85 °C
+(doc/failures.md, 27).
 
 ## 5. The drawn core
 
