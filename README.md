@@ -66,25 +66,31 @@ are in doc/ci.md, 4. doc/datasheet.md is still generated from that earlier run: 
 regenerated from the next green run (signoff/pending, datasheet). Only a last line
 `SIGNOFF PASS` is signed off; what is not met stands in signoff/pending with its reason.
 
+Band 0 was then placed lower (design review D25; doc/failures.md, 27). The rows it moves
+give development runs of commit ae1f02a, named "(D25 runs)": core_start from the drawn
+core's sign-off, lock_grid, swing, quad_grid and lock_grid_ff_hot from lockgrid at every
+corner and at ff with 85 °C, the model rows and ranges from the model at every corner,
+and `make quad100`. The other rows are from the runs named above, before that change.
+
 The drawn core (signoff/addivq_core.toml):
 
 | item | limit | result | source |
 |---|---|---|---|
 | KLayout DRC, kit deck | clean | clean | drawn core |
 | LVS (Magic, netgen); the planted fault mixer_drain | match; caught | match (154 devices, 25 ports); caught | drawn core |
-| core_start: smallest tank swing, free-running from the supply ramp, four bands | ≥ 500 mV | 617 mV (fast_cold; 4 corners 617 … 813) | extracted |
+| core_start: smallest tank swing, free-running from the supply ramp, four bands | ≥ 500 mV | 607.7 mV (fast_cold; tt 631.2, slow_hot 637.8, slow_cold 774.3; D25 runs) | extracted |
 | area | — | 16,747 µm², 174.5 × 96.0 µm, drawn with the tank shunts and trim units (doc/floorplan.md, 5; 12,727 µm² before them) | drawn core |
 
 The rows of the specification (signoff/addivq.toml):
 
 | row (specification) | limit | result | source | status |
 |---|---|---|---|---|
-| lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner | extracted | met |
-| range_width: narrowest range | ≥ 0.9 GHz | 1.18 GHz (slow_hot; tt 1.58, fast_cold 2.22, slow_cold 1.94) | model | met |
-| range_overlap: smallest overlap | ≥ 100 MHz | 342 MHz (slow_hot; tt 799, fast_cold 1541, slow_cold 1302) | model | met |
-| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.94 … +3.46° (σ 1.23°); 100 samples of seed 7 read −4.36 … +3.71° (mean −0.33°, σ 1.346°), at which the row passes in 27.5 % of draws (doc/quad100.txt, `make quad100`; signoff/pending, quad_target) | extracted | met |
+| lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner (D25 runs) | extracted | met |
+| range_width: narrowest range | ≥ 0.9 GHz | 1.113 GHz (slow_hot, band 0; tt 1.534, fast_cold 2.144, slow_cold 1.876; D25 runs) | model | met |
+| range_overlap: smallest overlap | ≥ 100 MHz | 181.6 MHz (slow_hot, bands 0 and 1; tt 706, fast_cold 1557, slow_cold 1080; D25 runs) | model | met |
+| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.94 … +3.46° (σ 1.23°); 100 samples of seed 7 read −4.39 … +3.76° (mean −0.32°, σ 1.359°; D25 runs), at which the row passes in 25.8 % of draws (doc/quad100.txt, `make quad100`; signoff/pending, quad_target) | extracted | met |
 | iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.28 … +0.23 dB | extracted | met |
-| swing: smallest buffer output peak | ≥ 250 mV | 315 mV (fast_cold; tt 318, slow_hot 316, slow_cold 320) | extracted | met |
+| swing: smallest buffer output peak | ≥ 250 mV | 304 mV (slow_hot; tt 324, fast_cold 320, slow_cold 316; D25 runs) | extracted | met |
 | power, tt | ≤ 26 mW | 23.72 mW (30 samples 23.20 … 24.89 mW) | extracted | met |
 | edge_match: band 1's edges, model against transistors, tt | ≤ 150 MHz | 115.2 MHz (transistors 22.377–23.898 GHz, model 22.335–24.014 GHz; edges at tt, development run of commit b0ffdc1) | model, extracted | met |
 | lock_tt: op235 drift, tt | ≤ 5° | 0.050° | extracted | met |
@@ -93,7 +99,7 @@ The rows of the specification (signoff/addivq.toml):
 | bias_stability: bias-line overshoot | ≤ 10 % | 6.8 % (slow_cold; tt 1.6; the same development run) | schematic block | met |
 | ctrl_bench, ctrl_reset: every input code (2^13), outputs unknown after power-up | 0, 0 | 0, 0 | RTL (Icarus) | met |
 | flow_slack_slow, flow_slack_fast, flow_route | ≥ 0, ≥ 0 ns, 0 | 0.335 ns, 0.211 ns, 0 (62 cells) | OpenROAD flow | met |
-| union_lo, union_hi (stretch) | ≤ 21.5, ≥ 26.0 GHz | 21.69 (tt) and 25.41 GHz (slow_hot) at worst | model | missed |
+| union_lo, union_hi (stretch) | ≤ 21.5, ≥ 26.0 GHz | 21.47 (tt) and 25.35 GHz (slow_hot) at worst (D25 runs) | model | union_lo met, union_hi missed |
 | power_stretch (stretch) | ≤ 14 mW | 23.72 mW | extracted | missed |
 
 The supply split at 23.5 GHz, tt (op235): core with its inductors 5.61 mA, injection
@@ -107,7 +113,8 @@ The project's own rows, on the extracted core:
 | seq_235, seq_235_mc, seq_grid, sequence: Q lags I as delivered | 1 | 1 at tt, in all 30 samples (14 started reversed), at every locked grid input, after both kicks and the band change at every corner | met |
 | seq_forced: both forced starts deliver Q lagging I, tt | 1 | 1 | met |
 | pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | 0.74 (the same run; 0.63 before) | met |
-| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.49° (slow_cold) | met |
+| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.52° (slow_cold; D25 runs) | met |
+| lock_grid_ff_hot: lock_grid with ff devices and bcs passives at 85 °C, 1.14 and 1.26 V | 7 of 7 | 7 at both (22.0 GHz in band 0, 0.22° and 0.19° of drift; D25 runs) | met |
 | quad_kick_ip, quad_kick_qp, quad_kick_tt, sequence_tt | −4 … +4°, 1 | −0.29 … −0.09°; 1 | met |
 | inj_gate_22, inj_gate_25: mixer gate swing at 22.0 and 25.0 GHz, slow_hot | ≥ 445, ≥ 355 mV | 627, 503 mV | met |
 | quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | 22.1° (tt), 17.5 … 25.7° over the corners (30.7° at tt before) | **missed** (out of reach in the configuration) |
@@ -117,14 +124,14 @@ The project's own rows, on the extracted core:
 | trim_starts: every trimres sample in its forced start | 1 | 1 | met |
 | planted faults split_tail (schematic and layout), tied_select, swapped_therm and swapped_trim (RTL), inj_coupling (injection MIMs) | caught | split_tail by lock_tt (164.6°), tied_select by seq_forced (0), swapped_therm and swapped_trim by ctrl_bench (8192 and 49152 mismatches), inj_coupling by inj_gate_22 (223 mV) | met |
 
-The model's ranges (input GHz), from the same run:
+The model's ranges (input GHz), D25 runs:
 
 | corner | band 0 | band 1 | band 2 | band 3 |
 |---|---|---|---|---|
-| tt | 21.69–23.27 | 22.33–24.01 | 23.21–24.91 | 24.09–25.68 |
-| slow_hot | 21.52–22.70 | 22.25–23.55 | 23.21–24.54 | 24.14–25.41 |
-| fast_cold | 21.58–23.80 | 22.04–24.46 | 22.78–25.24 | 23.70–25.93 |
-| slow_cold | 21.21–23.15 | 21.82–23.91 | 22.61–24.84 | 23.52–25.68 |
+| tt | 21.47–23.00 | 22.30–23.97 | 23.16–24.85 | 24.03–25.63 |
+| slow_hot | 21.28–22.39 | 22.21–23.51 | 23.16–24.49 | 24.09–25.35 |
+| fast_cold | 21.42–23.56 | 22.01–24.41 | 22.73–25.20 | 23.63–25.88 |
+| slow_cold | 20.99–22.87 | 21.79–23.87 | 22.57–24.80 | 23.46–25.63 |
 
 ## 3. Pins
 
