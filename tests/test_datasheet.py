@@ -228,6 +228,67 @@ def test_unreadable_where_fails():
         datasheet.parse_where("hot temp=85.0", ["tt"])
 
 
+def test_quad_phase_is_judged_on_quad100_too(run, tmp_path, capsys):
+    rc, err = generate(run, tmp_path / "doc", capsys)
+    assert rc == 0, err
+    md = (tmp_path / "doc" / "datasheet.md").read_text()
+    word = (f"**missed: 10 samples of seed 7 read −3.872 … +4.272° ({CASE}/quad100.txt); "
+            "the sign-off's 3-sample draw passes**")
+    assert f"| mean ± 3σ of 3: −2.018 … +2.485 | — | {word} |" in md
+    assert "- quad_phase (missed: 10 samples" in md and "misses quad_phase's limit" in md
+
+
+def test_quad_phase_missed_over_quad100_needs_a_pending_row(run, tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("".join(ln for ln in (ROOT / CASE / "pending").read_text().splitlines(True)
+                               if not ln.startswith("quad_target ")))
+    rc = datasheet.main([str(run), "--out", str(tmp_path / "doc"),
+                         "--config", f"{CASE}/addivq.toml",
+                         "--core-config", f"{CASE}/addivq_core.toml",
+                         "--d4-config", f"{CASE}/addivq4.toml",
+                         "--pending", str(pending), "--quad100", f"{CASE}/quad100.txt"])
+    assert rc == 1 and "gives no quad_target row" in capsys.readouterr().err
+
+
+def test_opening_names_the_design_pins_loads_and_band_choice(run, tmp_path, capsys):
+    rc, err = generate(run, tmp_path / "doc", capsys)
+    assert rc == 0, err
+    md = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "This datasheet describes the design of commit " in md
+    assert "not the shipped design's" not in md
+    assert "| rxi_p, rxi_n | out | CML, 50 fF from each output pin to vss |" in md
+    assert ("Choose the band for the corner of operation from the lockgrid runs. A band that "
+            "holds an input at one corner may not hold it at another: band 1 fails to hold "
+            "23.5 GHz at slow_hot, where band 2 holds it.") in md
+
+
+def test_opening_of_another_commit_s_design(run, tmp_path, capsys):
+    # the commit before the core's last change, chosen by its content
+    last = datasheet.Project.git("log", "-1", "--format=%H", "--", "ip/addivq_core.sp").strip()
+    rc = datasheet.main([str(run), "--out", str(tmp_path / "doc"),
+                         "--config", f"{CASE}/addivq.toml",
+                         "--core-config", f"{CASE}/addivq_core.toml",
+                         "--d4-config", f"{CASE}/addivq4.toml",
+                         "--pending", f"{CASE}/pending", "--quad100", f"{CASE}/quad100.txt",
+                         "--commit", f"{last}~1"])
+    assert rc == 0, capsys.readouterr().err
+    short = datasheet.Project.git("rev-parse", "--short", f"{last}~1").strip()
+    md = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert (f"This datasheet describes the design of commit {short}. Its pins and figures are "
+            "not the shipped design's; README.md, section 2 gives those.") in md
+
+
+def test_design_note_before_the_trim():
+    pins = ["vdd", "vss", "inp", "inn", "band1", "band0"]
+    assert datasheet.design_note("95d34e5", True, pins) == (
+        "This datasheet describes the design of commit 95d34e5, before the I/Q trim. Its pins "
+        "and figures are not the shipped design's; README.md, section 2 gives those.")
+    assert datasheet.design_note("95d34e5", True, pins + ["trim_n4"]).startswith(
+        "This datasheet describes the design of commit 95d34e5. Its pins")
+    assert datasheet.design_note("95d34e5", False, pins) == (
+        "This datasheet describes the design of commit 95d34e5.")
+
+
 def test_image_rejection_formula():
     assert round(datasheet.irr_db(4.0), 1) == 29.1
     assert round(datasheet.irr_db(1.0), 1) == 41.2

@@ -88,7 +88,7 @@ The rows of the specification (signoff/addivq.toml):
 | lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner (D25 runs) | extracted | met |
 | range_width: narrowest range | ≥ 0.9 GHz | 1.113 GHz (slow_hot, band 0; tt 1.534, fast_cold 2.144, slow_cold 1.876; D25 runs) | model | met |
 | range_overlap: smallest overlap | ≥ 100 MHz | 181.6 MHz (slow_hot, bands 0 and 1; tt 706, fast_cold 1557, slow_cold 1080; D25 runs) | model | met |
-| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.94 … +3.46° (σ 1.23°); 100 samples of seed 7 read −4.39 … +3.76° (mean −0.32°, σ 1.359°; D25 runs), at which the row passes in 25.8 % of draws (doc/quad100.txt, `make quad100`; signoff/pending, quad_target) | extracted | met |
+| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.94 … +3.46° (σ 1.23°); 100 samples of seed 7 read −4.39 … +3.76° (mean −0.32°, σ 1.359°; D25 runs), at which the row passes in 25.8 % of draws (doc/quad100.txt, `make quad100`; signoff/pending, quad_target) | extracted | missed: 100 samples of seed 7 read −4.39 … +3.76° (doc/quad100.txt); the sign-off's 30-sample draw passes |
 | iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.28 … +0.23 dB | extracted | met |
 | swing: smallest buffer output peak | ≥ 250 mV | 304 mV (slow_hot; tt 324, fast_cold 320, slow_cold 316; D25 runs) | extracted | met |
 | power, tt | ≤ 26 mW | 23.72 mW (30 samples 23.20 … 24.89 mW) | extracted | met |
@@ -133,6 +133,12 @@ The model's ranges (input GHz), D25 runs:
 | fast_cold | 21.42–23.56 | 22.01–24.41 | 22.73–25.20 | 23.63–25.88 |
 | slow_cold | 20.99–22.87 | 21.79–23.87 | 22.57–24.80 | 23.46–25.63 |
 
+The model's edges are compared with the transistors only at tt, in band 1 (edge_match).
+They do not set the band. Choose the band for the corner of operation from the lockgrid
+runs: a band that holds an input at one corner may not hold it at another. Band 1 fails to
+hold 23.5 GHz at slow_hot (drift 57.2°), where band 2 holds it (0.13°; lockgrid at
+slow_hot, D25 runs).
+
 ## 3. Pins
 
 | pin | level |
@@ -142,7 +148,7 @@ The model's ranges (input GHz), D25 runs:
 | iref | 100 µA sunk into the pin |
 | band1, band0 | static CMOS: band 0 … 3, 0 the lowest (the datasheet, 4, gives the ranges) |
 | trim_n4 … trim_n0, trim_r4 … trim_r0 | static CMOS: two I/Q phase trim codes, all 0 untrimmed |
-| rxi_p/n, rxq_p/n, txi_p/n, txq_p/n | f_in/2, 50 fF each; RX-Q lags RX-I by 90°, TX alike |
+| rxi_p/n, rxq_p/n, txi_p/n, txq_p/n | f_in/2, 50 fF from each output pin to vss; RX-Q lags RX-I by 90°, TX alike |
 
 The trim: a code is bit 4 the sign (0: capacitance units on the I tank, 1: on the Q tank)
 and bits 3 … 0 the magnitude; trim_n applies while the detector reports Q lagging I in the

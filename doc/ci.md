@@ -97,7 +97,7 @@ The rows of the specification:
 | lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner | extracted | met |
 | range_width: narrowest range | ≥ 0.9 GHz | 1.24 GHz (slow_hot; tt 1.65, fast_cold 2.42, slow_cold 2.01) | model | met |
 | range_overlap: smallest overlap | ≥ 100 MHz | 384 MHz (slow_hot; tt 881, fast_cold 2086, slow_cold 1425) | model | met |
-| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.88 … +3.74° (mean −0.07°, σ 1.27°), a fortunate draw: 100 samples of seed 7 read −5.08 … +5.63° (mean +0.28°, σ 1.785°; `make quad100`), at which the row passes in 0.9 % of draws (doc/failures.md, 25; signoff/pending, quad_target) | extracted | met |
+| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.88 … +3.74° (mean −0.07°, σ 1.27°), a fortunate draw: 100 samples of seed 7 read −5.08 … +5.63° (mean +0.28°, σ 1.785°; `make quad100`), at which the row passes in 0.9 % of draws (doc/failures.md, 25; signoff/pending, quad_target) | extracted | missed over the 100 samples; the sign-off's 30-sample draw passes |
 | iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.26 … +0.18 dB | extracted | met |
 | swing: smallest buffer output peak | ≥ 250 mV | 336 mV (slow_hot; tt 353, fast_cold 345, slow_cold 351) | extracted | met |
 | power, tt | ≤ 26 mW | 25.15 mW; over the 30 samples 24.61 … 26.35 mW, σ 0.45 mW, 2 above 26 (was σ 0.81 mW, 11 above) | extracted | met |
