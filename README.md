@@ -49,28 +49,18 @@ The blocks, one a file:
 
 ## 2. Results
 
-From `.ci/run` on a clean clone of commit 3f4924e with an empty HOME (2026-12-22), the
+From `.ci/run` on a clean clone of commit a95e2a7 with an empty HOME (2026-12-23), the
 design with quadrature margin and trim (architecture, "Beyond the specification", step 1:
 a 5 mA core tail, a 3 kΩ shunt across each tank, a 300 pH 2f resonator, the trim units at
-code 0). That run was **not green**: the drawn core signed off (SIGNOFF PASS), the
-divider's sign-off ended SIGNOFF FAIL on three benches that gave no value, and the variant
-was not reached. The stability bench's core instance had 24 of the core's 25 ports, and
-the edge search passed signoff's 30-minute limit beside the other benches; both are mended
-in the commit after it (the bench's ports; 90 minutes a command bench), and those rows
-below come from development runs of that commit, named in the row. No green `.ci/run` of
-the present commit was made in this session; its time is in doc/ci.md, 7. Every other row
-below is the run's. The transistor rows run on the drawn core's extraction, the other
-blocks on their schematics; the model rows run the Verilog-A model on block benches of the
-same netlists. The figures of the design before issue 17 (the CI run of commit 95d34e5)
-are in doc/ci.md, 4. doc/datasheet.md is still generated from that earlier run: it is
-regenerated from the next green run (signoff/pending, datasheet). Only a last line
-`SIGNOFF PASS` is signed off; what is not met stands in signoff/pending with its reason.
-
-Band 0 was then placed lower (design review D25; doc/failures.md, 27). The rows it moves
-give development runs of commit ae1f02a, named "(D25 runs)": core_start from the drawn
-core's sign-off, lock_grid, swing, quad_grid and lock_grid_ff_hot from lockgrid at every
-corner and at ff with 85 °C, the model rows and ranges from the model at every corner,
-and `make quad100`. The other rows are from the runs named above, before that change.
+code 0) and band 0 placed lower for fast devices at 85 °C (design review D25). The run was
+green: pytest 130 passed, the drawn core SIGNOFF PASS, the divider and the variant SIGNOFF
+OPEN, every failed item on signoff/pending; 69.3 minutes on 8 cores and 469 CPU-minutes
+(doc/ci.md, 8). Every row below is that run's unless it names another. The transistor rows
+run on the drawn core's extraction, the other blocks on their schematics; the model rows
+run the Verilog-A model on block benches of the same netlists. The figures of the design
+before issue 17 (the CI run of commit 95d34e5) are in doc/ci.md, 4. doc/datasheet.md is generated from this run's three sign-offs
+(`make datasheet`, doc/ci.md, 8). Only a last line `SIGNOFF PASS` is signed off; what is
+not met stands in signoff/pending with its reason.
 
 The drawn core (signoff/addivq_core.toml):
 
@@ -78,33 +68,33 @@ The drawn core (signoff/addivq_core.toml):
 |---|---|---|---|
 | KLayout DRC, kit deck | clean | clean | drawn core |
 | LVS (Magic, netgen); the planted fault mixer_drain | match; caught | match (154 devices, 25 ports); caught | drawn core |
-| core_start: smallest tank swing, free-running from the supply ramp, four bands | ≥ 500 mV | 607.7 mV (fast_cold; tt 631.2, slow_hot 637.8, slow_cold 774.3; D25 runs) | extracted |
+| core_start: smallest tank swing, free-running from the supply ramp, four bands | ≥ 500 mV | 607.7 mV (fast_cold; tt 631.2, slow_hot 637.8, slow_cold 774.3) | extracted |
 | area | — | 16,747 µm², 174.5 × 96.0 µm, drawn with the tank shunts and trim units (doc/floorplan.md, 5; 12,727 µm² before them) | drawn core |
 
 The rows of the specification (signoff/addivq.toml):
 
 | row (specification) | limit | result | source | status |
 |---|---|---|---|---|
-| lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner (D25 runs) | extracted | met |
-| range_width: narrowest range | ≥ 0.9 GHz | 1.113 GHz (slow_hot, band 0; tt 1.534, fast_cold 2.144, slow_cold 1.876; D25 runs) | model | met |
-| range_overlap: smallest overlap | ≥ 100 MHz | 181.6 MHz (slow_hot, bands 0 and 1; tt 706, fast_cold 1557, slow_cold 1080; D25 runs) | model | met |
-| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.94 … +3.46° (σ 1.23°); 100 samples of seed 7 read −4.39 … +3.76° (mean −0.32°, σ 1.359°; D25 runs), at which the row passes in 25.8 % of draws (doc/quad100.txt, `make quad100`; signoff/pending, quad_target) | extracted | missed: 100 samples of seed 7 read −4.39 … +3.76° (doc/quad100.txt); the sign-off's 30-sample draw passes |
-| iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.28 … +0.23 dB | extracted | met |
-| swing: smallest buffer output peak | ≥ 250 mV | 304 mV (slow_hot; tt 324, fast_cold 320, slow_cold 316; D25 runs) | extracted | met |
-| power, tt | ≤ 26 mW | 23.72 mW (30 samples 23.20 … 24.89 mW) | extracted | met |
-| edge_match: band 1's edges, model against transistors, tt | ≤ 150 MHz | 115.2 MHz (transistors 22.377–23.898 GHz, model 22.335–24.014 GHz; edges at tt, development run of commit b0ffdc1) | model, extracted | met |
-| lock_tt: op235 drift, tt | ≤ 5° | 0.050° | extracted | met |
-| startup: bands started, LO at zero | 4 of 4 | 4 at every corner (smallest 576 mV, band 0 at slow_cold) | extracted | met |
-| inj_stability: gate ringing 2 ns after a kick | ≤ 5 mV | 3.2e-6 mV at most (fast_cold; stability at every corner, development run of commit b0ffdc1) | schematic block | met |
-| bias_stability: bias-line overshoot | ≤ 10 % | 6.8 % (slow_cold; tt 1.6; the same development run) | schematic block | met |
+| lock_grid: inputs 22.0 … 25.0 GHz locked | ≥ 7 of 7 | 7 at every corner | extracted | met |
+| range_width: narrowest range | ≥ 0.9 GHz | 1.113 GHz (slow_hot, band 0; tt 1.534, fast_cold 2.144, slow_cold 1.876) | model | met |
+| range_overlap: smallest overlap | ≥ 100 MHz | 181.6 MHz (slow_hot, bands 0 and 1; tt 706, fast_cold 1557, slow_cold 1080) | model | met |
+| quad_phase: mean ± 3σ, 30 samples, tt | −4 … +4° | −3.86 … +3.29° (mean −0.29°, σ 1.19°); 100 samples of seed 7 read −4.39 … +3.76° (mean −0.32°, σ 1.359°; development run of commit ae1f02a's design), at which the row passes in 25.8 % of draws (doc/quad100.txt, `make quad100`; signoff/pending, quad_target) | extracted | missed: 100 samples of seed 7 read −4.39 … +3.76° (doc/quad100.txt); the sign-off's 30-sample draw passes |
+| iq_amplitude: mean ± 3σ, 30 samples, tt | −0.5 … +0.5 dB | −0.29 … +0.24 dB | extracted | met |
+| swing: smallest buffer output peak | ≥ 250 mV | 304 mV (slow_hot; tt 324, fast_cold 320, slow_cold 316) | extracted | met |
+| power, tt | ≤ 26 mW | 23.71 mW (30 samples 23.19 … 24.88 mW) | extracted | met |
+| edge_match: band 1's edges, model against transistors, tt | ≤ 150 MHz | 120.6 MHz (transistors 22.338–23.852 GHz, model 22.296–23.972 GHz) | model, extracted | met |
+| lock_tt: op235 drift, tt | ≤ 5° | 0.056° | extracted | met |
+| startup: bands started, LO at zero | 4 of 4 | 4 at every corner (smallest 562 mV, band 0 at slow_cold) | extracted | met |
+| inj_stability: gate ringing 2 ns after a kick | ≤ 5 mV | 3.2e-6 mV at most (fast_cold) | schematic block | met |
+| bias_stability: bias-line overshoot | ≤ 10 % | 6.8 % (slow_cold) | schematic block | met |
 | ctrl_bench, ctrl_reset: every input code (2^13), outputs unknown after power-up | 0, 0 | 0, 0 | RTL (Icarus) | met |
 | flow_slack_slow, flow_slack_fast, flow_route | ≥ 0, ≥ 0 ns, 0 | 0.335 ns, 0.211 ns, 0 (62 cells) | OpenROAD flow | met |
-| union_lo, union_hi (stretch) | ≤ 21.5, ≥ 26.0 GHz | 21.47 (tt) and 25.35 GHz (slow_hot) at worst (D25 runs) | model | union_lo met, union_hi missed |
-| power_stretch (stretch) | ≤ 14 mW | 23.72 mW | extracted | missed |
+| union_lo, union_hi (stretch) | ≤ 21.5, ≥ 26.0 GHz | 21.47 (tt) and 25.35 GHz (slow_hot) at worst | model | union_lo met, union_hi missed |
+| power_stretch (stretch) | ≤ 14 mW | 23.71 mW | extracted | missed |
 
 The supply split at 23.5 GHz, tt (op235): core with its inductors 5.61 mA, injection
-amplifier 5.55, four buffers 7.46, detector 0.28, bias 0.67, control 0.09; 19.67 mA with
-the 100 µA reference, 23.72 mW.
+amplifier 5.55, four buffers 7.46, detector 0.28, bias 0.67, control 0.09; 19.66 mA, 19.76 mA
+with the 100 µA reference, 23.71 mW.
 
 The project's own rows, on the extracted core:
 
@@ -112,19 +102,19 @@ The project's own rows, on the extracted core:
 |---|---|---|---|
 | seq_235, seq_235_mc, seq_grid, sequence: Q lags I as delivered | 1 | 1 at tt, in all 30 samples (14 started reversed), at every locked grid input, after both kicks and the band change at every corner | met |
 | seq_forced: both forced starts deliver Q lagging I, tt | 1 | 1 | met |
-| pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | 0.74 (the same run; 0.63 before) | met |
-| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.52° (slow_cold; D25 runs) | met |
-| lock_grid_ff_hot: lock_grid with ff devices and bcs passives at 85 °C, 1.14 and 1.26 V | 7 of 7 | 7 at both (22.0 GHz in band 0, 0.22° and 0.19° of drift; D25 runs) | met |
-| quad_kick_ip, quad_kick_qp, quad_kick_tt, sequence_tt | −4 … +4°, 1 | −0.29 … −0.09°; 1 | met |
+| pos_235: 23.5 GHz within band 1 | 0.2 … 0.8 | 0.768 | met |
+| quad_grid: worst quadrature error over the locked grid | ≤ 4° | 0.52° (slow_cold) | met |
+| lock_grid_ff_hot: lock_grid with ff devices and bcs passives at 85 °C, 1.14 and 1.26 V | 7 of 7 | 7 at both (22.0 GHz in band 0, 0.22° and 0.19° of drift) | met |
+| quad_kick_ip, quad_kick_qp, quad_kick_tt, sequence_tt | −4 … +4°, 1 | −0.31 … −0.05°; 1 | met |
 | inj_gate_22, inj_gate_25: mixer gate swing at 22.0 and 25.0 GHz, slow_hot | ≥ 445, ≥ 355 mV | 627, 503 mV | met |
-| quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | 22.1° (tt), 17.5 … 25.7° over the corners (30.7° at tt before) | **missed** (out of reach in the configuration) |
-| trim_span_pos, trim_span_neg: codes ±15 against code 0, home band, every corner | ≥ +6°, ≤ −6° | +7.11/−7.08° (tt), ±9.55° (slow_hot, band 2), ±8.50° (fast_cold), ±7.93° (slow_cold, band 2) | met |
-| trim_step, trim_monotone: largest step between adjacent codes, monotone, tt | ≤ 0.55°, 1 | 0.509° (bits 0.509, 0.979, 1.963, 3.870° on I), 1 | met |
-| trim_residual_lo, trim_residual_hi: trimmed error, mean ± 3σ, 10 samples in both forced starts, each start its own code, tt | ≥ −1°, ≤ +1° | −0.92 … +0.95° (σ 0.31°; untrimmed −4.76 … +3.75°, σ 1.42°); the two starts of one sample want codes up to 5 steps apart | met |
+| quad_skew: 1 % I/Q inductance, 10 fF on ip | −4 … +4° | 21.3° (tt), 16.7 … 25.4° over the corners | **missed** (out of reach in the configuration) |
+| trim_span_pos, trim_span_neg: codes ±15 against code 0, home band, every corner | ≥ +6°, ≤ −6° | +6.78/−6.75° (tt), +9.56/−9.58° (slow_hot, band 2), +8.32/−8.31° (fast_cold), +7.94/−7.95° (slow_cold, band 2) | met |
+| trim_step, trim_monotone: largest step between adjacent codes, monotone, tt | ≤ 0.55°, 1 | 0.483° (bits 0.483, 0.934, 1.876, 3.703° on I), 1 | met |
+| trim_residual_lo, trim_residual_hi: trimmed error, mean ± 3σ, 10 samples in both forced starts, each start its own code, tt | ≥ −1°, ≤ +1° | −0.84 … +0.72° (σ 0.26°; untrimmed mean −0.57°, σ 1.43°); the two starts of one sample want codes up to 4 steps apart | met |
 | trim_starts: every trimres sample in its forced start | 1 | 1 | met |
-| planted faults split_tail (schematic and layout), tied_select, swapped_therm and swapped_trim (RTL), inj_coupling (injection MIMs) | caught | split_tail by lock_tt (164.6°), tied_select by seq_forced (0), swapped_therm and swapped_trim by ctrl_bench (8192 and 49152 mismatches), inj_coupling by inj_gate_22 (223 mV) | met |
+| planted faults split_tail (schematic and layout), tied_select, swapped_therm and swapped_trim (RTL), inj_coupling (injection MIMs) | caught | split_tail by lock_tt (165.9°), tied_select by seq_forced (0), swapped_therm and swapped_trim by ctrl_bench (8192 and 49152 mismatches), inj_coupling by inj_gate_22 (223 mV) | met |
 
-The model's ranges (input GHz), D25 runs:
+The model's ranges (input GHz), from the same run:
 
 | corner | band 0 | band 1 | band 2 | band 3 |
 |---|---|---|---|---|
@@ -137,7 +127,7 @@ The model's edges are compared with the transistors only at tt, in band 1 (edge_
 They do not set the band. Choose the band for the corner of operation from the lockgrid
 runs: a band that holds an input at one corner may not hold it at another. Band 1 fails to
 hold 23.5 GHz at slow_hot (drift 57.2°), where band 2 holds it (0.13°; lockgrid at
-slow_hot, D25 runs).
+slow_hot, the same run).
 
 ## 3. Pins
 

@@ -217,3 +217,15 @@ seqforce 2). Next: a lighter netlist of the static logic from the flow (fewer bu
 the bank and trim lines' loads taken by the core's own drivers), and the edge search's
 serial bisection, as issue 17, section 5 names it. A two-core machine would not
 finish within CI's 120 minutes at this CPU time (signoff/pending, ci_time).
+
+## 8. CI time with band 0 placed lower (issue 26)
+
+`.ci/run` on a clean clone of commit a95e2a7 with an empty HOME (2026-12-23): **69.3
+minutes on 8 cores, 469 CPU-minutes**, green. pytest 130 passed; the drawn core's sign-off
+SIGNOFF PASS in 58 s; the divider's SIGNOFF OPEN in 61 min 54 s (38 of 39 rows met,
+quad_skew pending; the five planted faults caught); the variant's SIGNOFF OPEN in 5 min
+29 s. The row lock_grid_ff_hot added two lockgrid runs at the fast corner. Both limits
+stay missed (signoff/pending, ci_time). doc/datasheet.md was generated from this run's
+build/signoff/ in the clone: `python3 doc/datasheet.py BUILD/signoff --commit a95e2a7
+--core-commit a95e2a7 --d4-commit a95e2a7`, BUILD the clone's build folder.
+
